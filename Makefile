@@ -1,0 +1,59 @@
+PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+BLOCKS := input_pair
+DESIGNS := $(BLOCKS:%=design/%.toml)
+
+.PHONY: all install netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
+
+all: netlists layout signoff
+
+# INSTALL
+install: build/.installed
+
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test]"
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH; the project needs it for sign-off" >&2; exit 1; }
+	mkdir -p build && touch $@
+
+# NETLISTS
+netlists: build/.installed $(BLOCKS:%=build/cells/%.spice)
+
+# The committed netlists are renewed only on request, so that signoff's
+# rebuilt check still sees a design file that moved without them.
+update-netlists: netlists
+	@for b in $(BLOCKS); do cmp -s build/cells/$$b.spice cells/$$b.spice || { cp build/cells/$$b.spice cells/$$b.spice; echo "updated cells/$$b.spice"; }; done
+
+build/cells/%.spice: design/%.toml siegm/templates/%.spice.j2 siegm/netlist.py siegm/design.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m siegm.netlist $< -o $@
+
+# LAYOUT
+layout: build/.installed build/gds/input_pair.gds
+
+build/gds/input_pair_devices.gds: design/input_pair.toml siegm/layout/pcells.py siegm/layout/plan.py siegm/design.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPATH=$(CURDIR) $(PYTHON_EXE) -m siegm.layout.pcells $< $@
+
+build/gds/input_pair.gds: design/input_pair.toml build/gds/input_pair_devices.gds siegm/layout/input_pair.py siegm/layout/plan.py
+	$(PYTHON) -m siegm.layout.input_pair $< build/gds/input_pair_devices.gds $@
+
+# SIGN-OFF
+signoff: signoff-input_pair signoff-sc_integrator
+
+signoff-input_pair: netlists layout
+	signoff run signoff/input_pair.toml
+
+signoff-sc_integrator: netlists
+	signoff run signoff/sc_integrator.toml
+
+# TESTS
+test: build/.installed netlists
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,305 @@
+Design review
+=============
+
+siegm sizes and builds the switched-capacitor loop-filter integrator of an
+electromechanical delta-sigma accelerometer and the capacitance-matched input
+pair of its capacitive front end, on IHP SG13G2 at 1.2 V. It consists of a
+Python sizing tool and three analog blocks: input_pair, the two-stage Miller
+OTA miller_ota, and sc_integrator, which contains miller_ota, the switch-based
+CMFB, the sampling switches and the capacitor array. The design is described
+in the siegm architecture.
+
+The architecture went through two reviews before any part of the integrator
+was built. In the first, three reviewers who had no part in the architecture
+read the requirements and the architecture. Each looked for one kind of
+failure across the whole design: ordinary operation, limits and mode changes,
+and budgets. They worked from closed-form estimates and a small numpy model of
+the loop. Duplicate findings were merged into the 13 below, the architecture
+was changed for each of them, and no requirement was eased. By the same
+estimates, the first review found no fault in the polarity of the output
+common-mode loop, the start-up of the CMFB, the phase margin, the supply
+current, the area or the planted faults.
+
+The second review was a review by reading of the architecture and the
+specification. It found three cases, numbered R2-1 to R2-3, all in the
+common-mode and mismatch behaviour of miller_ota and sc_integrator. Nothing was
+simulated for it.
+
+Every figure in the failing-case column of the findings table is an estimate
+of the review that raised it. No run of this project produced those figures.
+
+Project state
+-------------
+
+Only input_pair is built. It has its design file (``design/input_pair.toml``),
+a rendered schematic, a layout and three ngspice benches:
+
+- ac, with the figures gain_vv, f3db_mhz and cin_ratio
+- noise, with vn_nv
+- supply, with idd_ua
+
+The command ``signoff run signoff/input_pair.toml`` runs DRC, LVS and
+extraction, and judges every row at nine corners on the extracted netlist.
+
+The input_pair gain row (3.0 to 5.0 V/V) is not met. With the inputs at
+0.75 V the drain-source voltage of the pair sits near its saturation voltage,
+so gds1 is about half of gm3. The best loaded gain found in the recorded
+sweeps was about 2.9 V/V at tt and 27 C, with NMOS or PMOS diode loads, and
+below 2.4 V/V once the noise and capacitance rows are held as well. The row
+stays open as the pending row input_pair:spec:gain with its best figure, and
+the input_pair design note records the attempts.
+
+Nothing else is built yet. This includes miller_ota, sc_integrator, the sizing
+tool (tables, lookup, equations, optimiser and proofs), the behavioural loop,
+the layouts of the integrator and all views. The sc_integrator configuration
+exists and prints each of its rows as pending. Where the findings table says
+"step N", it names the step of the siegm architecture, section Order of work,
+at which the test will be built.
+
+Rows added for the second review
+--------------------------------
+
+All three cases of the second review concern parts that do not exist, so we
+judge each of them "not built yet". We add the pending rows below now, with
+the rule written into each row's reason. Finding 2 of the first review gets
+its own row at the same time. The three spec rows are the project's own rows
+in the sc_integrator configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 40 12
+
+   * - pending row
+     - figure
+     - rule
+     - source
+   * - sc_integrator:spec:cm_settling
+     - cmstep.settle_ns
+     - at most 12 ns, within one phase
+     - R2-1
+   * - integrator:netlist:cm_damping
+     -
+     - a capacitor across each averaging resistor of the first-stage
+       common-mode loop
+     - R2-1
+   * - integrator:netlist:cmrr_psrr
+     - cmrr.cmrr_db, psrr.psrr_db
+     - both benches become commands over fixed-seed mismatch samples at each
+       corner and print the worst ratio
+     - R2-2
+   * - sc_integrator:spec:output_cm
+     - step.vocm_err_mv
+     - settled output common mode minus vcmo, at most 20 mV in magnitude
+     - R2-3
+   * - integrator:netlist:cmfb_law
+     -
+     - the miller_ota benches drive cmfb with the real unity-gain law and the
+       replica reference
+     - R2-3
+   * - sc_integrator:spec:vx_drift
+     - step.vx_drift_mv
+     - at most 1 mV
+     - finding 2
+
+We rate R2-1 medium. It is a common-mode effect that no binding row sees as
+the benches stand, but it can disturb the integrator for several cycles, and
+the fix is a small capacitor. R2-2 is medium because CMRR and PSRR are stretch
+rows, although as written the two benches cannot fail. R2-3 is high because
+the real integrator would fall below the binding swing row while the bench
+still passes, and the error carries into the next integrator.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 22 20 18 14
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - 1
+     - The miller_ota benches bias the PMOS pair at the output common mode.
+     - high
+     - With 1 TOhm feedback the inputs sit at 0.6 V, and the review estimates
+       0.01 V of tail Vsd at ss -40 C. Every AC row is then judged at a bias
+       the integrator never sees.
+     - DC feedback through an ideal 1 GH inductor in series with a 0.3 V level
+       shift. Each bench prints the input common mode and stops outside
+       vcmi +- 20 mV.
+     - step 6: the bench guard, and a test that renders a bench without the
+       level shift and expects the stop.
+     - open (not built yet)
+   * - 2
+     - The summing-node common mode is set by charge balance, not by vcmi.
+     - high
+     - With the phase-2 input plates at vcmi the summing nodes go to 0 V
+       within about ten cycles. The review estimates a pair Vsd of 0.09 V at
+       ss -40 C, which is triode.
+     - The phase-2 input plates go to vcmo through transmission gates, with
+       phi2db added. The step bench prints the summing-node drift over its
+       last cycle.
+     - step 7: step.vx_drift_mv at most 1 mV, and a negative case with
+       vb = vcmi.
+     - open (not built yet), pending row sc_integrator:spec:vx_drift
+   * - 3
+     - The input_pair gain falls below the 3.0 V/V row.
+     - high
+     - Sizing to gm1/gm3 = 3.3 ignores gds1, gds3 and the body effect of the
+       loads. The review estimates 2.4 to 2.85 V/V at tt.
+     - Size to the loaded gain (gm1/gm3 about 4.3 to 5) with a VSB axis in the
+       tables, with PMOS diode loads as the alternative. Recheck the pair Vds
+       at ss -40 C with the inputs at 0.75 V.
+     - The gain row at nine corners after extraction, which runs now and
+       fails. step 4: the tool's loaded-gain prediction against ngspice within
+       15 %.
+     - open (unmet, pending row input_pair:spec:gain)
+   * - 4
+     - eta and W_opt leave out the Miller part of Cgd.
+     - medium
+     - The review estimates that the pin sees 1.3 to 1.8 times the tool's
+       Cgs + Cgd. The simulated optimum then lies 2 to 4 width steps below
+       W_opt, and cin_ratio can pass 1.0.
+     - The tool uses Cgs + Cgb + (1 + Av) Cgd plus wiring. The thesis form is
+       kept as a closed-form check.
+     - The capacitance_match row at nine corners, which runs now. step 4: the
+       noise-sweep proof for both case files.
+     - covered (capacitance_match row), open (not built yet) for the
+       noise-sweep proof
+   * - 5
+     - dc_gain is read as loop gain.
+     - medium
+     - Above the DC-feedback corner the probe reads beta A. The review
+       estimates that a 53 dB OTA prints 48.2 dB at beta = 0.58.
+     - dc_gain is A = T/beta at 10 kHz, with beta measured in the same run.
+     - step 6: a test that A from the loop bench agrees with the slope of the
+       swing bench at zero within 1 dB.
+     - open (not built yet)
+   * - 6
+     - The DC gain falls below 50 dB at ff and 85 C.
+     - high
+     - The review estimates 53 dB at tt but 49.3 to 50 dB at ff 85 C for a
+       plain first stage. Tables at 27 C alone never show this.
+     - The budget is held at ff 85 C with 3 dB of margin and PMOS gm/gds
+       capped at 50, using cascoded first-stage loads, common-mode resistors
+       of 1 MOhm or more and tables at nine corners.
+     - step 5: the optimiser's worst-corner constraint. step 6: the dc_gain
+       row at ff 85 C with its margin recorded.
+     - open (not built yet)
+   * - 7
+     - A Boser-Wooley loop overloads the first integrator.
+     - high
+     - The review estimates first-integrator peaks of 1.36 Vref, which is
+       2.7 Vpp at a 1 V full scale against the 1.0 Vpp row. Clipping there
+       gives about 21 dB SNDR.
+     - An input-feedforward loop with gains of 0.5 and Vref = 0.5 V
+       differential, estimated to peak at 0.89 Vref. The model prints the
+       peaks.
+     - step 8: a test that the peaks stay within 90 % of the measured swing,
+       and a negative case with the Boser-Wooley loop.
+     - open (not built yet)
+   * - 8
+     - The SQNR figure and the SNDR cross-check were wrong.
+     - medium
+     - The review's model gives 75 dB by sinc3 and sine fit but 70 dB by an
+       FFT of the bit stream, because sinc3 droops 11.8 dB at the band edge.
+       A 1.5 dB agreement cannot hold.
+     - Compare the fit with an FFT of the same decimated samples (within
+       1 dB), and the ideal loop with 75 dB (within 2 dB).
+     - step 8: both comparisons as tests.
+     - open (not built yet)
+   * - 9
+     - The noise row lies below the kT/C floor, and .noise cannot see it.
+     - medium
+     - The review estimates 25 uVrms from 4kT/Cs/OSR alone against the
+       20 uVrms row. A .noise run sees neither kT/C nor folded OTA noise.
+     - noise.vn_uv is computed from the capacitor values and the OTA noise of
+       a .noise run, folded by the sampling. The limit is kept, and meeting it
+       needs Cs near 1 pF.
+     - step 3: a closed-form check of 4kT/Cs/OSR at one point. step 6: the
+       noise bench command.
+     - open (not built yet)
+   * - 10
+     - The second pole falls short of 2.5 wu.
+     - medium
+     - With the device capacitances left out of C1 and the load, the review
+       estimates that gm2 = 4.5 mS gives 1.9 to 2.2 wu and about 8.5 ns of
+       settling at ss 85 C before the switches.
+     - gm2 is sized with C1 and CL (4.9 mS at wu = 2 pi x 180 MHz). The CMFB
+       refresh capacitors join the outputs in phase 1.
+     - step 3: the predicted GBW and second pole against ngspice within 15 %.
+       step 7: the settling row at every corner.
+     - open (not built yet)
+   * - 11
+     - The table grid cannot serve switches, loads with body effect or
+       corners.
+     - medium
+     - Switches and Rz at VDS = 0 fall off the grid. VSB = 0 hides gmb of the
+       input_pair loads, and a 27 C grid hides ss -40 C.
+     - The tables add VDS points at 0, 0.02 and 0.05 V, VSB at 0, 0.3 and
+       0.6 V, and all nine corners.
+     - step 2: tests that an off-grid VSB, temperature or VDS raises an error.
+     - open (not built yet)
+   * - 12
+     - The clock period was wrong, and a complement was missing.
+     - low
+     - 2 x (11.5 + 0.5) ns is 24 ns, not 25 ns. The review estimates that an
+       NMOS-only phase-2 switch at 0.6 V is off at ss -40 C and 1.08 V.
+     - Phases of 12.0 ns with 0.5 ns of non-overlap, and phi2db added.
+     - step 9: the crossing run at ss -40 C and 1.08 V.
+     - open (not built yet)
+   * - 13
+     - The CI time was unproven.
+     - low
+     - About 45 extracted transients at nine corners plus faults must fit the
+       30 min sign-off line on two cores. The review estimates about 50 s
+       each.
+     - Time the first extracted transient when it exists, and record every CI
+       stage.
+     - The CI budget note, which records measured CI stage times. The first
+       extracted transient is timed at step 12, when it exists.
+     - covered
+   * - R2-1
+     - The first-stage common-mode loop of miller_ota is badly damped, and no
+       bench looks at it.
+     - medium
+     - The review estimates a 35 ns lag from 500 kOhm into about 70 fF of load
+       gates, and ringing near 11 MHz with damping about 0.2 over several
+       25 ns cycles. The benches use an ideal common-mode loop, so every
+       binding row can still pass.
+     - About 0.1 pF across each averaging resistor, counted in C1 when gm2 is
+       sized. Larger resistors make the damping worse.
+     - step 5: C1 with the damping capacitors. step 7: a common-mode
+       disturbance transient on sc_integrator with its real CMFB at every
+       corner (cmstep.settle_ns).
+     - open (not built yet), pending rows sc_integrator:spec:cm_settling and
+       integrator:netlist:cm_damping
+   * - R2-2
+     - The CMRR and PSRR benches pass for any circuit.
+     - medium
+     - Without mismatch both halves are identical, so the ratios read far
+       above 60 and 50 dB whatever the design. The review estimates that a
+       part with a few mV of mismatch could read 45 dB.
+     - Both benches become commands that run a fixed set of seeded mismatch
+       samples at each corner and print the worst ratio. The limits are kept.
+     - step 6: the cmrr and psrr bench commands.
+     - open (not built yet), pending row integrator:netlist:cmrr_psrr
+   * - R2-3
+     - Swing is measured at an ideal output common mode that the real CMFB
+       does not hold.
+     - high
+     - The review estimates about 75 uA of extra second-stage current (Vds
+       0.6 V against 0.2 V in the bottom loads), so the unity-gain CMFB lets
+       the outputs settle about 50 mV low. A bench reading of 1.1 Vpp then
+       becomes 0.9 Vpp in the integrator.
+     - The miller_ota benches drive cmfb with the real unity-gain law and the
+       replica reference. The step bench prints the settled output common
+       mode and fails outside its tolerance.
+     - step 6: the cmfb law in the miller_ota benches. step 7:
+       step.vocm_err_mv within 20 mV in magnitude.
+     - open (not built yet), pending rows sc_integrator:spec:output_cm and
+       integrator:netlist:cmfb_law

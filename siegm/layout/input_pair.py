@@ -1,0 +1,452 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+from siegm import design
+from siegm.layout import plan
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "metal2": (10, 0), "metal1.label": (8, 25), "metal2.label": (10, 25),
+}
+PORTS = ("inp", "inn", "outp", "outn", "ibias", "vdd", "vss")
+
+# RULES (nm, with some margin over the kit's minimum where it is cheap)
+GRID = 5
+CONT = 160
+CONT_PITCH = 340  # Cnt.a + Cnt.b
+POLY_CONT = 70  # Cnt.d
+CONT_ACTIV = 140  # Cnt.e
+PAD_MIN = 300  # poly pad for one contact
+PAD_LAP = 10  # pad overlap onto the gate's end
+BAR = 290  # gate bus, M2 bus and via landings: Via1 plus 50 on every side
+VIA = 190
+M1_GAP = 250  # M1.b, or M1.e next to a wide line
+ACTIV_GAP = 210  # Act.b, pair to dummy
+ROW_GAP = 400
+LOAD_GAP = 600
+RING = 360
+RING_CLEAR = 400
+PSD_OVER = 30  # pSD.c1
+BUS_GAP = 300
+M2_SPACE = 210  # M2.b
+TRUNK = 400
+TRUNK_GAP = 350
+VIA_REACH = 340  # gate bus run past its last pad to carry the Via1 to Metal2
+
+
+class LayoutError(RuntimeError):
+    """Device cells or sizes that the generator can't place."""
+
+
+def snap(value, up=False):
+    return int((math.ceil if up else math.floor)(value / GRID)) * GRID
+
+
+# DEVICE CELLS
+def load_devices(block, gds_path, json_path=None):
+    """The device library and its terminals, checked against the design file."""
+    gds_path = Path(gds_path)
+    json_path = Path(json_path) if json_path else gds_path.with_suffix(".json")
+    for path in (gds_path, json_path):
+        if not path.is_file():
+            raise LayoutError(f"{path}: no such file; make it with siegm.layout.pcells (make layout)")
+    try:
+        record = json.loads(json_path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise LayoutError(f"{json_path}: not valid JSON ({err})") from None
+    if not isinstance(record, dict) or record.get("format") != "siegm-devices-1" or not isinstance(record.get("cells"), dict):
+        raise LayoutError(f"{json_path}: not a siegm-devices-1 terminal file")
+    if record.get("sizes") != plan.sizes(block):
+        raise LayoutError(f"{json_path}: made for other device sizes than the design file's; run siegm.layout.pcells again")
+
+    try:
+        library = gdstk.read_gds(str(gds_path))
+    except Exception as err:  # gdstk raises plain errors on a damaged stream
+        raise LayoutError(f"{gds_path}: not a readable GDS ({err})") from None
+    cells = {cell.name: cell for cell in library.cells}
+
+    devices = {}
+    for name, wanted in plan.cells(block).items():
+        entry = record["cells"].get(name)
+        if entry is None or name not in cells:
+            raise LayoutError(f"{json_path}: device cell {name} is missing from the JSON or the GDS")
+        if entry.get("params") != wanted.params or entry.get("pcell") != wanted.pcell:
+            raise LayoutError(f"{json_path}: {name} was drawn with {entry.get('params')}, the design needs {wanted.params}")
+        try:
+            devices[name] = Device(name, cells[name], entry)
+        except (KeyError, TypeError, ValueError, IndexError) as err:
+            raise LayoutError(f"{json_path}: {name} has no usable terminal shapes ({err!r})") from None
+    return devices
+
+
+def _nm(box):
+    x0, y0, x1, y1 = (round(float(value) * 1000) for value in box)
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"empty box {box}")
+    return x0, y0, x1, y1
+
+
+class Device:
+    def __init__(self, name, cell, entry):
+        self.name, self.cell = name, cell
+        self.bbox = _nm(entry["bbox"])
+        self.active = _nm(entry["active"])
+        self.stripes = [_nm(box) for box in entry.get("stripes", [])]
+        self.gates = [_nm(box) for box in entry.get("gates", [])]
+        self.metal1 = _nm(entry["metal1"]) if "metal1" in entry else None
+        if entry["pcell"] == "nmos" and len(self.stripes) != len(self.gates) + 1:
+            raise ValueError(f"{len(self.gates)} gates but {len(self.stripes)} stripes")
+
+
+class Placed:
+    """A device cell in the block, with its terminals moved there. mirror flips it about its own y axis."""
+
+    def __init__(self, device, x, y, mirror=False):
+        self.device, self.x, self.y, self.mirror = device, x, y, mirror
+        self.bbox = self.move(device.bbox)
+        self.active = self.move(device.active)
+        self.stripes = [self.move(box) for box in device.stripes]
+        self.gates = [self.move(box) for box in device.gates]
+        self.metal1 = self.move(device.metal1) if device.metal1 else None
+
+    def move(self, box):
+        x0, y0, x1, y1 = box
+        if self.mirror:
+            x0, x1 = -x1, -x0
+        return x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y
+
+    def reference(self):
+        return gdstk.Reference(self.device.cell, (self.x / 1000, self.y / 1000),
+                               rotation=math.pi if self.mirror else 0, x_reflection=self.mirror)
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} rectangle ({x0}, {y0}, {x1}, {y1}) nm")
+        layer_number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer_number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def via1(self, x, y):
+        self.square("metal1", x, y, BAR)
+        self.square("via1", x, y, VIA)
+        self.square("metal2", x, y, BAR)
+
+    def label(self, layer, text, x, y):
+        layer_number, datatype = LAYERS[layer + ".label"]
+        self.cell.add(gdstk.Label(text, (snap(x) / 1000, snap(y) / 1000), layer=layer_number, texttype=datatype))
+
+
+def centre(box):
+    return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+
+
+def gate_row(drawing, row, gates, side):
+    """Poly pads with contacts on the given gates of a row, on one side. Returns the y of their Metal1 bus and its x span."""
+    active, stripe_low, stripe_high = row.active, min(s[1] for s in row.stripes), max(s[3] for s in row.stripes)
+    poly_low, poly_high = min(g[1] for g in row.gates), max(g[3] for g in row.gates)
+    if side == "bottom":
+        y = snap(min(active[1] - CONT_ACTIV - CONT // 2, poly_low + PAD_LAP - POLY_CONT - CONT // 2, stripe_low - M1_GAP - BAR // 2))
+    else:
+        y = snap(max(active[3] + CONT_ACTIV + CONT // 2, poly_high - PAD_LAP + POLY_CONT + CONT // 2, stripe_high + M1_GAP + BAR // 2), up=True)
+
+    left = right = None
+    for index in gates:
+        x0, y0, x1, y1 = row.gates[index]
+        grow = snap(max(0, PAD_MIN - (x1 - x0)) / 2, up=True)
+        pad = (x0 - grow, y - CONT // 2 - POLY_CONT, x1 + grow, y0 + PAD_LAP) if side == "bottom" else (x0 - grow, y1 - PAD_LAP, x1 + grow, y + CONT // 2 + POLY_CONT)
+        drawing.rect("gatpoly", *pad)
+        width = pad[2] - pad[0]
+        count = max(1, (width - 2 * POLY_CONT + CONT_PITCH - CONT) // CONT_PITCH)
+        start = pad[0] + snap((width - count * CONT_PITCH + CONT_PITCH - CONT) / 2)
+        for step in range(count):
+            drawing.rect("cont", start + step * CONT_PITCH, y - CONT // 2, start + step * CONT_PITCH + CONT, y + CONT // 2)
+        left = pad[0] if left is None else min(left, pad[0])
+        right = pad[2] if right is None else max(right, pad[2])
+    return y, left, right
+
+
+def bus_heights(row, count):
+    """Heights of count Metal2 buses spread over a row's source/drain stripes, packed to M2.b on short stripes."""
+    low, high = max(s[1] for s in row.stripes) + BAR // 2, min(s[3] for s in row.stripes) - BAR // 2
+    if count == 1 and high >= low:
+        return [snap((low + high) / 2)]
+    spread = [snap(low + (high - low) * (k + 1) / (count + 1)) for k in range(count)]
+    if all(b - a >= BAR + BUS_GAP for a, b in zip(spread, spread[1:])):
+        return spread
+    if count > 1 and (high - low) // (count - 1) >= BAR + M2_SPACE:
+        return [low + snap((high - low) * k / (count - 1)) for k in range(count)]
+    raise LayoutError(f"{row.device.name}: stripes {(high - low + BAR) / 1000:g} um long can't carry {count} Metal2 buses; use fewer, wider fingers")
+
+
+def stripe_bus(drawing, row, stripes, y):
+    """Via1 from each of the given stripes up to a Metal2 bus at y. Returns the bus's x span."""
+    xs = [centre(row.stripes[index])[0] for index in stripes]
+    for x in xs:
+        drawing.via1(x, y)
+    return min(xs) - BAR // 2, max(xs) + BAR // 2
+
+
+def join_stripes(drawing, row, stripes, y):
+    """Run the given stripes on Metal1 into a gate bus at y, for a diode-connected device."""
+    for index in stripes:
+        x0, y0, x1, y1 = row.stripes[index]
+        drawing.rect("metal1", x0, min(y0, y - BAR // 2), x1, max(y1, y + BAR // 2))
+
+
+def pair_gate_side(index):
+    """ABBA order: gate 0 is A, then pairs BB, AA, ... so neighbours that share a drain belong to one device."""
+    return "A" if (index + 1) // 2 % 2 == 0 else "B"
+
+
+# BLOCK
+class Block:
+    def __init__(self, block, devices):
+        self.block, self.devices, self.name = block, devices, block["block"]
+        self.cell = gdstk.Cell(self.name)
+        self.draw = Drawing(self.cell)
+        self.placed = []
+        self.links = {}  # net -> [(y, x0, x1)] Metal2 buses to run on to the net's trunk
+        self.taps = {}  # net -> [(y0, y1, x of the Metal1 end)] joined on Metal1
+        self.stubs = []  # (net, y, x, side) Metal2 runs out to the block's edge
+        self.marks = {}  # net -> label place
+        self.ring_outer = None
+
+    def place(self, name, x, y, mirror=False):
+        placed = Placed(self.devices[name], x, y, mirror)
+        self.placed.append(placed)
+        self.cell.add(placed.reference())
+        return placed
+
+    def link(self, net, y, x0, x1):
+        self.links.setdefault(net, []).append((y, x0, x1))
+
+    # PAIR AND RING
+    def pair(self):
+        pair, dummy = self.devices[f"{self.name}_pair"], self.devices[f"{self.name}_dummy"]
+        width = pair.active[2] - pair.active[0]
+        x = snap(-width / 2)
+        row = self.place(pair.name, x - pair.active[0], -pair.active[1])
+        left = self.place(dummy.name, row.active[0] - ACTIV_GAP - dummy.active[2], row.y)
+        right = self.place(dummy.name, row.active[2] + ACTIV_GAP - dummy.active[0], row.y)
+
+        sides = [pair_gate_side(index) for index in range(len(row.gates))]
+        nets = []
+        for index in range(len(row.stripes)):
+            if index % 2:
+                nets.append("tail")
+                continue
+            owners = {sides[gate] for gate in (index - 1, index) if 0 <= gate < len(sides)}
+            if len(owners) != 1:
+                raise LayoutError(f"pair stripe {index} is the drain of both devices")
+            nets.append("outn" if owners == {"A"} else "outp")
+
+        # gates: A (inp) from below, B (inn) from above
+        low, a_left, a_right = gate_row(self.draw, row, [i for i, s in enumerate(sides) if s == "A"], "bottom")
+        high, b_left, b_right = gate_row(self.draw, row, [i for i, s in enumerate(sides) if s == "B"], "top")
+        self.draw.rect("metal1", a_left - VIA_REACH, low - BAR // 2, a_right, low + BAR // 2)
+        self.draw.via1(a_left - VIA_REACH + BAR // 2, low)
+        self.stubs.append(("inp", low, a_left - VIA_REACH, "left"))
+        self.draw.rect("metal1", b_left, high - BAR // 2, b_right + VIA_REACH, high + BAR // 2)
+        self.draw.via1(b_right + VIA_REACH - BAR // 2, high)
+        self.stubs.append(("inn", high, b_right + VIA_REACH, "right"))
+
+        # dummies: gate up on the left one and down on the right one, clear of the buses that leave on that side
+        gate_row(self.draw, left, [0], "top")
+        gate_row(self.draw, right, [0], "bottom")
+
+        # drains and sources
+        order = ["outn", "tail", "outp"]
+        for net, y in zip(order, bus_heights(row, len(order))):
+            self.link(net, y, *stripe_bus(self.draw, row, [i for i, n in enumerate(nets) if n == net], y))
+
+        # guard ring
+        inner = (left.active[0] - RING_CLEAR, low - BAR // 2 - RING_CLEAR, right.active[2] + RING_CLEAR, high + BAR // 2 + RING_CLEAR)
+        self.ring_outer = self.ring(inner)
+        self.draw.rect("metal1", inner[0], left.stripes[0][1], left.stripes[-1][2], high + BAR // 2)
+        self.draw.rect("metal1", right.stripes[0][0], low - BAR // 2, inner[2], right.stripes[-1][3])
+
+    def ring(self, inner):
+        x0, y0, x1, y1 = inner
+        outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+                 (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+        for side in sides:
+            self.draw.rect("activ", *side)
+            self.draw.rect("metal1", *side)
+        self.draw.rect("psd", outer[0] - PSD_OVER, outer[1] - PSD_OVER, outer[2] + PSD_OVER, y0 + PSD_OVER)
+        self.draw.rect("psd", outer[0] - PSD_OVER, y1 - PSD_OVER, outer[2] + PSD_OVER, outer[3] + PSD_OVER)
+        self.draw.rect("psd", outer[0] - PSD_OVER, y0 + PSD_OVER, x0 + PSD_OVER, y1 - PSD_OVER)
+        self.draw.rect("psd", x1 - PSD_OVER, y0 + PSD_OVER, outer[2] + PSD_OVER, y1 - PSD_OVER)
+
+        # contacts on the ring's centre line, the corners taken by the lower and upper sides
+        left, bottom, right, top = outer[0] + RING // 2, outer[1] + RING // 2, outer[2] - RING // 2, outer[3] - RING // 2
+        for y in (bottom, top):
+            for x in self._spread(left, right):
+                self.draw.square("cont", x, y, CONT)
+        for x in (left, right):
+            for y in self._spread(bottom, top)[1:-1]:
+                self.draw.square("cont", x, y, CONT)
+        return outer
+
+    @staticmethod
+    def _spread(start, end):
+        """Contact centres from start towards end, never closer than Cnt.b."""
+        gaps = max(1, (end - start) // CONT_PITCH)
+        step = snap((end - start) / gaps)
+        return [start + k * step for k in range(gaps + 1)]
+
+    # LOADS
+    def loads(self, floor):
+        load = self.devices[f"{self.name}_load"]
+        y = floor - load.bbox[1]
+        width = load.active[2] - load.active[0]
+        rows = [self.place(load.name, -LOAD_GAP // 2 - load.active[2], y),
+                self.place(load.name, LOAD_GAP // 2 + width + load.active[0], y, mirror=True)]
+        top, xs = None, []
+        for row, net in zip(rows, ("outn", "outp")):
+            gates = range(len(row.gates))
+            top, left, right = gate_row(self.draw, row, gates, "top")
+            drains = [i for i in range(len(row.stripes)) if i % 2]
+            join_stripes(self.draw, row, drains, top)
+            xs += [left, right] + [row.stripes[i][k] for i in drains for k in (0, 2)]
+            sources = [i for i in range(len(row.stripes)) if i % 2 == 0]
+            (height,) = bus_heights(row, 1)
+            self.link(net, height, *stripe_bus(self.draw, row, sources, height))
+        self.draw.rect("metal1", min(xs), top - BAR // 2, max(xs), top + BAR // 2)
+        self.marks["vdd"] = ("metal1", (min(xs) + max(xs)) // 2, top)
+
+    # TAIL, MIRROR, TIE
+    def tail(self, ceiling):
+        for fingers in plan.tail_rows(self.block):
+            device = self.devices[f"{self.name}_tail{fingers}"]
+            width = device.active[2] - device.active[0]
+            row = self.place(device.name, snap(-width / 2) - device.active[0], ceiling - device.bbox[3])
+            low, left, right = gate_row(self.draw, row, range(len(row.gates)), "bottom")
+            self.draw.rect("metal1", left - VIA_REACH, low - BAR // 2, right, low + BAR // 2)
+            self.draw.via1(left - VIA_REACH + BAR // 2, low)
+            self.link("ibias", low, left - VIA_REACH, left - VIA_REACH + BAR)
+            for net, y in zip(("vss", "tail"), bus_heights(row, 2)):
+                self.link(net, y, *stripe_bus(self.draw, row, [i for i in range(len(row.stripes)) if i % 2 == (net == "tail")], y))
+            ceiling = low - BAR // 2 - ROW_GAP
+        return ceiling
+
+    def mirror(self, ceiling):
+        device = self.devices[f"{self.name}_mirror"]
+        width = device.active[2] - device.active[0]
+        row = self.place(device.name, snap(-width / 2) - device.active[0], ceiling - device.bbox[3])
+        low, left, right = gate_row(self.draw, row, range(len(row.gates)), "bottom")
+        drains = [i for i in range(len(row.stripes)) if i % 2]
+        join_stripes(self.draw, row, drains, low)
+        xs = [left, right] + [row.stripes[i][k] for i in drains for k in (0, 2)]
+        self.draw.rect("metal1", min(xs), low - BAR // 2, max(xs), low + BAR // 2)
+        for net, y in zip(("vss", "ibias"), bus_heights(row, 2)):
+            self.link(net, y, *stripe_bus(self.draw, row, [i for i in range(len(row.stripes)) if i % 2 == (net == "ibias")], y))
+        return low - BAR // 2 - ROW_GAP
+
+    def tie(self, ceiling):
+        device = self.devices[f"{self.name}_tap"]
+        width = device.active[2] - device.active[0]
+        row = self.place(device.name, snap(-width / 2) - device.active[0], ceiling - device.bbox[3])
+        self.taps.setdefault("vss", []).append((row.metal1[1], row.metal1[3], row.metal1[2]))
+
+    # CHANNELS
+    def channels(self):
+        (low, _), (high, _) = self.cell.bounding_box()
+        x_low, x_high = snap(low * 1000) - RING_CLEAR, snap(high * 1000, up=True) + RING_CLEAR
+        trunks = {}
+        for nets, edge, step in ((("tail", "outn", "ibias"), x_low, -1), (("vss", "outp"), x_high, 1)):
+            for k, net in enumerate(nets):
+                near = edge + step * k * (TRUNK + TRUNK_GAP)
+                trunks[net] = (min(near, near + step * TRUNK), max(near, near + step * TRUNK))
+
+        # the ring joins vss along its lower side
+        outer = self.ring_outer
+        self.taps.setdefault("vss", []).append((outer[1], outer[1] + RING, outer[2]))
+
+        for net, (x0, x1) in trunks.items():
+            ends = []
+            for y, start, end in self.links.get(net, []):
+                self.draw.rect("metal2", min(start, x0), y - BAR // 2, max(end, x1), y + BAR // 2)
+                self.draw.via1((x0 + x1) // 2, y)
+                ends.append(y)
+            for y0, y1, x in self.taps.get(net, []):
+                self.draw.rect("metal1", min(x, x0), y0, max(x, x1), y1)
+                ends += [y0 + BAR // 2, y1 - BAR // 2]
+            if not ends:
+                raise LayoutError(f"net {net} has a trunk but nothing to join")
+            low, high = min(ends) - BAR // 2 - 100, max(ends) + BAR // 2 + 100
+            self.draw.rect("metal1", x0, low, x1, high)
+            self.marks[net] = ("metal1", (x0 + x1) // 2, (low + high) // 2)
+
+        # inputs leave on Metal2 to the block's edge
+        edge_low = min(x for x, _ in trunks.values())
+        edge_high = max(x for _, x in trunks.values())
+        for net, y, x, side in self.stubs:
+            end = edge_low if side == "left" else edge_high
+            self.draw.rect("metal2", min(x, end), y - BAR // 2, max(x, end), y + BAR // 2)
+            self.marks[net] = ("metal2", end + (BAR if side == "left" else -BAR), y)
+
+    # PORTS
+    def labels(self):
+        missing = [net for net in PORTS if net not in self.marks]
+        if missing:
+            raise LayoutError(f"no shape to label for port {', '.join(missing)}")
+        for net in PORTS:
+            layer, x, y = self.marks[net]
+            self.draw.label(layer, net, x, y)
+
+    def build(self):
+        self.pair()
+        self.loads(self.ring_outer[3] + PSD_OVER + ROW_GAP)
+        floor = self.tail(self.ring_outer[1] - PSD_OVER - ROW_GAP)
+        floor = self.mirror(floor)
+        self.tie(floor)
+        self.channels()
+        self.labels()
+        return self.cell
+
+
+def generate(design_path, devices_gds, output_gds):
+    block = design.load(design_path)
+    devices = load_devices(block, devices_gds)
+    top = Block(block, devices).build()
+
+    library = gdstk.Library(name=block["block"], unit=1e-6, precision=1e-9)
+    for device in devices.values():
+        library.add(device.cell, *device.cell.dependencies(True))
+    library.add(top)
+    output_gds = Path(output_gds)
+    output_gds.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output_gds))
+    return top
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m siegm.layout.input_pair", description="Place and route the input pair from its device cells.")
+    parser.add_argument("design", help="design/input_pair.toml")
+    parser.add_argument("devices", help="device GDS from siegm.layout.pcells, with its .json beside it")
+    parser.add_argument("output", help="GDS to write, top cell input_pair")
+    args = parser.parse_args(argv)
+    try:
+        generate(args.design, args.devices, args.output)
+    except (design.DesignError, plan.PlanError, LayoutError) as err:
+        print(f"siegm.layout.input_pair: {err}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

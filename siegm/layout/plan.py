@@ -1,0 +1,94 @@
+import math
+from dataclasses import dataclass, field
+
+from siegm import design
+
+GRID_NM = 5
+GATE_PITCH_EXTRA_NM = 380  # one contact and two contact-to-gate spaces in the kit's nmos PCell
+ROW_ENDS_NM = 300  # outer contact and Activ enclosure at both ends of a row
+TAIL_ROW_MIN_UM = 12.0
+TAP_LENGTH_UM = 0.78
+
+
+class PlanError(ValueError):
+    """Sizes that the kit's PCells would draw wrongly."""
+
+
+@dataclass
+class DeviceCell:
+    name: str
+    pcell: str  # nmos or ptap1
+    group: str
+    params: dict = field(default_factory=dict)
+    fingers: int = 1
+
+
+def nm(um):
+    return round(um * 1000)
+
+
+def _length(um):
+    return f"{nm(um) / 1000:g}u"
+
+
+def finger_nm(block, group):
+    """The finger width of a group in nm, refused where the PCell would round or lose its contacts."""
+    section = block[group]
+    width = nm(section["w_um"] / section["fingers"])
+    if abs(width - section["w_um"] / section["fingers"] * 1000) > 0.01:
+        raise PlanError(f"[{group}] finger width {section['w_um'] / section['fingers']:g} um is not a whole number of nm")
+    if width % GRID_NM:
+        raise PlanError(f"[{group}] finger width {width / 1000:g} um is off the kit's 5 nm grid")
+    if width < 300 and width % 10:
+        raise PlanError(f"[{group}] finger width {width / 1000:g} um is under 0.3 um and no multiple of 10 nm, so the PCell draws no contacts")
+    if nm(section["l_um"]) % GRID_NM:
+        raise PlanError(f"[{group}] l_um {section['l_um']:g} is off the kit's 5 nm grid")
+    if section["device"] != "sg13_lv_nmos":
+        raise PlanError(f"[{group}] device {section['device']} has no layout yet; only sg13_lv_nmos is drawn")
+    return width
+
+
+def row_width_nm(block, group, fingers):
+    return fingers * (nm(block[group]["l_um"]) + GATE_PITCH_EXTRA_NM) + ROW_ENDS_NM
+
+
+def tail_rows(block):
+    """Finger counts of the tail's rows, as even as the total allows, each row no wider than the pair's block."""
+    fingers = block["tail"]["fingers"]
+    pair = 2 * block["pair"]["fingers"]
+    widest = max(row_width_nm(block, "pair", pair + 2) + 2 * 210, nm(TAIL_ROW_MIN_UM))
+    per_row = max(1, (widest - ROW_ENDS_NM) // (nm(block["tail"]["l_um"]) + GATE_PITCH_EXTRA_NM))
+    count = math.ceil(fingers / per_row)
+    base, extra = divmod(fingers, count)
+    return [base + 1] * extra + [base] * (count - extra)
+
+
+def _nmos(block, name, group, fingers):
+    width = finger_nm(block, group) * fingers
+    params = {"w": f"{width / 1000:g}u", "l": _length(block[group]["l_um"]), "ng": str(fingers)}
+    return DeviceCell(name, "nmos", group, params, fingers)
+
+
+def cells(block):
+    """Every device cell that the layout of the block places, keyed by cell name."""
+    name = block["block"]
+    found = [
+        _nmos(block, f"{name}_pair", "pair", 2 * block["pair"]["fingers"]),
+        _nmos(block, f"{name}_dummy", "pair", 1),
+        _nmos(block, f"{name}_load", "load", block["load"]["fingers"]),
+        _nmos(block, f"{name}_mirror", "mirror", block["mirror"]["fingers"]),
+    ]
+    for fingers in sorted(set(tail_rows(block)), reverse=True):
+        found.append(_nmos(block, f"{name}_tail{fingers}", "tail", fingers))
+
+    # TIE
+    tap = max(row_width_nm(block, "tail", count) for count in tail_rows(block))
+    tap -= tap % GRID_NM
+    found.append(DeviceCell(f"{name}_tap", "ptap1", "tap", {"w": f"{tap / 1000:g}u", "l": _length(TAP_LENGTH_UM)}))
+    return {cell.name: cell for cell in found}
+
+
+def sizes(block):
+    """The design's device sizes, as recorded beside the device cells."""
+    return {group: {key: block[group][key] for key in ("device", "w_um", "l_um", "fingers")}
+            for group in design.BLOCKS[block["block"]]["groups"]}

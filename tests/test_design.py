@@ -1,0 +1,60 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from siegm import design
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "design"
+
+
+def test_design_file_of_the_block_loads():
+    data = design.load(ROOT / "design" / "input_pair.toml")
+    assert data["block"] == "input_pair"
+    assert data["pair"]["device"] == "sg13_lv_nmos"
+    assert data["load"]["l_um"] > 0
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(design.DesignError, match="no such design file"):
+        design.load(tmp_path / "absent.toml")
+
+
+def test_missing_key_is_refused():
+    with pytest.raises(design.DesignError, match=r"\[pair\] missing key 'l_um'"):
+        design.load(CASES / "missing_key.toml")
+
+
+def test_garbled_value_is_refused():
+    with pytest.raises(design.DesignError, match=r"\[load\] w_um = '3.2u' is not a float"):
+        design.load(CASES / "garbled_value.toml")
+
+
+def test_broken_toml_is_refused():
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.load(CASES / "broken_toml.toml")
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(design.DesignError, match="nokit_nmos"):
+        design.load(CASES / "wrong_kit.toml")
+
+
+def test_length_just_below_the_kit_minimum_is_refused(tmp_path):
+    text = (CASES / "valid.toml").read_text()
+    path = tmp_path / "short.toml"
+    path.write_text(text.replace("l_um = 0.44", "l_um = 0.129", 1))
+    with pytest.raises(design.DesignError, match="below the kit's 0.13 um"):
+        design.load(path)
+    path.write_text(text.replace("l_um = 0.44", "l_um = 0.13", 1))
+    assert design.load(path)["load"]["l_um"] == 0.13
+
+
+def test_refused_file_is_left_as_it_was(tmp_path):
+    path = tmp_path / "garbled.toml"
+    shutil.copy(CASES / "garbled_value.toml", path)
+    before = path.read_bytes()
+    with pytest.raises(design.DesignError):
+        design.load(path)
+    assert path.read_bytes() == before

@@ -1,0 +1,43 @@
+# siegm
+
+siegm designs the readout blocks of an electromechanical delta-sigma accelerometer on IHP SG13G2 at 1.2 V. It has two parts that share one design file per block:
+
+- a sizing tool in Python (package `siegm`), which renders the blocks' netlists from their design files and runs the studies behind their sizes;
+- the blocks themselves, each with a schematic, a layout drawn from kit PCells, ngspice testbenches and a sign-off configuration.
+
+| block | state |
+|---|---|
+| input_pair | NMOS differential pair with diode-connected NMOS loads and a mirrored tail, the capacitance-matched input stage of the capacitive front end. Drawn, extracted and judged at nine corners. |
+| miller_ota, sc_integrator | the switched-capacitor loop-filter integrator. Specified, not built yet. |
+
+The input pair is described in doc/input_pair.md, the review of the architecture in doc/design_review.rst and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
+
+## Use
+
+    make          # netlists, layouts and both sign-off runs
+    make test     # pytest
+
+On a fresh machine each of the two installs the Python package with its test extras first. The kit (IHP SG13G2 under `$PDK_ROOT`, default /opt/pdk), ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen are taken from the machine; `.ci/run` installs any of the system tools that is missing.
+
+`make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the design machines. It judges DRC, LVS, extraction and every row of the specification over corners on the extracted netlist:
+
+    signoff run signoff/input_pair.toml
+    signoff run signoff/sc_integrator.toml
+
+Only SIGNOFF PASS, the last line of a run, is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list, and is not signed off.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| siegm/ | the Python package: design-file reader, netlist renderer, layout generators, studies |
+| design/ | one TOML design file per block, the single source of device sizes |
+| cells/ | schematic netlists rendered from design/, committed |
+| benches/ | ngspice testbenches, one folder per block |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest; tests/cases holds our own inputs, tests/fixtures files taken from elsewhere |
+| doc/ | design notes, design review, CI budget |
