@@ -41,13 +41,14 @@ a rendered schematic, a layout and three ngspice benches:
 The command ``signoff run signoff/input_pair.toml`` runs DRC, LVS and
 extraction, and judges every row at nine corners on the extracted netlist.
 
-The input_pair gain row (3.0 to 5.0 V/V) is not met. With the inputs at
-0.75 V the drain-source voltage of the pair sits near its saturation voltage,
-so gds1 is about half of gm3. The best loaded gain found in the recorded
-sweeps was about 2.9 V/V at tt and 27 C, with NMOS or PMOS diode loads, and
-below 2.4 V/V once the noise and capacitance rows are held as well. The row
-stays open as the pending row input_pair:spec:gain with its best figure, and
-the input_pair design note records the attempts.
+The input_pair rows are met on the extracted netlist at the nine corners. The
+gain row (3.0 to 5.0 V/V) was out of reach with diode loads alone: with the
+inputs at 0.75 V the pair's drain-source voltage sits near its saturation
+voltage, so gds1 is a large part of the load conductance, and three recorded
+sweeps gave at most 2.26 V/V at the worst corner with the other rows met. A
+review of that result showed a PMOS current source in parallel with each load,
+and with it the block reaches 3.23 V/V at the worst corner. The input_pair
+design note records the attempts and the sizes.
 
 Nothing else is built yet. This includes miller_ota, sc_integrator, the sizing
 tool (tables, lookup, equations, optimiser and proofs), the behavioural loop,
@@ -154,10 +155,10 @@ Findings
      - Size to the loaded gain (gm1/gm3 about 4.3 to 5) with a VSB axis in the
        tables, with PMOS diode loads as the alternative. Recheck the pair Vds
        at ss -40 C with the inputs at 0.75 V.
-     - The gain row at nine corners after extraction, which runs now and
-       fails. step 4: the tool's loaded-gain prediction against ngspice within
-       15 %.
-     - open (unmet, pending row input_pair:spec:gain)
+     - The gain row at nine corners after extraction, which runs now and is
+       met (3.23 V/V at ff 85 C). step 4: the tool's loaded-gain prediction
+       against ngspice within 15 %.
+     - covered (gain row), open (not built yet) for the tool's prediction
    * - 4
      - eta and W_opt leave out the Miller part of Cgd.
      - medium
@@ -303,3 +304,137 @@ Findings
        step.vocm_err_mv within 20 mV in magnitude.
      - open (not built yet), pending rows sc_integrator:spec:output_cm and
        integrator:netlist:cmfb_law
+
+Review of the input_pair changes
+--------------------------------
+
+While input_pair was sized, two changes to its architecture were reviewed by
+reviewers who had no part in the design and saw only the specification and
+the changed description of the block. They worked by hand calculation and
+their own short ngspice runs on the schematic.
+
+The first review looked at loads 2 um long in place of twice the pair length,
+and at the gain row declared out of reach. It showed that the row could be
+met, and the project took its fix. The second review looked at the block with
+that fix. Its findings are in the rows B-1 onwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - A-1
+     - The gain row fails at all nine corners, and it can be met.
+     - high
+     - With diode loads alone the reviewer reproduced 2.26 to 2.44 V/V on
+       the schematic (gm1 2.63 mS against gm3 + gmb3 0.86 mS and gds1
+       0.23 mS at tt 27 C). Longer pairs were worse.
+     - A PMOS current source in parallel with each load takes about half the
+       pair current past it, which lowers gm3 without losing output headroom.
+       The reviewer's sizes gave 3.15 to 3.41 V/V with every other row met.
+     - The gain row at nine corners after extraction.
+     - fixed, bleed taken with a 16 um source
+   * - A-2
+     - Pair headroom at 85 C is thin under a carrier.
+     - medium
+     - With diode loads alone the pair margin above Vdsat was 33 mV at ff
+       85 C at rest and -28 mV with a +50 mV differential input, where the
+       gain compressed to 2.17 V/V.
+     - The bleed raises the output common mode, which widens the window.
+     - The carrier deck at nine corners (least pair margin 32 mV at ff 85 C
+       at +-50 mV) and tests/test_input_pair_margins.py at ff 85 C and
+       ss -40 C.
+     - fixed
+   * - A-3
+     - The lower bound on the input common mode is optimistic.
+     - low
+     - At 0.60 V and ss -40 C the tail is 20 mV into triode, because the
+       pair Vgs is about 0.47 V there. The reviewer puts the bound near
+       0.63 V.
+     - None needed at the testbench's 0.75 V. The bound is recorded in the
+       input_pair design note.
+     - The operating-point deck at ss -40 C (tail Vds 0.219 V against a Vdsat
+       of 0.125 V at 0.75 V).
+     - noted
+   * - A-4
+     - The input capacitance per side depends on the carrier.
+     - low
+     - At ss -40 C with +50 mV differential input, cin_ratio was 0.66 on inp
+       and 0.88 on inn against 0.79 at rest, because the tail node follows
+       the stronger side. Both stay inside the row.
+     - None. The row is defined at small signal.
+     - Not covered by a run of ours. The capacitance_match row is read at
+       rest.
+     - open, small-signal row only
+   * - A-5
+     - The input capacitance is sensitive to gate-to-drain wiring.
+     - medium
+     - The Miller part is about two thirds of the pin capacitance, so each
+       fF of gate-to-drain coupling counts three to four times. The margin to
+       the row was about 24 fF before extraction.
+     - Keep the gate routing off the drain metal.
+     - The capacitance_match row at nine corners after extraction.
+     - covered
+   * - B-1
+     - The stage is not linear over a +-50 mV differential input.
+     - high
+     - The loads carry 57 to 79 uA, and +-50 mV moves about 60 uA between the
+       pair devices. At ss -40 C and 0.75 V the low-side load fell to 11.7 uA,
+       the gain at the peak rose to 4.93 V/V and the capacitance of that side
+       to 1.28 times 140 fF (1.42 at an input common mode of 0.70 V). With
+       3 sigma mismatch the load can turn off.
+     - State the input range as +-20 mV differential, which with a 3 sigma
+       offset of about 9 mV keeps the stage within +-30 mV (the reviewer's
+       worst case there: capacitance ratio 0.995, load 26 uA). A wider range
+       needs a new row and another load.
+     - The carrier deck swept to +-30 mV at nine corners and
+       tests/test_input_pair_margins.py. The capacitance at the peak is not
+       measured by a run of ours.
+     - open, range stated in the input_pair design note
+   * - B-2
+     - The tail runs 12 % low at ss -40 C, which raises the bleed fraction.
+     - medium
+     - XM5 sits at 0.22 V of Vds against 0.42 V on XM6, so the tail gives
+       264 uA for 300 uA and the bleed fraction drifts from 0.50 (ff 85 C)
+       to 0.54 (ss -40 C).
+     - XM5, XM6 and XM7 at L = 2 um with twice the width. The reviewer's run
+       gave a 273 uA tail with every row held.
+     - The supply and gain rows at nine corners.
+     - open, not taken: at 2 um the tail rows grew the block from 911 to
+       1950 um2 and broke the latch-up rule LU.b, while every row holds
+       at 1 um
+   * - B-3
+     - At an input common mode of 0.80 V the pair loses saturation at
+       ff 85 C.
+     - low
+     - Pair margin -12 mV at the +50 mV peak. The gain holds at 3.12 V/V, and
+       the reviewer's Monte Carlo gives mean - 3 sigma of 3.04 V/V.
+     - None at the testbench's 0.75 V. Later changes must not lower the
+       outputs or raise the tail node.
+     - Not covered by a run of ours. The testbenches hold 0.75 V.
+     - noted
+   * - B-4
+     - The bleed devices have thin headroom at the peak.
+     - low
+     - Least Vsd margin of XM9 and XM10 26 mV at ff 85 C, 0.70 V and +50 mV.
+     - Keep the outputs from rising. Wider bleed devices cost noise.
+     - The operating-point deck at rest (at least 0.13 V of margin).
+     - noted
+   * - B-5
+     - Noise rises at the carrier peak.
+     - low
+     - 9.47 to 9.69 nV/rtHz at +50 mV (ss 85 C, and ss -40 C at 0.70 V),
+       against 8.56 at rest.
+     - Covered by the +-20 mV input range of B-1.
+     - The noise row at rest only.
+     - noted
+
+The second review found no start-up or zero-current state. Without ibias the
+supply current is under 1.3 uA and the outputs sit near 1.04 V, and the bias
+chain has no loop, so its operating point is unique.

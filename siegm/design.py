@@ -10,7 +10,7 @@ DEVICE_KEYS = {"device": str, "w_um": float, "l_um": float, "fingers": int}
 BLOCKS = {
     "input_pair": {
         "bias": {"vdd": float, "ibias_ua": float, "input_cm": float},
-        "groups": ("pair", "load", "tail", "mirror"),
+        "groups": ("pair", "load", "tail", "mirror", "bleed", "bleed_mirror", "bleed_bias"),
     },
 }
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -44,10 +45,10 @@ def test_unknown_device_is_refused():
 def test_length_just_below_the_kit_minimum_is_refused(tmp_path):
     text = (CASES / "valid.toml").read_text()
     path = tmp_path / "short.toml"
-    path.write_text(text.replace("l_um = 0.44", "l_um = 0.129", 1))
-    with pytest.raises(design.DesignError, match="below the kit's 0.13 um"):
+    path.write_text(re.sub(r"(\[load\]\n.*\n.*\n)l_um = .*", r"\1l_um = 0.129", text))
+    with pytest.raises(design.DesignError, match=r"\[load\] l_um 0.129 is below the kit's 0.13 um"):
         design.load(path)
-    path.write_text(text.replace("l_um = 0.44", "l_um = 0.13", 1))
+    path.write_text(re.sub(r"(\[load\]\n.*\n.*\n)l_um = .*", r"\1l_um = 0.13", text))
     assert design.load(path)["load"]["l_um"] == 0.13
 
 
@@ -58,3 +59,13 @@ def test_refused_file_is_left_as_it_was(tmp_path):
     with pytest.raises(design.DesignError):
         design.load(path)
     assert path.read_bytes() == before
+
+
+def test_finger_just_below_the_kit_minimum_is_refused(tmp_path):
+    text = (CASES / "valid.toml").read_text()
+    path = tmp_path / "narrow.toml"
+    path.write_text(re.sub(r"(\[mirror\]\n.*\n)w_um = .*", r"\1w_um = 0.149", text))
+    with pytest.raises(design.DesignError, match=r"\[mirror\] finger width 0.149 um is below"):
+        design.load(path)
+    path.write_text(re.sub(r"(\[mirror\]\n.*\n)w_um = .*", r"\1w_um = 0.15", text))
+    assert design.load(path)["mirror"]["w_um"] == 0.15

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "input_pair.toml"
 PORTS = ("inp", "inn", "outp", "outn", "ibias", "vdd", "vss")
 METAL_LABELS = {(8, 25): (8, 0), (10, 25): (10, 0)}  # label purpose -> drawing
+ACTIV, NWELL = (1, 0), (31, 0)
+NW_C, NW_E = 0.31, 0.24  # NWell enclosure of P+Activ and of the well tie
 
 
 # KIT
@@ -29,13 +31,25 @@ def kit_environment():
     return python, os.environ | {"KLAYOUT_PATH": klayout, "PYTHONPATH": str(ROOT)}
 
 
-def make_devices(design_path, gds_path):
+def run_pcells(design_path, gds_path):
     python, environment = kit_environment()
-    done = subprocess.run([python, "-m", "siegm.layout.pcells", str(design_path), str(gds_path)],
+    return subprocess.run([python, "-m", "siegm.layout.pcells", str(design_path), str(gds_path)],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def make_devices(design_path, gds_path):
+    done = run_pcells(design_path, gds_path)
     if done.returncode:
         pytest.fail(f"siegm.layout.pcells failed ({done.returncode}):\n{done.stderr}")
     return gds_path
+
+
+def write_design(block, path):
+    lines = [f"block = {json.dumps(block['block'])}"]
+    for section in ("bias", *design.BLOCKS["input_pair"]["groups"]):
+        lines += [f"[{section}]"] + [f"{key} = {json.dumps(value)}" for key, value in block[section].items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 @pytest.fixture(scope="module")
@@ -80,11 +94,7 @@ def test_other_sizes_build(tmp_path):
     block["pair"] |= {"fingers": 3, "w_um": 6.0, "l_um": 0.13}
     block["tail"] |= {"fingers": 31, "w_um": 62.0}
     block["load"] |= {"fingers": 3, "w_um": 4.5}
-    other = tmp_path / "input_pair.toml"
-    lines = [f"block = {json.dumps(block['block'])}"]
-    for section in ("bias", *design.BLOCKS["input_pair"]["groups"]):
-        lines += [f"[{section}]"] + [f"{key} = {json.dumps(value)}" for key, value in block[section].items()]
-    other.write_text("\n".join(lines) + "\n")
+    other = write_design(block, tmp_path / "input_pair.toml")
 
     devices = make_devices(other, tmp_path / "input_pair_devices.gds")
     input_pair.generate(other, devices, tmp_path / "input_pair.gds")
@@ -97,9 +107,48 @@ def test_devices_json_has_terminals(devices):
     wanted = plan.cells(design.load(DESIGN))
     assert set(record["cells"]) == set(wanted)
     for name, cell in record["cells"].items():
-        if cell["pcell"] == "nmos":
+        if cell["pcell"] in ("nmos", "pmos"):
             assert len(cell["fingers"]) == wanted[name].fingers
             assert all(set(finger) == {"source", "gate", "drain"} for finger in cell["fingers"])
+
+
+def references(library, pcell):
+    """The top cell's references to device cells drawn from the given PCell."""
+    wanted = {name for name, cell in plan.cells(design.load(DESIGN)).items() if cell.pcell == pcell}
+    (top,) = library.top_level()
+    return [reference for reference in top.references if reference.cell.name in wanted]
+
+
+def activ_box(reference):
+    """The Activ extent of a placed device cell in um, as (x0, y0, x1, y1)."""
+    corners = [corner for polygon in reference.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]) for corner in polygon.bounding_box()]
+    return min(x for x, _ in corners), min(y for _, y in corners), max(x for x, _ in corners), max(y for _, y in corners)
+
+
+def test_pmos_devices_sit_inside_one_nwell_with_its_tie(layout):
+    (top,) = layout.top_level()
+    flat = top.copy("flat").flatten()
+    wells = gdstk.boolean([polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == NWELL], [], "or")
+    pmos, ties = references(layout, "pmos"), references(layout, "ntap1")
+    assert len(pmos) == 3 and len(ties) == 1
+
+    holders = set()
+    for reference, margin in [(device, NW_C) for device in pmos] + [(tie, NW_E) for tie in ties]:
+        x0, y0, x1, y1 = activ_box(reference)
+        box = gdstk.rectangle((x0 - margin, y0 - margin), (x1 + margin, y1 + margin))
+        inside = [index for index, well in enumerate(wells) if not gdstk.boolean(box, well, "not")]
+        assert inside, f"{reference.cell.name} at {reference.origin} is not {margin} um inside an NWell"
+        holders.update(inside)
+    assert len(holders) == 1, "the PMOS devices and their well tie are in separate NWells"
+
+
+def test_bleed_sources_are_mirrored(layout):
+    sources = [reference for reference in references(layout, "pmos") if reference.cell.name.endswith("_bleed")]
+    boxes = sorted(activ_box(reference) for reference in sources)
+    assert len(boxes) == 2
+    (left_x0, left_y0, left_x1, left_y1), (right_x0, right_y0, right_x1, right_y1) = boxes
+    assert (left_y0, left_y1) == pytest.approx((right_y0, right_y1))
+    assert (left_x0, left_x1) == pytest.approx((-right_x1, -right_x0))
 
 
 def test_pair_order_is_common_centroid():
@@ -111,6 +160,33 @@ def test_pair_order_is_common_centroid():
 
 
 # ERRORS
+@pytest.mark.parametrize("group, device", [("bleed", "sg13_lv_nmos"), ("bleed_mirror", "sg13_lv_nmos"),
+                                           ("bleed_bias", "sg13_lv_pmos"), ("pair", "sg13_lv_pmos"), ("bleed", "sg13_hv_pmos")])
+def test_device_of_another_type_is_refused(group, device):
+    block = design.load(DESIGN)
+    block[group]["device"] = device
+    with pytest.raises(plan.PlanError, match=rf"\[{group}\] device {device} is not drawn"):
+        plan.cells(block)
+
+
+def test_nmos_bleed_design_is_refused_by_the_command(tmp_path):
+    block = design.load(DESIGN)
+    block["bleed"]["device"] = "sg13_lv_nmos"
+    done = run_pcells(write_design(block, tmp_path / "input_pair.toml"), tmp_path / "devices.gds")
+    assert done.returncode == 2
+    assert "[bleed] device sg13_lv_nmos is not drawn; the layout places sg13_lv_pmos here" in done.stderr
+    assert "Traceback" not in done.stderr and not (tmp_path / "devices.gds").exists()
+
+
+def test_unknown_bleed_device_is_refused_by_the_command(tmp_path):
+    block = design.load(DESIGN)
+    block["bleed"]["device"] = "sg13_hv_pmos"
+    done = run_pcells(write_design(block, tmp_path / "input_pair.toml"), tmp_path / "devices.gds")
+    assert done.returncode == 2
+    assert "[bleed] device 'sg13_hv_pmos' is not one of" in done.stderr
+    assert "Traceback" not in done.stderr and not (tmp_path / "devices.gds").exists()
+
+
 @pytest.fixture
 def copied(devices, tmp_path):
     gds = tmp_path / "input_pair_devices.gds"

@@ -1,4 +1,4 @@
-input_pair operating point of the pair and load
+input_pair operating point of the pair, load and bleed
 * Design-note deck, not a sign-off bench: it prints the small-signal
 * parameters that the hand calculation in the input_pair design note uses.
 vdd vdd 0 {vdd}
@@ -24,6 +24,11 @@ let gm3 = @n.xdut.xm3.nsg13_lv_nmos[gm]
 let gmb3 = @n.xdut.xm3.nsg13_lv_nmos[gmb]
 let gds3 = @n.xdut.xm3.nsg13_lv_nmos[gds]
 let vgs3 = @n.xdut.xm3.nsg13_lv_nmos[vgs]
+let id3 = @n.xdut.xm3.nsg13_lv_nmos[ids]
+let id9 = abs(@n.xdut.xm9.nsg13_lv_pmos[ids])
+let gds9 = @n.xdut.xm9.nsg13_lv_pmos[gds]
+let vsd9 = abs(@n.xdut.xm9.nsg13_lv_pmos[vds])
+let vsdsat9 = abs(@n.xdut.xm9.nsg13_lv_pmos[vdss])
 let vds5 = @n.xdut.xm5.nsg13_lv_nmos[vds]
 let vdsat5 = @n.xdut.xm5.nsg13_lv_nmos[vdss]
 echo "vout = $&vout"
@@ -40,6 +45,11 @@ echo "gm3 = $&gm3"
 echo "gmb3 = $&gmb3"
 echo "gds3 = $&gds3"
 echo "vgs3 = $&vgs3"
+echo "id3 = $&id3"
+echo "id9 = $&id9"
+echo "gds9 = $&gds9"
+echo "vsd9 = $&vsd9"
+echo "vsdsat9 = $&vsdsat9"
 echo "vds5 = $&vds5"
 echo "vdsat5 = $&vdsat5"
 .endc

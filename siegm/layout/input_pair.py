@@ -10,7 +10,7 @@ from siegm import design
 from siegm.layout import plan
 
 LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
     "via1": (19, 0), "metal2": (10, 0), "metal1.label": (8, 25), "metal2.label": (10, 25),
 }
 PORTS = ("inp", "inn", "outp", "outn", "ibias", "vdd", "vss")
@@ -26,6 +26,7 @@ PAD_LAP = 10  # pad overlap onto the gate's end
 BAR = 290  # gate bus, M2 bus and via landings: Via1 plus 50 on every side
 VIA = 190
 M1_GAP = 250  # M1.b, or M1.e next to a wide line
+POLY_GAP = 200  # Gat.b
 ACTIV_GAP = 210  # Act.b, pair to dummy
 ROW_GAP = 400
 LOAD_GAP = 600
@@ -37,6 +38,11 @@ M2_SPACE = 210  # M2.b
 TRUNK = 400
 TRUNK_GAP = 350
 VIA_REACH = 340  # gate bus run past its last pad to carry the Via1 to Metal2
+MIRROR_GAP = 420
+NWELL_OVER = 310  # NW.c
+WELL_TIE_GAP = 400  # pSD.d1 from the bleed mirror's pSD, which reaches 300 past its Activ
+NBL_CLEAR = 1240  # NBL.e from the loads' N+Activ to the well tie's nBuLay, which reaches 240 past its Activ
+MOS = ("nmos", "pmos")
 
 
 class LayoutError(RuntimeError):
@@ -99,7 +105,7 @@ class Device:
         self.stripes = [_nm(box) for box in entry.get("stripes", [])]
         self.gates = [_nm(box) for box in entry.get("gates", [])]
         self.metal1 = _nm(entry["metal1"]) if "metal1" in entry else None
-        if entry["pcell"] == "nmos" and len(self.stripes) != len(self.gates) + 1:
+        if entry["pcell"] in MOS and len(self.stripes) != len(self.gates) + 1:
             raise ValueError(f"{len(self.gates)} gates but {len(self.stripes)} stripes")
 
 
@@ -153,14 +159,19 @@ def centre(box):
     return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
 
 
-def gate_row(drawing, row, gates, side):
-    """Poly pads with contacts on the given gates of a row, on one side. Returns the y of their Metal1 bus and its x span."""
+def gate_height(row, side):
+    """The closest y to a row, on one side, of a Metal1 gate bus over contacted poly pads."""
     active, stripe_low, stripe_high = row.active, min(s[1] for s in row.stripes), max(s[3] for s in row.stripes)
     poly_low, poly_high = min(g[1] for g in row.gates), max(g[3] for g in row.gates)
     if side == "bottom":
-        y = snap(min(active[1] - CONT_ACTIV - CONT // 2, poly_low + PAD_LAP - POLY_CONT - CONT // 2, stripe_low - M1_GAP - BAR // 2))
-    else:
-        y = snap(max(active[3] + CONT_ACTIV + CONT // 2, poly_high - PAD_LAP + POLY_CONT + CONT // 2, stripe_high + M1_GAP + BAR // 2), up=True)
+        return snap(min(active[1] - CONT_ACTIV - CONT // 2, poly_low + PAD_LAP - POLY_CONT - CONT // 2, stripe_low - M1_GAP - BAR // 2))
+    return snap(max(active[3] + CONT_ACTIV + CONT // 2, poly_high - PAD_LAP + POLY_CONT + CONT // 2, stripe_high + M1_GAP + BAR // 2), up=True)
+
+
+def gate_row(drawing, row, gates, side, y=None):
+    """Poly pads with contacts on the given gates of a row, on one side. Returns the y of their Metal1 bus and its x span."""
+    if y is None:
+        y = gate_height(row, side)
 
     left = right = None
     for index in gates:
@@ -223,6 +234,8 @@ class Block:
         self.stubs = []  # (net, y, x, side) Metal2 runs out to the block's edge
         self.marks = {}  # net -> label place
         self.ring_outer = None
+        self.vdd_bar = None  # (y, x0, x1) of the Metal1 bar over the loads
+        self.load_top = None  # top of the loads' Activ
 
     def place(self, name, x, y, mirror=False):
         placed = Placed(self.devices[name], x, y, mirror)
@@ -268,7 +281,9 @@ class Block:
         gate_row(self.draw, right, [0], "bottom")
 
         # drains and sources
-        order = ["outn", "tail", "outp"]
+        # outp runs next to the inp pads and outn next to the inn pads. Coupling from a gate to its own drain
+        # is multiplied by the gain at the input, and to the other drain it is subtracted.
+        order = ["outp", "tail", "outn"]
         for net, y in zip(order, bus_heights(row, len(order))):
             self.link(net, y, *stripe_bus(self.draw, row, [i for i, n in enumerate(nets) if n == net], y))
 
@@ -327,6 +342,60 @@ class Block:
             self.link(net, height, *stripe_bus(self.draw, row, sources, height))
         self.draw.rect("metal1", min(xs), top - BAR // 2, max(xs), top + BAR // 2)
         self.marks["vdd"] = ("metal1", (min(xs) + max(xs)) // 2, top)
+        self.vdd_bar = (top, min(xs), max(xs))
+        self.load_top = max(row.active[3] for row in rows)
+
+    # BLEED
+    def bleed(self):
+        source, diode, tie = (self.devices[f"{self.name}_{part}"] for part in ("bleed", "bleed_mirror", "well_tap"))
+        bar, bar_left, bar_right = self.vdd_bar
+        overhang = source.active[1] - min(gate[1] for gate in source.gates)
+
+        # clear of the vdd bar on Metal1 and of the loads' gate pads on poly
+        floor = max(bar + BAR // 2 + M1_GAP, bar + CONT // 2 + POLY_CONT + POLY_GAP + overhang)
+        top = floor + source.active[3] - source.active[1]
+
+        # diode in the middle, tops aligned, current sources mirrored about it
+        width = diode.active[2] - diode.active[0]
+        tie_width = tie.active[2] - tie.active[0]
+        gap = max(ACTIV_GAP, snap((tie_width - width) / 2 + WELL_TIE_GAP, up=True))
+        x = snap(-width / 2)
+        middle = self.place(diode.name, x - diode.active[0], top - diode.active[3])
+        left = self.place(source.name, x - gap - source.active[2], floor - source.active[1])
+        right = self.place(source.name, -left.x, left.y, mirror=True)
+
+        # well tie in the gap under the diode
+        tie_top = middle.active[1] - WELL_TIE_GAP
+        well = self.place(tie.name, snap(-tie_width / 2) - tie.active[0], tie_top - tie.active[3])
+        if well.active[1] - self.load_top < NBL_CLEAR:
+            raise LayoutError(f"{tie.name}: the well tie ends {(well.active[1] - self.load_top) / 1000:g} um above the loads, "
+                              f"under the {NBL_CLEAR / 1000:g} um that NBL.e needs; make the bleed mirror's fingers shorter")
+        self.draw.rect("metal1", well.metal1[0], bar - BAR // 2, well.metal1[2], well.metal1[3])
+        parts = (left, middle, right, well)
+        self.draw.rect("nwell", min(part.active[0] for part in parts) - NWELL_OVER, min(part.active[1] for part in parts) - NWELL_OVER,
+                       max(part.active[2] for part in parts) + NWELL_OVER, max(part.active[3] for part in parts) + NWELL_OVER)
+
+        # gates and the diode's drain on one bus, out to pbias on the right
+        rows = (left, middle, right)
+        y = max(gate_height(row, "top") for row in rows)
+        spans = [gate_row(self.draw, row, range(len(row.gates)), "top", y)[1:] for row in rows]
+        start, end = min(span[0] for span in spans), max(span[1] for span in spans) + VIA_REACH
+        self.draw.rect("metal1", start, y - BAR // 2, end, y + BAR // 2)
+        self.draw.via1(end - BAR // 2, y)
+        self.link("pbias", y, end - BAR, end)
+        join_stripes(self.draw, middle, [1], y)
+
+        # sources down to the vdd bar, which is widened under the outer ones
+        join_stripes(self.draw, middle, [0], bar)
+        for row in (left, right):
+            join_stripes(self.draw, row, [i for i in range(len(row.stripes)) if i % 2 == 0], bar)
+        edges = [box[k] for row in (left, right) for box in row.stripes for k in (0, 2)]
+        self.draw.rect("metal1", min(edges + [bar_left]), bar - BAR // 2, max(edges + [bar_right]), bar + BAR // 2)
+
+        # drains low on the stripes, to keep the output trunks short
+        for row, net in ((left, "outn"), (right, "outp")):
+            height = snap(max(s[1] for s in row.stripes) + BAR // 2, up=True)
+            self.link(net, height, *stripe_bus(self.draw, row, [i for i in range(len(row.stripes)) if i % 2], height))
 
     # TAIL, MIRROR, TIE
     def tail(self, ceiling):
@@ -344,16 +413,25 @@ class Block:
         return ceiling
 
     def mirror(self, ceiling):
-        device = self.devices[f"{self.name}_mirror"]
-        width = device.active[2] - device.active[0]
+        device, copy = self.devices[f"{self.name}_mirror"], self.devices[f"{self.name}_bleed_bias"]
+        width = device.active[2] - device.active[0] + MIRROR_GAP + copy.active[2] - copy.active[0]
         row = self.place(device.name, snap(-width / 2) - device.active[0], ceiling - device.bbox[3])
-        low, left, right = gate_row(self.draw, row, range(len(row.gates)), "bottom")
+        twin = self.place(copy.name, row.active[2] + MIRROR_GAP - copy.active[0], ceiling - copy.bbox[3])
+
+        # both gates on the diode's bus, which is ibias
+        low = min(gate_height(part, "bottom") for part in (row, twin))
+        _, left, _ = gate_row(self.draw, row, range(len(row.gates)), "bottom", low)
+        _, _, right = gate_row(self.draw, twin, range(len(twin.gates)), "bottom", low)
         drains = [i for i in range(len(row.stripes)) if i % 2]
         join_stripes(self.draw, row, drains, low)
         xs = [left, right] + [row.stripes[i][k] for i in drains for k in (0, 2)]
         self.draw.rect("metal1", min(xs), low - BAR // 2, max(xs), low + BAR // 2)
-        for net, y in zip(("vss", "ibias"), bus_heights(row, 2)):
-            self.link(net, y, *stripe_bus(self.draw, row, [i for i in range(len(row.stripes)) if i % 2 == (net == "ibias")], y))
+
+        vss, drain = bus_heights(row, 2)
+        spans = [stripe_bus(self.draw, part, [i for i in range(len(part.stripes)) if i % 2 == 0], vss) for part in (row, twin)]
+        self.link("vss", vss, min(span[0] for span in spans), max(span[1] for span in spans))
+        self.link("ibias", drain, *stripe_bus(self.draw, row, drains, drain))
+        self.link("pbias", drain, *stripe_bus(self.draw, twin, [i for i in range(len(twin.stripes)) if i % 2], drain))
         return low - BAR // 2 - ROW_GAP
 
     def tie(self, ceiling):
@@ -367,7 +445,7 @@ class Block:
         (low, _), (high, _) = self.cell.bounding_box()
         x_low, x_high = snap(low * 1000) - RING_CLEAR, snap(high * 1000, up=True) + RING_CLEAR
         trunks = {}
-        for nets, edge, step in ((("tail", "outn", "ibias"), x_low, -1), (("vss", "outp"), x_high, 1)):
+        for nets, edge, step in ((("tail", "outn", "ibias"), x_low, -1), (("vss", "outp", "pbias"), x_high, 1)):
             for k, net in enumerate(nets):
                 near = edge + step * k * (TRUNK + TRUNK_GAP)
                 trunks[net] = (min(near, near + step * TRUNK), max(near, near + step * TRUNK))
@@ -411,6 +489,7 @@ class Block:
     def build(self):
         self.pair()
         self.loads(self.ring_outer[3] + PSD_OVER + ROW_GAP)
+        self.bleed()
         floor = self.tail(self.ring_outer[1] - PSD_OVER - ROW_GAP)
         floor = self.mirror(floor)
         self.tie(floor)

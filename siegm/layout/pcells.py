@@ -9,7 +9,8 @@ from siegm.layout import plan
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
-LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "metal1": (8, 0), "psd": (14, 0)}
+LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "metal1": (8, 0), "psd": (14, 0), "nwell": (31, 0)}
+IMPLANTS = {"ptap1": "psd", "ntap1": "nwell"}
 
 
 class DeviceError(RuntimeError):
@@ -39,10 +40,12 @@ def _um(layout, box):
 
 
 def _boxes(layout, cell, layer):
+    """The distinct boxes on a layer. The pmos PCell draws some of its gates twice."""
     index = layout.find_layer(*layer)
     if index is None:
         return []
-    return sorted((shape.bbox() for shape in cell.shapes(index).each() if not shape.is_text()), key=lambda box: (box.left, box.bottom))
+    boxes = {shape.bbox() for shape in cell.shapes(index).each() if not shape.is_text()}
+    return sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
 
 
 def _merged(boxes):
@@ -52,7 +55,7 @@ def _merged(boxes):
     return total
 
 
-def _nmos_terminals(layout, cell, device):
+def _mos_terminals(layout, cell, device):
     activ = _boxes(layout, cell, LAYERS["activ"])
     polys = _boxes(layout, cell, LAYERS["gatpoly"])
     metal = _boxes(layout, cell, LAYERS["metal1"])
@@ -80,11 +83,15 @@ def _nmos_terminals(layout, cell, device):
     }
 
 
-def _tap_terminals(layout, cell):
+def _tap_terminals(layout, cell, device):
+    implant = IMPLANTS[device.pcell]
+    shapes = {name: _boxes(layout, cell, LAYERS[name]) for name in ("activ", "metal1", implant)}
+    if not all(shapes.values()):
+        raise DeviceError(f"{device.name}: the PCell {device.pcell} drew no {', '.join(name for name, boxes in shapes.items() if not boxes)}")
     return {
-        "active": _um(layout, _merged(_boxes(layout, cell, LAYERS["activ"]))),
-        "metal1": _um(layout, _merged(_boxes(layout, cell, LAYERS["metal1"]))),
-        "psd": _um(layout, _merged(_boxes(layout, cell, LAYERS["psd"]))),
+        "active": _um(layout, _merged(shapes["activ"])),
+        "metal1": _um(layout, _merged(shapes["metal1"])),
+        implant: _um(layout, _merged(shapes[implant])),
     }
 
 
@@ -113,7 +120,7 @@ def build(design_path, gds_path):
 
         entry = {"pcell": device.pcell, "group": device.group, "params": device.params, "fingers": device.fingers,
                  "bbox": _um(layout, cell.bbox())}
-        entry |= _nmos_terminals(layout, cell, device) if device.pcell == "nmos" else _tap_terminals(layout, cell)
+        entry |= _tap_terminals(layout, cell, device) if device.pcell in IMPLANTS else _mos_terminals(layout, cell, device)
         record["cells"][device.name] = entry
 
     for cell in list(layout.each_cell()):

@@ -8,6 +8,16 @@ GATE_PITCH_EXTRA_NM = 380  # one contact and two contact-to-gate spaces in the k
 ROW_ENDS_NM = 300  # outer contact and Activ enclosure at both ends of a row
 TAIL_ROW_MIN_UM = 12.0
 TAP_LENGTH_UM = 0.78
+WELL_TIE_WIDTH_UM = 1.0  # for NBL.a, as the sign-off notes give it for ntap1
+WELL_TIE_MARGIN_NM = 1000  # NBL.e clearance below the well tie and pSD space above it
+WELL_TIE_MIN_NM = 780  # ntap1_minLW
+
+# Groups and the one device type that the layout draws for each.
+DEVICES = {
+    "pair": "sg13_lv_nmos", "load": "sg13_lv_nmos", "tail": "sg13_lv_nmos", "mirror": "sg13_lv_nmos",
+    "bleed": "sg13_lv_pmos", "bleed_mirror": "sg13_lv_pmos", "bleed_bias": "sg13_lv_nmos",
+}
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
 class PlanError(ValueError):
@@ -17,7 +27,7 @@ class PlanError(ValueError):
 @dataclass
 class DeviceCell:
     name: str
-    pcell: str  # nmos or ptap1
+    pcell: str  # nmos, pmos, ptap1 or ntap1
     group: str
     params: dict = field(default_factory=dict)
     fingers: int = 1
@@ -43,8 +53,11 @@ def finger_nm(block, group):
         raise PlanError(f"[{group}] finger width {width / 1000:g} um is under 0.3 um and no multiple of 10 nm, so the PCell draws no contacts")
     if nm(section["l_um"]) % GRID_NM:
         raise PlanError(f"[{group}] l_um {section['l_um']:g} is off the kit's 5 nm grid")
-    if section["device"] != "sg13_lv_nmos":
-        raise PlanError(f"[{group}] device {section['device']} has no layout yet; only sg13_lv_nmos is drawn")
+    wanted = DEVICES.get(group)
+    if wanted is None:
+        raise PlanError(f"[{group}] has no place in the layout")
+    if section["device"] != wanted:
+        raise PlanError(f"[{group}] device {section['device']} is not drawn; the layout places {wanted} here")
     return width
 
 
@@ -63,28 +76,43 @@ def tail_rows(block):
     return [base + 1] * extra + [base] * (count - extra)
 
 
-def _nmos(block, name, group, fingers):
+def _mos(block, name, group, fingers):
     width = finger_nm(block, group) * fingers
     params = {"w": f"{width / 1000:g}u", "l": _length(block[group]["l_um"]), "ng": str(fingers)}
-    return DeviceCell(name, "nmos", group, params, fingers)
+    return DeviceCell(name, PCELLS[block[group]["device"]], group, params, fingers)
+
+
+def well_tie_nm(block):
+    """Length of the ntap1 in the gap under the bleed mirror, whose fingers are shorter than those of the bleed devices."""
+    length = finger_nm(block, "bleed") - finger_nm(block, "bleed_mirror") - WELL_TIE_MARGIN_NM
+    length -= length % GRID_NM
+    if length < WELL_TIE_MIN_NM:
+        raise PlanError(f"[bleed_mirror] fingers must be at least {(WELL_TIE_MIN_NM + WELL_TIE_MARGIN_NM) / 1000:g} um "
+                        f"shorter than [bleed]'s to leave room for the well tie under them")
+    return length
 
 
 def cells(block):
     """Every device cell that the layout of the block places, keyed by cell name."""
     name = block["block"]
     found = [
-        _nmos(block, f"{name}_pair", "pair", 2 * block["pair"]["fingers"]),
-        _nmos(block, f"{name}_dummy", "pair", 1),
-        _nmos(block, f"{name}_load", "load", block["load"]["fingers"]),
-        _nmos(block, f"{name}_mirror", "mirror", block["mirror"]["fingers"]),
+        _mos(block, f"{name}_pair", "pair", 2 * block["pair"]["fingers"]),
+        _mos(block, f"{name}_dummy", "pair", 1),
+        _mos(block, f"{name}_load", "load", block["load"]["fingers"]),
+        _mos(block, f"{name}_mirror", "mirror", block["mirror"]["fingers"]),
+        _mos(block, f"{name}_bleed", "bleed", block["bleed"]["fingers"]),
+        _mos(block, f"{name}_bleed_mirror", "bleed_mirror", block["bleed_mirror"]["fingers"]),
+        _mos(block, f"{name}_bleed_bias", "bleed_bias", block["bleed_bias"]["fingers"]),
     ]
     for fingers in sorted(set(tail_rows(block)), reverse=True):
-        found.append(_nmos(block, f"{name}_tail{fingers}", "tail", fingers))
+        found.append(_mos(block, f"{name}_tail{fingers}", "tail", fingers))
 
     # TIE
     tap = max(row_width_nm(block, "tail", count) for count in tail_rows(block))
     tap -= tap % GRID_NM
     found.append(DeviceCell(f"{name}_tap", "ptap1", "tap", {"w": f"{tap / 1000:g}u", "l": _length(TAP_LENGTH_UM)}))
+    well = {"w": _length(WELL_TIE_WIDTH_UM), "l": f"{well_tie_nm(block) / 1000:g}u"}
+    found.append(DeviceCell(f"{name}_well_tap", "ntap1", "tap", well))
     return {cell.name: cell for cell in found}
 
 

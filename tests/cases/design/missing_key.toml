@@ -7,23 +7,41 @@ input_cm = 0.75
 
 [pair]
 device = "sg13_lv_nmos"
-w_um = 44.0
-fingers = 4
+w_um = 38.0
+fingers = 8
 
 [load]
 device = "sg13_lv_nmos"
-w_um = 3.2
-l_um = 0.44
-fingers = 1
+w_um = 10.0
+l_um = 2.0
+fingers = 2
 
 [tail]
 device = "sg13_lv_nmos"
-w_um = 64.0
+w_um = 120.0
 l_um = 1.0
-fingers = 32
+fingers = 30
 
 [mirror]
 device = "sg13_lv_nmos"
+w_um = 4.0
+l_um = 1.0
+fingers = 1
+
+[bleed]
+device = "sg13_lv_pmos"
+w_um = 16.0
+l_um = 2.0
+fingers = 2
+
+[bleed_mirror]
+device = "sg13_lv_pmos"
 w_um = 2.0
+l_um = 2.0
+fingers = 1
+
+[bleed_bias]
+device = "sg13_lv_nmos"
+w_um = 4.0
 l_um = 1.0
 fingers = 1
