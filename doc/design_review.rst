@@ -308,10 +308,10 @@ Findings
 Review of the input_pair changes
 --------------------------------
 
-While input_pair was sized, two changes to its architecture were reviewed by
+While input_pair was sized, two changes to its architecture went to
 reviewers who had no part in the design and saw only the specification and
-the changed description of the block. They worked by hand calculation and
-their own short ngspice runs on the schematic.
+the changed description of the block. They worked with closed-form
+calculations and their own short ngspice runs on the schematic.
 
 The first review looked at loads 2 um long in place of twice the pair length,
 and at the gain row declared out of reach. It showed that the row could be

@@ -78,7 +78,7 @@ The bleed takes about half of each pair device's current past the load. The load
 | ff -40 C | 0.679 V | 0.309 V | 0.370 / 0.116 V | 0.309 / 0.125 V | 0.521 / 0.344 V |
 | ff 85 C | 0.639 V | 0.368 V | 0.271 / 0.159 V | 0.368 / 0.181 V | 0.561 / 0.434 V |
 
-The ss and -40 C corner that the architecture named is not the tight one for the pair. The pair is closest to triode at ff and 85 C, where its threshold falls and the tail node rises.
+The ss and -40 C corner that the architecture named is not the tight one for the pair. The pair is closest to triode at ff and 85 C, where its threshold falls and the tail node rises. The tail is tightest at ss and -40 C, and the design review put the lowest input common mode there at about 0.63 V, where the tail leaves saturation (finding A-3).
 
 The differential input of this stage must stay within +-20 mV (the sense signal and any carrier imbalance at the sense nodes). The loads carry only about half the pair current, so a larger input starves the load on the low side. With a 3 sigma input offset of about 9 mV the stage then sees up to +-30 mV, which the carrier deck sweeps:
 
