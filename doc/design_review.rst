@@ -308,7 +308,7 @@ Findings
 Review of the input_pair changes
 --------------------------------
 
-While input_pair was sized, two changes to its architecture went to
+While input_pair was sized, two changes to its architecture were reviewed by
 reviewers who had no part in the design and saw only the specification and
 the changed description of the block. They worked with closed-form
 calculations and their own short ngspice runs on the schematic.
