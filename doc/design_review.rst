@@ -424,7 +424,8 @@ that fix. Its findings are in the rows B-1 onwards.
      - low
      - Least Vsd margin of XM9 and XM10 26 mV at ff 85 C, 0.70 V and +50 mV.
      - Keep the outputs from rising. Wider bleed devices cost noise.
-     - The operating-point deck at rest (at least 0.13 V of margin).
+     - The operating-point deck at rest (at least 0.12 V of margin, at
+       ff 85 C).
      - noted
    * - B-5
      - Noise rises at the carrier peak.

@@ -63,7 +63,7 @@ The minimum lies at 43.7 um, so eta = 0.89. Equation 3-26 written with the capac
 
 The loads are 2.0 um long rather than twice the pair length. The flicker noise of a short load is referred to the input through (gm3/gm1)^2, and with L3 = 2 L1 and the pair at 46 um by 0.18 um the noise row reached 9.95 to 11.8 nV/rtHz at the worst corner in attempt 1 below. A 2 um load has ten times the gate area, and (gm + gmb)/ID of an NMOS at a fixed Vgs falls as L grows, so the long load also raises the gain a little.
 
-The bleed takes about half of each pair device's current past the load. The load then runs at half the current with nearly the same Vgs, so its gm falls and the output stays high enough for the pair. The bleed devices are 2 um long and run with 0.18 V or more of Vsd above their saturation voltage at every corner, so their output conductance (5 uS) costs under 1 % of gain. Their flicker noise adds to the input through (gm9/gm1)^2 and raised the worst-corner noise from 7.8 to 8.6 nV/rtHz on the schematic. The ratio is held below 60 %, because a larger bleed starves the load on the low side of a carrier swing.
+The bleed takes about half of each pair device's current past the load. The load then runs at half the current with nearly the same Vgs, so its gm falls and the output stays high enough for the pair. The bleed devices are 2 um long and run with 0.12 V or more of Vsd above their saturation voltage at every corner (least at ff 85 C), so their output conductance (5 uS) costs under 1 % of gain. Their noise, mostly flicker, adds to the input through (gm9/gm1)^2. The design review put their share at 2.2 nV/rtHz, added in quadrature, of the 8.56 nV/rtHz of the worst corner on the schematic. The ratio is held below 60 %, because a larger bleed starves the load on the low side of a carrier swing.
 
 ### Headroom
 
@@ -80,12 +80,12 @@ The bleed takes about half of each pair device's current past the load. The load
 
 The ss and -40 C corner that the architecture named is not the tight one for the pair. The pair is closest to triode at ff and 85 C, where its threshold falls and the tail node rises. The tail is tightest at ss and -40 C, and the design review put the lowest input common mode there at about 0.63 V, where the tail leaves saturation (finding A-3).
 
-The differential input of this stage must stay within +-20 mV (the sense signal and any carrier imbalance at the sense nodes). The loads carry only about half the pair current, so a larger input starves the load on the low side. With a 3 sigma input offset of about 9 mV the stage then sees up to +-30 mV, which the carrier deck sweeps:
+The differential input of this stage must stay within +-20 mV (the sense signal and any carrier imbalance at the sense nodes). The loads carry only about half the pair current, so a larger input starves the load on the low side. With a 3 sigma input offset of about 9 mV (the design review's Monte Carlo gave a sigma of 2.9 mV) the stage then sees up to +-30 mV, which the carrier deck sweeps:
 
     python3 -m siegm.study design/input_pair.toml --deck benches/input_pair/carrier.sp \
         --corners tt_27,tt_m40,tt_85,ss_m40,ss_27,ss_85,ff_m40,ff_27,ff_85
 
-At +-30 mV the least load current is 30 uA (ss -40 C), the least pair margin above Vdsat is 63 mV (ff 85 C), and the incremental gain at the ends of the sweep lies between 3.26 and 3.81 V/V. tests/test_input_pair_margins.py holds the two corners. At +-50 mV the design review found the low-side load down to 8.5 uA and the input capacitance of that side at 1.28 to 1.42 times 140 fF at ss -40 C, so the range is a real limit of this topology.
+At +-30 mV the least load current is 30 uA (ss -40 C), the least pair margin above Vdsat is 63 mV (ff 85 C), and the incremental gain at the ends of the sweep lies between 3.26 and 3.81 V/V. tests/test_input_pair_margins.py holds the two corners. At +-50 mV and ss -40 C the design review found the low-side load down to 11.7 uA and the input capacitance of that side at 1.28 times 140 fF (8.5 uA and 1.42 with the inputs at 0.70 V), so the range is a real limit of this topology.
 
 ## Gain
 
