@@ -42,16 +42,6 @@ def test_unknown_device_is_refused():
         design.load(CASES / "wrong_kit.toml")
 
 
-def test_length_just_below_the_kit_minimum_is_refused(tmp_path):
-    text = (CASES / "valid.toml").read_text()
-    path = tmp_path / "short.toml"
-    path.write_text(re.sub(r"(\[load\]\n.*\n.*\n)l_um = .*", r"\1l_um = 0.129", text))
-    with pytest.raises(design.DesignError, match=r"\[load\] l_um 0.129 is below the kit's 0.13 um"):
-        design.load(path)
-    path.write_text(re.sub(r"(\[load\]\n.*\n.*\n)l_um = .*", r"\1l_um = 0.13", text))
-    assert design.load(path)["load"]["l_um"] == 0.13
-
-
 def test_refused_file_is_left_as_it_was(tmp_path):
     path = tmp_path / "garbled.toml"
     shutil.copy(CASES / "garbled_value.toml", path)
@@ -61,11 +51,21 @@ def test_refused_file_is_left_as_it_was(tmp_path):
     assert path.read_bytes() == before
 
 
-def test_finger_just_below_the_kit_minimum_is_refused(tmp_path):
+def with_value(text, section, key, value):
+    changed, count = re.subn(rf"(\[{section}\]\n(?:.*\n)*?){key} = .*", rf"\g<1>{key} = {value}", text, count=1)
+    assert count == 1, f"no {key} in [{section}]"
+    return changed
+
+
+@pytest.mark.parametrize("section, key, below, limit, message", [
+    ("load", "l_um", 0.129, 0.13, r"\[load\] l_um 0.129 is below the kit's 0.13 um"),
+    ("mirror", "w_um", 0.149, 0.15, r"\[mirror\] finger width 0.149 um is below"),
+])
+def test_size_just_below_the_kit_minimum_is_refused(tmp_path, section, key, below, limit, message):
     text = (CASES / "valid.toml").read_text()
-    path = tmp_path / "narrow.toml"
-    path.write_text(re.sub(r"(\[mirror\]\n.*\n)w_um = .*", r"\1w_um = 0.149", text))
-    with pytest.raises(design.DesignError, match=r"\[mirror\] finger width 0.149 um is below"):
+    path = tmp_path / "small.toml"
+    path.write_text(with_value(text, section, key, below))
+    with pytest.raises(design.DesignError, match=message):
         design.load(path)
-    path.write_text(re.sub(r"(\[mirror\]\n.*\n)w_um = .*", r"\1w_um = 0.15", text))
-    assert design.load(path)["mirror"]["w_um"] == 0.15
+    path.write_text(with_value(text, section, key, limit))
+    assert design.load(path)[section][key] == limit

@@ -169,21 +169,16 @@ def test_device_of_another_type_is_refused(group, device):
         plan.cells(block)
 
 
-def test_nmos_bleed_design_is_refused_by_the_command(tmp_path):
+@pytest.mark.parametrize("device, message", [
+    ("sg13_lv_nmos", "[bleed] device sg13_lv_nmos is not drawn; the layout places sg13_lv_pmos here"),
+    ("sg13_hv_pmos", "[bleed] device 'sg13_hv_pmos' is not one of"),
+])
+def test_wrong_bleed_device_is_refused_by_the_command(tmp_path, device, message):
     block = design.load(DESIGN)
-    block["bleed"]["device"] = "sg13_lv_nmos"
+    block["bleed"]["device"] = device
     done = run_pcells(write_design(block, tmp_path / "input_pair.toml"), tmp_path / "devices.gds")
     assert done.returncode == 2
-    assert "[bleed] device sg13_lv_nmos is not drawn; the layout places sg13_lv_pmos here" in done.stderr
-    assert "Traceback" not in done.stderr and not (tmp_path / "devices.gds").exists()
-
-
-def test_unknown_bleed_device_is_refused_by_the_command(tmp_path):
-    block = design.load(DESIGN)
-    block["bleed"]["device"] = "sg13_hv_pmos"
-    done = run_pcells(write_design(block, tmp_path / "input_pair.toml"), tmp_path / "devices.gds")
-    assert done.returncode == 2
-    assert "[bleed] device 'sg13_hv_pmos' is not one of" in done.stderr
+    assert message in done.stderr
     assert "Traceback" not in done.stderr and not (tmp_path / "devices.gds").exists()
 
 
