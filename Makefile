@@ -10,7 +10,7 @@ DESIGNS := $(BLOCKS:%=design/%.toml)
 
 .PHONY: all install netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
 
-all: netlists layout signoff
+all: install netlists layout signoff
 
 # INSTALL
 install: build/.installed
@@ -21,7 +21,7 @@ build/.installed: pyproject.toml
 	mkdir -p build && touch $@
 
 # NETLISTS
-netlists: build/.installed $(BLOCKS:%=build/cells/%.spice)
+netlists: $(BLOCKS:%=build/cells/%.spice)
 
 # The committed netlists are renewed only on request, so that signoff's
 # rebuilt check still sees a design file that moved without them.
@@ -33,7 +33,7 @@ build/cells/%.spice: design/%.toml siegm/templates/%.spice.j2 siegm/netlist.py s
 	$(PYTHON) -m siegm.netlist $< -o $@
 
 # LAYOUT
-layout: build/.installed build/gds/input_pair.gds
+layout: build/gds/input_pair.gds
 
 build/gds/input_pair_devices.gds: design/input_pair.toml siegm/layout/pcells.py siegm/layout/plan.py siegm/design.py
 	@mkdir -p $(@D)

@@ -11,6 +11,7 @@ BLOCKS = {
     "input_pair": {
         "bias": {"vdd": float, "ibias_ua": float, "input_cm": float},
         "groups": ("pair", "load", "tail", "mirror", "bleed", "bleed_mirror", "bleed_bias"),
+        "choices": {"load": {"body": ("vss", "source")}},  # source: each load in its own isolated p-well
     },
 }
 
@@ -54,6 +55,12 @@ def load(path):
             raise DesignError(f"{path}: [{group}] l_um {section['l_um']} is below the kit's 0.13 um")
         if section["w_um"] / section["fingers"] < 0.15:
             raise DesignError(f"{path}: [{group}] finger width {section['w_um'] / section['fingers']:.3f} um is below the kit's 0.15 um")
+
+    for group, keys in schema.get("choices", {}).items():
+        for key, allowed in keys.items():
+            value = _value(path, data[group], group, key, str)
+            if value not in allowed:
+                raise DesignError(f"{path}: [{group}] {key} = {value!r} is not one of {', '.join(allowed)}")
     return data
 
 

@@ -69,3 +69,30 @@ def test_size_just_below_the_kit_minimum_is_refused(tmp_path, section, key, belo
         design.load(path)
     path.write_text(with_value(text, section, key, limit))
     assert design.load(path)[section][key] == limit
+
+
+@pytest.mark.parametrize("value, message", [
+    ('"well"', r"\[load\] body = 'well' is not one of vss, source"),
+    ("1", r"\[load\] body = 1 is not a str"),
+])
+def test_load_body_outside_its_choices_is_refused(tmp_path, value, message):
+    path = tmp_path / "body.toml"
+    path.write_text(with_value((CASES / "valid.toml").read_text(), "load", "body", value))
+    with pytest.raises(design.DesignError, match=message):
+        design.load(path)
+
+
+def test_missing_load_body_is_refused(tmp_path):
+    text = (CASES / "valid.toml").read_text().replace('body = "source"\n', "", 1)
+    path = tmp_path / "nobody.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=r"\[load\] missing key 'body'"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("body, bulk", [("source", "outn"), ("vss", "vss")])
+def test_load_body_reaches_the_netlist(tmp_path, body, bulk):
+    from siegm import netlist
+    path = tmp_path / "load.toml"
+    path.write_text(with_value((CASES / "valid.toml").read_text(), "load", "body", f'"{body}"'))
+    assert f"XM3 vdd vdd outn {bulk} sg13_lv_nmos" in netlist.render(path)

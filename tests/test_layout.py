@@ -1,4 +1,6 @@
+import itertools
 import json
+import re
 import os
 import shutil
 import subprocess
@@ -15,8 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "input_pair.toml"
 PORTS = ("inp", "inn", "outp", "outn", "ibias", "vdd", "vss")
 METAL_LABELS = {(8, 25): (8, 0), (10, 25): (10, 0)}  # label purpose -> drawing
-ACTIV, NWELL = (1, 0), (31, 0)
+ACTIV, NWELL, NBULAY, METAL2, METAL2_LABEL = (1, 0), (31, 0), (32, 0), (10, 0), (10, 25)
 NW_C, NW_E = 0.31, 0.24  # NWell enclosure of P+Activ and of the well tie
+NMOSI_B, NMOSI_C = 1.24, 0.39  # nBuLay enclosure of, and NWell space to, the Activ in an isolated p-well
 
 
 # KIT
@@ -89,16 +92,61 @@ def test_every_port_is_labelled_on_metal(layout):
     assert not missing, f"ports without a label on Metal1 or Metal2: {sorted(missing)}"
 
 
-def test_other_sizes_build(tmp_path):
+def other_sizes(tmp_path, **pair):
     block = design.load(DESIGN)
-    block["pair"] |= {"fingers": 3, "w_um": 6.0, "l_um": 0.13}
+    block["pair"] |= pair
     block["tail"] |= {"fingers": 31, "w_um": 62.0}
-    block["load"] |= {"fingers": 3, "w_um": 4.5}
-    other = write_design(block, tmp_path / "input_pair.toml")
+    block["load"] |= {"fingers": 3, "w_um": 4.5, "body": "source"}
+    return write_design(block, tmp_path / "input_pair.toml")
 
+
+@pytest.mark.parametrize("pair", [
+    {"fingers": 4, "w_um": 8.0, "l_um": 0.13},
+    {"fingers": 6, "w_um": 12.0, "l_um": 0.13},
+    {"fingers": 8, "w_um": 38.0, "l_um": 0.15},
+    {"fingers": 8, "w_um": 42.0, "l_um": 0.13},
+])
+def test_other_sizes_build(tmp_path, pair):
+    other = other_sizes(tmp_path, **pair)
     devices = make_devices(other, tmp_path / "input_pair_devices.gds")
     input_pair.generate(other, devices, tmp_path / "input_pair.gds")
-    assert set(PORTS) <= port_labels(gdstk.read_gds(str(tmp_path / "input_pair.gds")))
+    library = gdstk.read_gds(str(tmp_path / "input_pair.gds"))
+    assert set(PORTS) <= port_labels(library)
+    check_input_buses(library)
+    check_isolated_loads(library)
+
+
+# INPUTS
+def input_buses(library):
+    """The Metal2 rectangle, as (x0, y0, x1, y1) in um, under the label of each input."""
+    (top,) = library.top_level()
+    labels = {label.text: label.origin for label in top.labels if label.text in ("inp", "inn") and (label.layer, label.texttype) == METAL2_LABEL}
+    assert set(labels) == {"inp", "inn"}, "the inputs are not labelled on Metal2"
+    found = {}
+    for net, origin in labels.items():
+        (polygon,) = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == METAL2 and gdstk.inside([origin], [polygon])[0]]
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found[net] = (x0, y0, x1, y1)
+    return found
+
+
+def check_input_buses(library):
+    buses = input_buses(library)
+    (top,) = library.top_level()
+    (left, _), _ = top.bounding_box()
+    assert buses["inp"][0] == pytest.approx(left) and buses["inn"][0] == pytest.approx(left), "the inputs leave on different edges"
+    assert buses["inp"][2] - buses["inp"][0] == pytest.approx(buses["inn"][2] - buses["inn"][0]), "the input buses differ in length"
+
+    # nothing on Metal2 between them
+    below, above = sorted(buses.values(), key=lambda box: box[1])
+    assert above[1] - below[3] < 3.0
+    band = gdstk.rectangle((left, below[3] + 0.001), (below[2], above[1] - 0.001))
+    between = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == METAL2 and gdstk.boolean(polygon, band, "and")]
+    assert not between, f"Metal2 between the inputs at {[polygon.bounding_box() for polygon in between]}"
+
+
+def test_inputs_leave_side_by_side(layout):
+    check_input_buses(layout)
 
 
 # DEVICES
@@ -142,6 +190,123 @@ def test_pmos_devices_sit_inside_one_nwell_with_its_tie(layout):
     assert len(holders) == 1, "the PMOS devices and their well tie are in separate NWells"
 
 
+def flat_layer(library, layer):
+    (top,) = library.top_level()
+    flat = top.copy("flat").flatten()
+    return gdstk.boolean([polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == layer], [], "or")
+
+
+def grown(box, margin):
+    x0, y0, x1, y1 = box
+    return gdstk.rectangle((x0 - margin, y0 - margin), (x1 + margin, y1 + margin))
+
+
+def covered(shape, region):
+    return not gdstk.boolean(shape, region, "not")
+
+
+def bounds(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return x0, y0, x1, y1
+
+
+def well_holes(library):
+    """Areas that NWell encloses on every side, each with the NWell around it."""
+    holes = []
+    for well in flat_layer(library, NWELL):
+        x0, y0, x1, y1 = bounds(well)
+        for piece in gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), well, "not"):
+            a0, b0, a1, b1 = bounds(piece)
+            if a0 > x0 and b0 > y0 and a1 < x1 and b1 < y1:
+                holes.append((well, piece))
+    return holes
+
+
+def load_activs(library):
+    """The Activ of each load with its body tap, as (x0, y0, x1, y1) in um, left to right."""
+    (top,) = library.top_level()
+    found = []
+    for name in ("_load", "_body_tap"):
+        placed = [reference for reference in top.references if reference.cell.name.endswith(name)]
+        found.append(sorted(activ_box(reference) for reference in placed))
+    loads, taps = found
+    assert len(loads) == len(taps) == 2, "expected two loads, each with a body tap"
+    return [(tap[0], tap[1], load[2], load[3]) for load, tap in zip(loads, taps)]
+
+
+def check_isolated_loads(library):
+    holes, buried = [hole for _, hole in well_holes(library)], flat_layer(library, NBULAY)
+    assert len(holes) == 2, f"{len(holes)} NWell holes, one per load expected"
+    held = set()
+    for activ in load_activs(library):
+        inside = [index for index, hole in enumerate(holes) if covered(grown(activ, NMOSI_C), hole)]
+        assert len(inside) == 1, f"load Activ {activ} is not {NMOSI_C} um inside an NWell hole"
+        held.update(inside)
+        assert covered(grown(activ, NMOSI_B), buried), f"load Activ {activ} is not {NMOSI_B} um inside nBuLay"
+    assert len(held) == 2, "both loads sit in one hole"
+
+
+@pytest.fixture(scope="module")
+def isolated(layout, tmp_path_factory):
+    """The layout with the loads' body on their sources, whatever the design file holds."""
+    block = design.load(DESIGN)
+    if block["load"]["body"] == "source":
+        return layout
+    folder = tmp_path_factory.mktemp("isolated")
+    block["load"]["body"] = "source"
+    other = write_design(block, folder / "input_pair.toml")
+    input_pair.generate(other, make_devices(other, folder / "input_pair_devices.gds"), folder / "input_pair.gds")
+    return gdstk.read_gds(str(folder / "input_pair.gds"))
+
+
+def test_each_load_sits_in_its_own_isolated_well(isolated):
+    check_isolated_loads(isolated)
+
+
+def test_isolated_wells_are_mirror_images(isolated):
+    found = well_holes(isolated)
+    holes = sorted(bounds(hole) for _, hole in found)
+    assert len(holes) == 2
+    (left_x0, left_y0, left_x1, left_y1), (right_x0, right_y0, right_x1, right_y1) = holes
+    assert (left_y0, left_y1) == pytest.approx((right_y0, right_y1))
+    assert (left_x0, left_x1) == pytest.approx((-right_x1, -right_x0))
+
+    # every well layer, inside the wells' outer edge, against its mirror image
+    (outer,) = {bounds(well) for well, _ in found}
+    frame = gdstk.rectangle(outer[:2], outer[2:])
+    for layer in (NWELL, NBULAY, ACTIV):
+        shapes = gdstk.boolean(flat_layer(isolated, layer), frame, "and")
+        mirrored = [polygon.copy().mirror((0, 0), (0, 1)) for polygon in shapes]
+        assert not gdstk.boolean(shapes, mirrored, "xor"), f"layer {layer} differs from its mirror image"
+
+
+def test_body_on_vss_draws_no_nbulay(tmp_path):
+    block = design.load(DESIGN)
+    block["load"]["body"] = "vss"
+    other = write_design(block, tmp_path / "input_pair.toml")
+    devices = make_devices(other, tmp_path / "input_pair_devices.gds")
+    input_pair.generate(other, devices, tmp_path / "input_pair.gds")
+    library = gdstk.read_gds(str(tmp_path / "input_pair.gds"))
+    assert set(PORTS) <= port_labels(library)
+
+    # the only nBuLay is the one that the ntap1 PCell draws under the bleed devices' well tie
+    (top,) = library.top_level()
+    assert not [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == NBULAY]
+    (tie,) = [reference for reference in top.references if reference.cell.name == f"{block['block']}_well_tap"]
+    assert covered(flat_layer(library, NBULAY), [gdstk.rectangle(*tie.bounding_box())])
+    assert not well_holes(library)
+    assert not [reference for reference in top.references if reference.cell.name.endswith("_body_tap")]
+
+
+def test_body_tap_is_planned_only_for_isolated_loads():
+    block = design.load(DESIGN)
+    block["load"]["body"] = "source"
+    (tap,) = [cell for cell in plan.cells(block).values() if cell.name.endswith("_body_tap")]
+    assert tap.pcell == "ptap1" and tap.params["w"] == f"{plan.row_width_nm(block, 'load', block['load']['fingers']) / 1000:g}u"
+    block["load"]["body"] = "vss"
+    assert not [cell for cell in plan.cells(block).values() if cell.name.endswith("_body_tap")]
+
+
 def test_bleed_sources_are_mirrored(layout):
     sources = [reference for reference in references(layout, "pmos") if reference.cell.name.endswith("_bleed")]
     boxes = sorted(activ_box(reference) for reference in sources)
@@ -151,15 +316,88 @@ def test_bleed_sources_are_mirrored(layout):
     assert (left_x0, left_x1) == pytest.approx((-right_x1, -right_x0))
 
 
-def test_pair_order_is_common_centroid():
-    for fingers in (2, 4, 8):
-        order = [input_pair.pair_gate_side(index) for index in range(2 * fingers)]
-        centres = {side: sum(i for i, s in enumerate(order) if s == side) / fingers for side in "AB"}
-        assert order.count("A") == fingers and centres["A"] == centres["B"], "".join(order)
-    assert "".join(input_pair.pair_gate_side(index) for index in range(8)) == "ABBAABBA"
+# PAIR ORDER
+def centroid(order, unit):
+    return sum(index for index, name in enumerate(order) if name == unit) / order.count(unit)
+
+
+def common_centroid_orders(pairs, middle):
+    """Every order of the finger pairs with both devices' centroids at the same place."""
+    found = set()
+    for order in set(itertools.permutations("A" * pairs + "B" * pairs)):
+        order = "".join(order)
+        if middle:
+            order = order[:pairs] + "D" + order[pairs:]
+        if centroid(order, "A") == centroid(order, "B"):
+            found.add(order)
+    return found
+
+
+@pytest.mark.parametrize("fingers", range(4, 42, 2))
+def test_pair_order_is_common_centroid(fingers):
+    order = plan.pair_order(fingers)
+    assert order.count("A") == order.count("B") == fingers // 2
+    assert centroid(order, "A") == centroid(order, "B") == (len(order) - 1) / 2, order
+    if fingers != 4:
+        assert (order[0], order[-1]) == ("A", "B"), f"{order}: one device holds both ends"
+
+
+def test_pair_order_of_eight_fingers():
+    assert plan.pair_order(8) == "ABBABAAB"
+
+
+def test_two_pairs_leave_both_ends_to_one_device():
+    orders = common_centroid_orders(2, middle=False)
+    assert plan.pair_order(4) in orders
+    assert all(order[0] == order[-1] for order in orders)
+
+
+def test_odd_pairs_need_the_middle_slot():
+    assert not common_centroid_orders(3, middle=False)
+    assert plan.pair_order(6) in common_centroid_orders(3, middle=True)
+
+
+@pytest.mark.parametrize("fingers", [4, 6, 8, 10, 12, 16])
+def test_pair_drains_are_interior_and_equal(fingers):
+    block = design.load(DESIGN)
+    block["pair"] |= {"fingers": fingers, "w_um": 4.75 * fingers}
+    gates, stripes = plan.pair_gates(block), plan.pair_stripes(block)
+    assert len(stripes) == len(gates) + 1
+    assert gates[0] == gates[-1] == "tail"
+    assert stripes[:2] == stripes[-2:] == ["tail", "tail"]
+    assert stripes.count("outn") == stripes.count("outp") == fingers // 2
+    for index, net in enumerate(stripes):
+        if net != "tail":
+            assert gates[index - 1] == gates[index] == {"outn": "inp", "outp": "inn"}[net]
+
+
+def test_pair_and_dummies_are_one_cell():
+    block = design.load(DESIGN)
+    pair = [cell for cell in plan.cells(block).values() if cell.group == "pair"]
+    assert len(pair) == 1 and pair[0].fingers == 2 * block["pair"]["fingers"] + 2
 
 
 # ERRORS
+@pytest.mark.parametrize("fingers, message", [
+    (7, "[pair] fingers 7 is odd"),
+    (3, "[pair] fingers 3 is odd"),
+    (2, "[pair] fingers 2 leaves one finger pair per device"),
+])
+def test_pair_finger_count_is_refused(fingers, message):
+    block = design.load(DESIGN)
+    block["pair"] |= {"fingers": fingers, "w_um": 4.75 * fingers}
+    with pytest.raises(plan.PlanError) as caught:
+        plan.cells(block)
+    assert message in str(caught.value)
+
+
+def test_odd_pair_fingers_are_refused_by_the_command(tmp_path):
+    done = run_pcells(other_sizes(tmp_path, fingers=7, w_um=33.25), tmp_path / "devices.gds")
+    assert done.returncode == 2
+    assert "[pair] fingers 7 is odd" in done.stderr
+    assert "Traceback" not in done.stderr and not (tmp_path / "devices.gds").exists()
+
+
 @pytest.mark.parametrize("group, device", [("bleed", "sg13_lv_nmos"), ("bleed_mirror", "sg13_lv_nmos"),
                                            ("bleed_bias", "sg13_lv_pmos"), ("pair", "sg13_lv_pmos"), ("bleed", "sg13_hv_pmos")])
 def test_device_of_another_type_is_refused(group, device):
@@ -230,9 +468,60 @@ def test_stale_devices_are_refused(copied, tmp_path):
         input_pair.generate(DESIGN, copied, tmp_path / "out.gds")
 
 
+def test_devices_for_another_body_are_refused(copied, tmp_path):
+    record = json.loads(copied.with_suffix(".json").read_text())
+    record["sizes"]["load"]["body"] = "vss"
+    copied.with_suffix(".json").write_text(json.dumps(record))
+    with pytest.raises(input_pair.LayoutError, match="other device sizes"):
+        input_pair.generate(DESIGN, copied, tmp_path / "out.gds")
+
+
 def test_command_line_reports_the_error(tmp_path):
     done = subprocess.run([sys.executable, "-m", "siegm.layout.input_pair", str(DESIGN), str(tmp_path / "none.gds"), str(tmp_path / "out.gds")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
     assert "no such file" in done.stderr and "Traceback" not in done.stderr
     assert not (tmp_path / "out.gds").exists()
+
+
+# WELL JUNCTION
+def kit_junction():
+    """Area and sidewall parameters of the p-well to nBuLay junction in the kit's isolbox model."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "diodes.lib"
+    if not library.is_file():
+        pytest.fail(f"no kit diode models at {library}")
+    text = library.read_text()
+    start = text.find(".model dincaparea_mod")
+    if start < 0:
+        pytest.fail(f"{library} has no dincaparea_mod")
+    block = text[start:text.find(".model", start + 1)]
+    values = {}
+    for key in ("cj", "cjsw", "mj", "mjsw", "vj", "php"):
+        found = re.search(rf"\+{key}=(\S+)", block)
+        if not found:
+            pytest.fail(f"dincaparea_mod has no {key}")
+        values[key] = float(found.group(1))
+    return values
+
+
+def bench_wells(bench):
+    text = (ROOT / "benches" / "input_pair" / f"{bench}.sp").read_text()
+    return {net: float(value) * 1e-15 for net, value in re.findall(r"^cwell[pn] (out[pn]) vdd (\S+)f$", text, re.M)}
+
+
+@pytest.mark.parametrize("bench", ["ac", "noise"])
+def test_bench_well_capacitors_match_the_drawn_wells(layout, bench):
+    junction = kit_junction()
+    reverse = 0.4  # below the least load Vgs, which is the wells' reverse bias
+    holes = [hole for _, hole in well_holes(layout)]
+    assert len(holes) == 2
+    wells = bench_wells(bench)
+    assert set(wells) == {"outp", "outn"}, f"{bench}.sp has no junction capacitor on both outputs"
+    for hole in holes:
+        area, perimeter = hole.area(), hole.perimeter()
+        # the kit's dpwdnw passes its sidewall as pj = perimeter - 3 (um)
+        # cj is per um2 and cjsw per um of the model's own area and perimeter
+        expected = (junction["cj"] * area * (1 + reverse / junction["vj"]) ** -junction["mj"]
+                    + junction["cjsw"] * (perimeter - 3) * (1 + reverse / junction["php"]) ** -junction["mjsw"])
+        for net, value in wells.items():
+            assert value == pytest.approx(expected, rel=0.05, abs=0), f"{bench}.sp {net}: {value * 1e15:.1f} fF, the drawn well gives {expected * 1e15:.1f} fF"

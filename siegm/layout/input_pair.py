@@ -10,7 +10,7 @@ from siegm import design
 from siegm.layout import plan
 
 LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "nwell": (31, 0), "nbulay": (32, 0),
     "via1": (19, 0), "metal2": (10, 0), "metal1.label": (8, 25), "metal2.label": (10, 25),
 }
 PORTS = ("inp", "inn", "outp", "outn", "ibias", "vdd", "vss")
@@ -25,9 +25,12 @@ PAD_MIN = 300  # poly pad for one contact
 PAD_LAP = 10  # pad overlap onto the gate's end
 BAR = 290  # gate bus, M2 bus and via landings: Via1 plus 50 on every side
 VIA = 190
+STUB = 200  # Metal1 from a poly pad to its bus
+M1_END = 50  # M1.c1
+LANE_GAP = 600  # around the input buses, twice M2.b or more to keep their coupling down
 M1_GAP = 250  # M1.b, or M1.e next to a wide line
 POLY_GAP = 200  # Gat.b
-ACTIV_GAP = 210  # Act.b, pair to dummy
+ACTIV_GAP = 210  # Act.b
 ROW_GAP = 400
 LOAD_GAP = 600
 RING = 360
@@ -42,6 +45,17 @@ MIRROR_GAP = 420
 NWELL_OVER = 310  # NW.c
 WELL_TIE_GAP = 400  # pSD.d1 from the bleed mirror's pSD, which reaches 300 past its Activ
 NBL_CLEAR = 1240  # NBL.e from the loads' N+Activ to the well tie's nBuLay, which reaches 240 past its Activ
+
+# ISOLATED LOADS
+ISO_SPACE = 390  # nmosi.c
+ISO_BURIED = 850  # nBuLay past the hole, for nmosi.b (1.24 from the Activ inside)
+WELL_RING = 1250  # NWell past the hole, 0.40 beyond the nBuLay as the kit's isolbox draws it
+WELL_WALL = 620  # NW.a between the two holes
+WELL_GAP = 620  # NW.b to the bleed devices' NWell
+NW_TIE = 240  # NW.e on both sides of the ntap ring
+BODY_TAP_GAP = 330  # pSD.j, the body tap's pSD 0.30 from the gates
+PAD_CLEAR = 50  # hole edge above the loads' gate pads
+WELL_STRAP = 600  # Metal1 from the loads' gate bus up to the ring
 MOS = ("nmos", "pmos")
 
 
@@ -159,6 +173,10 @@ def centre(box):
     return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
 
 
+def grow(box, by):
+    return box[0] - by, box[1] - by, box[2] + by, box[3] + by
+
+
 def gate_height(row, side):
     """The closest y to a row, on one side, of a Metal1 gate bus over contacted poly pads."""
     active, stripe_low, stripe_high = row.active, min(s[1] for s in row.stripes), max(s[3] for s in row.stripes)
@@ -168,8 +186,11 @@ def gate_height(row, side):
     return snap(max(active[3] + CONT_ACTIV + CONT // 2, poly_high - PAD_LAP + POLY_CONT + CONT // 2, stripe_high + M1_GAP + BAR // 2), up=True)
 
 
-def gate_row(drawing, row, gates, side, y=None):
-    """Poly pads with contacts on the given gates of a row, on one side. Returns the y of their Metal1 bus and its x span."""
+def gate_row(drawing, row, gates, side, y=None, neck=False):
+    """Poly pads with contacts on the given gates of a row, on one side. Returns the y of their Metal1 bus and its x span.
+
+    With neck, pads below the row are joined to their gates at the gates' own width, for pads set well below gate_height.
+    """
     if y is None:
         y = gate_height(row, side)
 
@@ -178,6 +199,9 @@ def gate_row(drawing, row, gates, side, y=None):
         x0, y0, x1, y1 = row.gates[index]
         grow = snap(max(0, PAD_MIN - (x1 - x0)) / 2, up=True)
         pad = (x0 - grow, y - CONT // 2 - POLY_CONT, x1 + grow, y0 + PAD_LAP) if side == "bottom" else (x0 - grow, y1 - PAD_LAP, x1 + grow, y + CONT // 2 + POLY_CONT)
+        if neck and side == "bottom":
+            drawing.rect("gatpoly", x0, y + CONT // 2, x1, y0 + PAD_LAP)
+            pad = (pad[0], pad[1], pad[2], y + CONT // 2 + POLY_CONT)
         drawing.rect("gatpoly", *pad)
         width = pad[2] - pad[0]
         count = max(1, (width - 2 * POLY_CONT + CONT_PITCH - CONT) // CONT_PITCH)
@@ -217,11 +241,6 @@ def join_stripes(drawing, row, stripes, y):
         drawing.rect("metal1", x0, min(y0, y - BAR // 2), x1, max(y1, y + BAR // 2))
 
 
-def pair_gate_side(index):
-    """ABBA order: gate 0 is A, then pairs BB, AA, ... so neighbours that share a drain belong to one device."""
-    return "A" if (index + 1) // 2 % 2 == 0 else "B"
-
-
 # BLOCK
 class Block:
     def __init__(self, block, devices):
@@ -236,6 +255,7 @@ class Block:
         self.ring_outer = None
         self.vdd_bar = None  # (y, x0, x1) of the Metal1 bar over the loads
         self.load_top = None  # top of the loads' Activ
+        self.well_outer = None  # NWell outer edge around isolated loads
 
     def place(self, name, x, y, mirror=False):
         placed = Placed(self.devices[name], x, y, mirror)
@@ -248,66 +268,68 @@ class Block:
 
     # PAIR AND RING
     def pair(self):
-        pair, dummy = self.devices[f"{self.name}_pair"], self.devices[f"{self.name}_dummy"]
-        width = pair.active[2] - pair.active[0]
-        x = snap(-width / 2)
-        row = self.place(pair.name, x - pair.active[0], -pair.active[1])
-        left = self.place(dummy.name, row.active[0] - ACTIV_GAP - dummy.active[2], row.y)
-        right = self.place(dummy.name, row.active[2] + ACTIV_GAP - dummy.active[0], row.y)
+        device = self.devices[f"{self.name}_pair"]
+        width = device.active[2] - device.active[0]
+        row = self.place(device.name, snap(-width / 2) - device.active[0], -device.active[1])
+        gates, nets = plan.pair_gates(self.block), plan.pair_stripes(self.block)
+        if len(gates) != len(row.gates):
+            raise LayoutError(f"{device.name} has {len(row.gates)} gates, the pair's order needs {len(gates)}")
 
-        sides = [pair_gate_side(index) for index in range(len(row.gates))]
-        nets = []
-        for index in range(len(row.stripes)):
-            if index % 2:
-                nets.append("tail")
-                continue
-            owners = {sides[gate] for gate in (index - 1, index) if 0 <= gate < len(sides)}
-            if len(owners) != 1:
-                raise LayoutError(f"pair stripe {index} is the drain of both devices")
-            nets.append("outn" if owners == {"A"} else "outp")
+        # input gates on one row of pads below the row, XM2's run up to inn and XM1's down to inp
+        # The pads sit between the two buses, so every stub has the same length and no stub runs beside one of the
+        # other input. The vss lines above inn and below inp give both buses the same neighbours.
+        inputs = [index for index, net in enumerate(gates) if net in ("inp", "inn")]
+        lane = BAR + LANE_GAP
+        shield = gate_height(row, "bottom")
+        buses = {"inn": shield - lane, "inp": shield - 3 * lane}
+        pads, _, right = gate_row(self.draw, row, inputs, "bottom", shield - 2 * lane, neck=True)
+        for index in inputs:
+            x0, _, x1, _ = row.gates[index]
+            x, stub, y = (x0 + x1) // 2, max(STUB, x1 - x0), buses[gates[index]]
+            self.draw.rect("metal1", x - stub // 2, min(y, pads - CONT // 2 - M1_END), x + stub // 2, max(y, pads + CONT // 2 + M1_END))
+            self.draw.via1(x, y)
+        for net, y in buses.items():
+            self.stubs.append((net, y, right, "left"))
+        strap = buses["inp"] - lane
 
-        # gates: A (inp) from below, B (inn) from above
-        low, a_left, a_right = gate_row(self.draw, row, [i for i, s in enumerate(sides) if s == "A"], "bottom")
-        high, b_left, b_right = gate_row(self.draw, row, [i for i, s in enumerate(sides) if s == "B"], "top")
-        self.draw.rect("metal1", a_left - VIA_REACH, low - BAR // 2, a_right, low + BAR // 2)
-        self.draw.via1(a_left - VIA_REACH + BAR // 2, low)
-        self.stubs.append(("inp", low, a_left - VIA_REACH, "left"))
-        self.draw.rect("metal1", b_left, high - BAR // 2, b_right + VIA_REACH, high + BAR // 2)
-        self.draw.via1(b_right + VIA_REACH - BAR // 2, high)
-        self.stubs.append(("inn", high, b_right + VIA_REACH, "right"))
-
-        # dummies: gate up on the left one and down on the right one, clear of the buses that leave on that side
-        gate_row(self.draw, left, [0], "top")
-        gate_row(self.draw, right, [0], "bottom")
+        # dummy gates joined to the stripes on both sides
+        dummies = [index for index, net in enumerate(gates) if net == "tail"]
+        high, _, _ = gate_row(self.draw, row, dummies, "top")
+        for index in dummies:
+            join_stripes(self.draw, row, [index, index + 1], high)
+            self.draw.rect("metal1", row.stripes[index][0], high - BAR // 2, row.stripes[index + 1][2], high + BAR // 2)
 
         # drains and sources
-        # outp runs next to the inp pads and outn next to the inn pads. Coupling from a gate to its own drain
-        # is multiplied by the gain at the input, and to the other drain it is subtracted.
         order = ["outp", "tail", "outn"]
         for net, y in zip(order, bus_heights(row, len(order))):
             self.link(net, y, *stripe_bus(self.draw, row, [i for i, n in enumerate(nets) if n == net], y))
 
-        # guard ring
-        inner = (left.active[0] - RING_CLEAR, low - BAR // 2 - RING_CLEAR, right.active[2] + RING_CLEAR, high + BAR // 2 + RING_CLEAR)
+        # guard ring, with vss on Metal2 across it above inn and below inp
+        inner = (row.active[0] - RING_CLEAR, strap + RING // 2, row.active[2] + RING_CLEAR, high + BAR // 2 + RING_CLEAR)
         self.ring_outer = self.ring(inner)
-        self.draw.rect("metal1", inner[0], left.stripes[0][1], left.stripes[-1][2], high + BAR // 2)
-        self.draw.rect("metal1", right.stripes[0][0], low - BAR // 2, inner[2], right.stripes[-1][3])
+        sides = (inner[0] - RING // 2, inner[2] + RING // 2)
+        for y in (shield, strap):
+            self.draw.rect("metal2", sides[0] - BAR // 2, y - BAR // 2, sides[1] + BAR // 2, y + BAR // 2)
+            for x in sides:
+                self.draw.via1(x, y)
 
-    def ring(self, inner):
+    def ring(self, inner, width=RING, implant="psd"):
+        """A tap ring of Activ and Metal1 around inner, P+ with pSD or N+ without. Returns its outer edge."""
         x0, y0, x1, y1 = inner
-        outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        outer = (x0 - width, y0 - width, x1 + width, y1 + width)
         sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
                  (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
         for side in sides:
             self.draw.rect("activ", *side)
             self.draw.rect("metal1", *side)
-        self.draw.rect("psd", outer[0] - PSD_OVER, outer[1] - PSD_OVER, outer[2] + PSD_OVER, y0 + PSD_OVER)
-        self.draw.rect("psd", outer[0] - PSD_OVER, y1 - PSD_OVER, outer[2] + PSD_OVER, outer[3] + PSD_OVER)
-        self.draw.rect("psd", outer[0] - PSD_OVER, y0 + PSD_OVER, x0 + PSD_OVER, y1 - PSD_OVER)
-        self.draw.rect("psd", x1 - PSD_OVER, y0 + PSD_OVER, outer[2] + PSD_OVER, y1 - PSD_OVER)
+        if implant:
+            self.draw.rect(implant, outer[0] - PSD_OVER, outer[1] - PSD_OVER, outer[2] + PSD_OVER, y0 + PSD_OVER)
+            self.draw.rect(implant, outer[0] - PSD_OVER, y1 - PSD_OVER, outer[2] + PSD_OVER, outer[3] + PSD_OVER)
+            self.draw.rect(implant, outer[0] - PSD_OVER, y0 + PSD_OVER, x0 + PSD_OVER, y1 - PSD_OVER)
+            self.draw.rect(implant, x1 - PSD_OVER, y0 + PSD_OVER, outer[2] + PSD_OVER, y1 - PSD_OVER)
 
         # contacts on the ring's centre line, the corners taken by the lower and upper sides
-        left, bottom, right, top = outer[0] + RING // 2, outer[1] + RING // 2, outer[2] - RING // 2, outer[3] - RING // 2
+        left, bottom, right, top = outer[0] + width // 2, outer[1] + width // 2, outer[2] - width // 2, outer[3] - width // 2
         for y in (bottom, top):
             for x in self._spread(left, right):
                 self.draw.square("cont", x, y, CONT)
@@ -326,10 +348,15 @@ class Block:
     # LOADS
     def loads(self, floor):
         load = self.devices[f"{self.name}_load"]
-        y = floor - load.bbox[1]
-        width = load.active[2] - load.active[0]
-        rows = [self.place(load.name, -LOAD_GAP // 2 - load.active[2], y),
-                self.place(load.name, LOAD_GAP // 2 + width + load.active[0], y, mirror=True)]
+        isolated = plan.isolated(self.block)
+        gap = 2 * ISO_SPACE + WELL_WALL if isolated else LOAD_GAP
+        if isolated:
+            tap = self.devices[f"{self.name}_body_tap"]
+            y = floor + WELL_RING + ISO_SPACE + tap.active[3] - tap.active[1] + BODY_TAP_GAP - load.active[1]
+        else:
+            y = floor - load.bbox[1]
+        rows = [self.place(load.name, -gap // 2 - load.active[2], y),
+                self.place(load.name, gap // 2 + load.active[2], y, mirror=True)]
         top, xs = None, []
         for row, net in zip(rows, ("outn", "outp")):
             gates = range(len(row.gates))
@@ -344,6 +371,44 @@ class Block:
         self.marks["vdd"] = ("metal1", (min(xs) + max(xs)) // 2, top)
         self.vdd_bar = (top, min(xs), max(xs))
         self.load_top = max(row.active[3] for row in rows)
+        if isolated:
+            self.isolate(rows, top)
+
+    def isolate(self, rows, bus):
+        """Each load in its own p-well over nBuLay, with a P+ body tap on its sources below it.
+
+        Both holes sit in one NWell on vdd with a 0.62 um wall between them, and one nBuLay runs under both.
+        """
+        tap = self.devices[f"{self.name}_body_tap"]
+        low = rows[0].active[1] - BODY_TAP_GAP - (tap.active[3] - tap.active[1])
+        left = self.place(tap.name, rows[0].active[0] - tap.active[0], low - tap.active[1])
+        taps = [left, self.place(tap.name, -left.x, left.y, mirror=True)]
+
+        # sources down into the tap's Metal1
+        for row, body in zip(rows, taps):
+            for index in range(0, len(row.stripes), 2):
+                x0, y0, x1, _ = row.stripes[index]
+                self.draw.rect("metal1", x0, body.metal1[1], x1, y0)
+
+        top = max(row.active[3] + ISO_SPACE, bus + CONT // 2 + POLY_CONT + PAD_CLEAR)
+        holes = [(row.active[0] - ISO_SPACE, body.active[1] - ISO_SPACE, row.active[2] + ISO_SPACE, top) for row, body in zip(rows, taps)]
+        frame = (holes[0][0], holes[0][1], holes[1][2], top)
+
+        # NWell around and between the holes, nBuLay under all of it
+        outer = grow(frame, WELL_RING)
+        self.draw.rect("nwell", outer[0], outer[1], outer[2], frame[1])
+        self.draw.rect("nwell", outer[0], frame[3], outer[2], outer[3])
+        edges = [outer[0]] + [x for hole in holes for x in (hole[0], hole[2])] + [outer[2]]
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            self.draw.rect("nwell", x0, frame[1], x1, frame[3])
+        self.draw.rect("nbulay", *grow(frame, ISO_BURIED))
+        self.ring(grow(frame, NW_TIE), WELL_RING - 2 * NW_TIE, implant=None)
+        self.well_outer = outer
+
+        # gate bus up into the ring, whose upper side is then the vdd bar for the bleed devices
+        band = (frame[3] + NW_TIE, outer[3] - NW_TIE)
+        self.draw.rect("metal1", -WELL_STRAP // 2, bus - BAR // 2, WELL_STRAP // 2, (band[0] + band[1]) // 2)
+        self.vdd_bar = ((band[0] + band[1]) // 2, outer[0] + NW_TIE, outer[2] - NW_TIE)
 
     # BLEED
     def bleed(self):
@@ -351,8 +416,10 @@ class Block:
         bar, bar_left, bar_right = self.vdd_bar
         overhang = source.active[1] - min(gate[1] for gate in source.gates)
 
-        # clear of the vdd bar on Metal1 and of the loads' gate pads on poly
+        # clear of the vdd bar on Metal1, of the loads' gate pads on poly and of the loads' NWell
         floor = max(bar + BAR // 2 + M1_GAP, bar + CONT // 2 + POLY_CONT + POLY_GAP + overhang)
+        if self.well_outer:
+            floor = max(floor, self.well_outer[3] + WELL_GAP + NWELL_OVER)
         top = floor + source.active[3] - source.active[1]
 
         # diode in the middle, tops aligned, current sources mirrored about it

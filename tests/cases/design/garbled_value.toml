@@ -16,6 +16,7 @@ device = "sg13_lv_nmos"
 w_um = "3.2u"
 l_um = 2.0
 fingers = 2
+body = "source"
 
 [tail]
 device = "sg13_lv_nmos"

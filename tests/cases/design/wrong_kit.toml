@@ -16,6 +16,7 @@ device = "nokit_nmos"
 w_um = 10.0
 l_um = 2.0
 fingers = 2
+body = "source"
 
 [tail]
 device = "nokit_nmos"
