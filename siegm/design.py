@@ -28,7 +28,11 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
         raise DesignError(f"{path}: not valid TOML ({err})") from None
+    return check(data, path)
 
+
+def check(data, path):
+    """The design data if it keeps to its block's schema; path names it in the errors."""
     block = data.get("block")
     if not isinstance(block, str):
         raise DesignError(f"{path}: missing key 'block' (the block's name)")

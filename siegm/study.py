@@ -155,7 +155,10 @@ def sized(base, point, load_twice=False):
         data[group][field] = value
     if load_twice:
         data["load"]["l_um"] = round(2 * data["pair"]["l_um"], 3)
-    return data
+    try:
+        return design.check(data, "study point " + ", ".join(f"{key}={value}" for key, value in point.items()))
+    except design.DesignError as err:
+        raise StudyError(str(err)) from None
 
 
 def sweep(base, axes, corners, jobs, load_twice=False, supplies=(1.2,), also=(), samples=0):
@@ -239,7 +242,15 @@ def supply_list(text):
 
 
 def axis(text):
-    return [float(item) if "." in item else int(item) for item in text.split(",")]
+    values = []
+    for item in text.split(","):
+        try:
+            values.append(float(item) if "." in item else int(item))
+        except ValueError:
+            if not item.isidentifier():
+                raise StudyError(f"--set value {item!r} is neither a number nor a word") from None
+            values.append(item)
+    return values
 
 
 def main(argv=None):

@@ -103,7 +103,7 @@ def test_a_failing_point_is_reported_not_dropped(tmp_path, capsys):
     output = capsys.readouterr()
     assert code == 0
     assert "gave no figure" in output.err
-    assert "ngspice" in output.out
+    assert "below the kit's 0.13 um" in output.out
 
 
 @pytest.mark.parametrize("values", [[1.0, 2.0, 3.0, 4.0], [4.0, 3.0, 2.0, 1.0]])
@@ -113,3 +113,19 @@ def test_spread_is_the_mean_less_and_plus_three_sample_sigma(monkeypatch, tmp_pa
     low, high = study.spread({}, "tt_27", tmp_path, len(values))
     sigma = math.sqrt(sum((value - 2.5) ** 2 for value in values) / 3)
     assert (low, high) == pytest.approx((2.5 - 3 * sigma, 2.5 + 3 * sigma))
+
+
+def test_axis_reads_numbers_and_words():
+    assert study.axis("0.2,8,vss") == [0.2, 8, "vss"]
+
+
+@pytest.mark.parametrize("text", ["0.2,,0.3", "1.0.2", "3u"])
+def test_garbled_axis_fails(text):
+    with pytest.raises(study.StudyError, match="neither a number nor a word"):
+        study.axis(text)
+
+
+def test_a_word_outside_the_design_choices_is_reported(tmp_path, capsys):
+    code = study.main([str(ROOT / "design" / "input_pair.toml"), "--set", "load.body=well", "--corners", "tt_27"])
+    assert code == 0
+    assert "gave no figure" in capsys.readouterr().err
