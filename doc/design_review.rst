@@ -32,23 +32,24 @@ Project state
 -------------
 
 Only input_pair is built. It has its design file (``design/input_pair.toml``),
-a rendered schematic, a layout and three ngspice benches:
+a rendered schematic, a layout and four ngspice benches:
 
-- ac, with the figures gain_vv, f3db_mhz and cin_ratio
+- ac, with the figures gain_vv (signed), f3db_mhz, cin_ratio of each pin
+  and cin_split
 - noise, with vn_nv
 - supply, with idd_ua
+- offset, with vos_mv
 
 The command ``signoff run signoff/input_pair.toml`` runs DRC, LVS and
-extraction, and judges every row at nine corners on the extracted netlist.
+extraction, judges every row at nine corners on the extracted netlist, and
+plants the fault inverted_inputs.
 
-The input_pair rows are met on the extracted netlist at the nine corners. The
-gain row (3.0 to 5.0 V/V) was out of reach with diode loads alone: with the
-inputs at 0.75 V the pair's drain-source voltage sits near its saturation
-voltage, so gds1 is a large part of the load conductance, and three recorded
-sweeps gave at most 2.26 V/V at the worst corner with the other rows met. A
-review of that result showed a PMOS current source in parallel with each load,
-and with it the block reaches 3.23 V/V at the worst corner. The input_pair
-design note records the attempts and the sizes.
+The input_pair rows are met on the extracted netlist at the nine corners,
+and the gain also at 1.08 V and 1.32 V. Each load now sits in its own isolated
+p-well with its body on its source, beside a PMOS current source that takes
+about half of the pair current past it. The block reaches 3.275 V/V at the
+worst corner and supply. The input_pair design note records the attempts and
+the sizes.
 
 Nothing else is built yet. This includes miller_ota, sc_integrator, the sizing
 tool (tables, lookup, equations, optimiser and proofs), the behavioural loop,
@@ -439,3 +440,299 @@ that fix. Its findings are in the rows B-1 onwards.
 The second review found no start-up or zero-current state. Without ibias the
 supply current is under 1.3 uA and the outputs sit near 1.04 V, and the bias
 chain has no loop, so its operating point is unique.
+
+Review of the landed input_pair
+-------------------------------
+
+The signed-off input_pair was run as a new user would run it, and then
+reviewed with faults drawn into copies of it. Each case below was simulated
+on commit 0242ac2 and gets a row. The crossings note holds the runs over the
+supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - C-1
+     - The gain row fails at low supply.
+     - high
+     - 2.85 V/V at ff 85 C and 1.08 V, on the schematic and extracted, and
+       2.96 V/V at tt 85 C extracted. The outputs hang from vdd through the
+       loads' Vgs, so the pair reaches triode as the supply falls.
+     - Each load in its own isolated p-well with its body on its source, the
+       pair at 34 um by 0.2 um and the bleed at 24 um. Three recorded
+       attempts are in the input_pair design note.
+     - Own row gain_supply (3.0 to 5.0 V/V at 1.08 V and 1.32 V, nine
+       corners): least 3.275 V/V at ff 85 C and 1.08 V.
+     - fixed
+   * - C-2
+     - XM1 alone owns both ends of the pair's row.
+     - medium
+     - Both end gates were XM1 and each dummy sat on its own active, so the
+       drains differed (8.65 against 7.22 um2) and the diffusion length of
+       XM1's end fingers differed from every XM2 finger. inp left on the left
+       edge and inn on the right. The model has no stress terms, so no run
+       can show the offset.
+     - One diffusion with a dummy gate at each end, finger pairs around shared
+       drains in the order A B B A B A A B, in which each device owns one
+       end, and both inputs out on the left edge side by side.
+     - tests/test_layout.py (exact centroid, one end each, interior and equal
+       drains). The extraction gives 6.46 um2 on each drain.
+     - fixed
+   * - C-3
+     - The capacitance row read one pin.
+     - medium
+     - With 60 fF added from inn to vss the bench still printed 0.773; inn
+       read 1.20.
+     - ac.sp prints cin_ratio for each pin, which signoff judges both, and
+       cin_split for their difference.
+     - Own row capacitance_balance (+-0.02 of 140 fF), and
+       tests/test_input_pair_benches.py with 60 fF on either pin.
+     - fixed
+   * - C-4
+     - The gain was printed as a magnitude, and nothing measured offset.
+     - high
+     - The block with inp and inn swapped passed every row with the same
+       figures. XM10 at 18 um in place of 16 um gave 3.65 mV of offset and
+       every row passed.
+     - The gain is the real part at 10 kHz, positive for a positive input.
+       offset.sp servoes the output to zero and prints the input.
+     - The fault inverted_inputs (caught by the gain row at -3.8 V/V), own
+       rows offset (mean -+ 3 sigma of 40 samples within +-9 mV) and
+       offset_systematic (+-0.5 mV), and the hand check of the wide bleed in
+       tests/test_input_pair_benches.py.
+     - fixed
+   * - C-5
+     - The layout has no own check.
+     - medium
+     - A copy with both end dummies removed, and a copy with the top side of
+       the pair's guard ring removed, each ended in SIGNOFF PASS.
+     - The own layout check comes with the MIM array's and covers both
+       blocks.
+     - Pending row layout:check:input_pair.
+     - open
+   * - C-6
+     - study.parse took nan and inf as figures.
+     - low
+     - Python's float() reads them, so worst() could order a list holding a
+       NaN, whose order is undefined.
+     - parse refuses a figure that is not finite, and worst() refuses to
+       order one.
+     - tests/test_study.py: nan, inf and -inf lines, and a NaN in either
+       position of a row list.
+     - fixed
+
+Review of the shortened pair
+----------------------------
+
+The first fix of C-1 shortened the pair to 0.13 um and widened the bleed to
+18 um. A fresh reviewer who had no part in it saw the specification, the
+changed description, the schematic and the testbenches, and worked concrete
+cases with its own ngspice runs on the schematic. The offset row then failed
+in the project's own sign-off run, and the design moved on to the body-tied
+loads. Its rows keep their numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - D-1
+     - The offset row fails at 0.13 um.
+     - high
+     - Mean -+ 3 sigma of seeds 1 to 40 was -11.1 / +8.6 mV on the
+       schematic at tt 27 C, and the sign-off run gave -9.26 / +9.10 mV
+       extracted. A 2 nm length draw moves the offset 2.06 mV at 0.13 um,
+       1.40 mV at 0.18 um and 0.58 mV at 0.25 um.
+     - The pair at 0.2 um (attempts 2 and 3 of the design note).
+     - Own row offset: -5.84 / +6.49 mV extracted.
+     - fixed
+   * - D-2
+     - The offset depends on how the extraction splits the pair.
+     - medium
+     - The kit draws the length mismatch once per instance whatever its area,
+       so one 8-finger device gave 3.74 mV of sigma, four 2-finger devices
+       2.95 mV and eight fingers 2.62 mV (200 seeds).
+     - Size against the schematic, which is the pessimistic form.
+     - The offset sweep of the design note (schematic) and the own row
+       (extracted).
+     - noted
+   * - D-3
+     - The pins' capacitances split under mismatch.
+     - high
+     - 13 of 40 samples fell outside +-0.02 at tt 27 C. The Miller part
+       follows each side's gain, so the offset splits the pins.
+     - None in the circuit: the split follows the offset, which the offset
+       row bounds. The balance row holds the nominal split.
+     - tests/test_input_pair_benches.py, a listed miss: -0.036 / +0.028 at
+       tt 27 C and -0.053 / +0.042 at tt -40 C in the final design.
+     - open, listed
+   * - D-4
+     - The stage is not linear at the ends of the carrier.
+     - medium
+     - At ss -40 C and 1.32 V the load fell to 15.3 uA at +-30 mV and the
+       incremental gain rose to 4.90 V/V against 4.02 V/V at rest.
+     - With the body tie the bleed keeps the earlier share of the pair
+       current: 23.9 uA and at most 4.61 V/V in the final design.
+     - tests/test_input_pair_margins.py at three supplies.
+     - fixed
+   * - D-5
+     - The carrier deck hid gain expansion and the bleed's margin.
+     - medium
+     - gain_end was the smaller end slope, so expansion never failed it, and
+       the bleed devices had no margin figure.
+     - carrier.sp prints both end slopes and bleed_margin_mv.
+     - tests/test_input_pair_margins.py.
+     - fixed
+   * - D-6
+     - One-sided coupling from an input to an output moves the balance.
+     - medium
+     - 0.55 fF from inp to outn alone takes the whole +-0.02 at ss 27 C and
+       1.32 V.
+     - Both inputs leave on one edge, with the same neighbours.
+     - Own row capacitance_balance (0.0013 extracted at every corner).
+     - fixed
+   * - D-7
+     - offset_systematic and cin_split cannot fail on the schematic.
+     - low
+     - Both are exactly 0 on the symmetric schematic.
+     - Both are judged on the extracted netlist, and the tests show that each
+       responds to a one-sided change.
+     - tests/test_input_pair_benches.py.
+     - noted
+   * - D-8
+     - The noise at 1 MHz is mostly flicker.
+     - low
+     - About 7.5 of 8.7 nV/rtHz at ss 85 C and 1.08 V, from the small pair
+       area.
+     - The longer pair of the final design has more area.
+     - Noise row: at most 8.95 nV/rtHz.
+     - noted
+   * - D-9
+     - The bleed current rises with the supply.
+     - low
+     - From 74.7 to 84.8 uA between 1.08 V and 1.32 V at ss -40 C, through
+       XM7's Vds, and XM7 had 27 mV of margin at ss 85 C and 1.08 V.
+     - None taken. XM7 has 108 mV of margin in the final design.
+     - The carrier tests at three supplies.
+     - open, small
+   * - D-10
+     - 40 fixed seeds understate sigma.
+     - low
+     - 3.29 mV over seeds 1 to 40 against 3.74 mV over 200 seeds, at 0.13 um.
+     - The row keeps its 40 seeds. The final design was also run with 200
+       seeds (row E-7).
+     - The design note gives both.
+     - noted
+
+Review of the body-tied loads
+-----------------------------
+
+Tying each load's body to its source changed the architecture of the block,
+so it went to a fresh reviewer before the layout was drawn. The reviewer had
+no part in the design and saw the specification, the changed plan, its
+schematic and the testbenches. It reproduced every schematic figure of the
+plan and worked the cases below with its own ngspice runs and small Magic
+extractions. A feasibility probe of the isolated p-well in signoff's DRC, LVS
+and extraction ran at the same time, apart from the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - E-1
+     - Per-finger extraction might raise the pin capacitance past the row.
+     - high
+     - The pair written as ng=1 m=8 reads 1.025 at ff -40 C and 1.32 V on the
+       schematic, against 0.782 with ng=8.
+     - None needed. signoff's extraction writes each finger with its drawn
+       diffusion and pre_layout=0, and reads 0.823 against 0.718 on the
+       schematic at the earlier sizes.
+     - capacitance_match row: 0.832 to 0.875 extracted.
+     - not a fault in this flow
+   * - E-2
+     - The balance row holds only the nominal split.
+     - medium
+     - Sigma of cin_split 0.0125 at tt 27 C, 0.0185 at tt -40 C and 0.0229
+       at ss -40 C and 1.32 V (200 seeds).
+     - As D-3.
+     - As D-3.
+     - open, listed
+   * - E-3
+     - Unmatched coupling from an input to an output.
+     - medium
+     - 0.56 fF from inp to outn alone gives cin_split 0.020 at ss -40 C and
+       1.32 V.
+     - As D-6.
+     - capacitance_balance row.
+     - fixed
+   * - E-4
+     - The kit's isolbox model gives false operating points.
+     - medium
+     - With it on both outputs ngspice 45 found outputs at -66 mV and 3.3 A
+       of supply current at ss 85 C and 1.08 V, with no warning, at 6 of 27
+       points. Its reverse-leakage diodes (n = 100) cause it.
+     - The testbenches model the junction as a capacitance only.
+     - tests/test_layout.py holds the capacitance to the drawn well.
+     - fixed
+   * - E-5
+     - Magic extracts no p-well to nBuLay junction.
+     - low
+     - 36 to 40 fF per output is missing. The bandwidth falls from 254.6 to
+       228.4 MHz at ss 85 C and 1.32 V when it is added. No other row moves.
+     - The ac and noise testbenches add 41 fF from each output to vdd.
+     - Pending tool row layout:well_junction, and the test above.
+     - open, tool
+   * - E-6
+     - The pair's margin depends on the input common mode.
+     - medium
+     - At ff 85 C, 1.08 V and +30 mV the margin is 11.7 mV at 0.75 V and
+       -6.3 mV at 0.77 V. At 0.79 V the gain is 3.10 V/V at rest.
+     - The input common mode is stated as 0.75 V within about 15 mV at the
+       low supply.
+     - Not covered by a run of ours. The testbenches hold 0.75 V.
+     - open, stated
+   * - E-7
+     - 40 fixed seeds understate sigma.
+     - low
+     - Seeds 1 to 40 give 2.23 mV on the schematic, 200 seeds 2.59 mV
+       (-8.01 / +7.52 mV).
+     - None needed. Both stay inside +-9 mV.
+     - The offset row, and the design note.
+     - noted
+   * - E-8
+     - Switching off with ibias absent lifts the outputs above vdd.
+     - low
+     - 0.47 V above vdd for a 100 ns fall at ss -40 C and 1.32 V, close to
+       forward bias of the p-well to its ring. Nothing can feed the junction
+       once vdd has fallen, so there is no latch.
+     - The input_pair design note asks that ibias fall with vdd.
+     - Not covered by a run of ours.
+     - noted
+
+The second review found sound: headroom of every device at the 27 corner and
+supply points (least pair margin at rest 62.7 mV, tail 93.2 mV, XM7
+108.4 mV), the gain row's upper bound under 200 mismatch seeds (4.248 V/V at
+most), start-up from supply and bias ramps in either order with no second
+operating point, leakage of the wells (about 0.02 pA at 85 C), and the body
+tie in Magic for taps 0.3 to 4 um from the load.

@@ -7,10 +7,10 @@ siegm designs the readout blocks of an electromechanical delta-sigma acceleromet
 
 | block | state |
 |---|---|
-| input_pair | NMOS differential pair with diode-connected NMOS loads, a PMOS current bleed beside each load and a mirrored tail, the capacitance-matched input stage of the capacitive front end. Drawn, extracted and signed off at nine corners. |
+| input_pair | NMOS differential pair with diode-connected NMOS loads in isolated p-wells, a PMOS current bleed beside each load and a mirrored tail, the capacitance-matched input stage of the capacitive front end. Drawn, extracted and signed off at nine corners, with the gain held from 1.08 V to 1.32 V. |
 | miller_ota, sc_integrator | the switched-capacitor loop-filter integrator. Specified, not built yet. |
 
-The input pair is described in doc/input_pair.md, the review of the architecture in doc/design_review.rst and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
+The input pair is described in doc/input_pair.md, the review of the architecture in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
 
 ## Use
 
