@@ -460,17 +460,13 @@ def test_broken_terminals_are_refused(copied, tmp_path):
         input_pair.generate(DESIGN, copied, tmp_path / "out.gds")
 
 
-def test_stale_devices_are_refused(copied, tmp_path):
+@pytest.mark.parametrize("group, key, change", [
+    ("pair", "w_um", lambda value: value + 1.0),
+    ("load", "body", lambda value: "vss" if value == "source" else "source"),
+])
+def test_stale_devices_are_refused(copied, tmp_path, group, key, change):
     record = json.loads(copied.with_suffix(".json").read_text())
-    record["sizes"]["pair"]["w_um"] += 1.0
-    copied.with_suffix(".json").write_text(json.dumps(record))
-    with pytest.raises(input_pair.LayoutError, match="other device sizes"):
-        input_pair.generate(DESIGN, copied, tmp_path / "out.gds")
-
-
-def test_devices_for_another_body_are_refused(copied, tmp_path):
-    record = json.loads(copied.with_suffix(".json").read_text())
-    record["sizes"]["load"]["body"] = "vss"
+    record["sizes"][group][key] = change(record["sizes"][group][key])
     copied.with_suffix(".json").write_text(json.dumps(record))
     with pytest.raises(input_pair.LayoutError, match="other device sizes"):
         input_pair.generate(DESIGN, copied, tmp_path / "out.gds")

@@ -99,7 +99,7 @@ Over the nine corners and three supplies at +-30 mV the least load current is 23
 
 The offset testbench (benches/input_pair/offset.sp) servoes the differential output to zero through the differential input, and prints that input as the offset. Its sign is that of the input, so a positive figure means that inp must sit above inn to balance the outputs. Two own rows hold it: mean -+ 3 sigma of 40 fixed-seed mismatch samples within +-9 mV, the allowance behind the +-20 mV input range, and the offset without mismatch within +-0.5 mV, which shows a one-sided error of the design.
 
-As a hand check, a bleed source 2 um wider on outp pushes 2/24 of its 78 uA more into that side, which the pair must steer back, so the offset is -6.5 uA / gm1 = -2.77 mV at tt 27 C, and the bench reads -2.69 mV. tests/test_input_pair_benches.py holds the bench to the hand figure within 10 %. At the earlier sizes the same case (18 um against 16 um) gave -3.77 mV by hand and -3.65 mV from the bench.
+As a hand check, a bleed source 2 um wider on outp pushes 2/24 of its 78 uA more into that side, which the pair must steer back, so the offset is -6.5 uA / gm1 = -2.77 mV at tt 27 C, and the bench reads -2.69 mV. tests/test_input_pair_benches.py holds the bench to the hand figure within 10 %. At the earlier sizes the same case (18 um against 16 um) gave -3.77 mV from the same formula and -3.65 mV from the bench.
 
 | 40 samples at tt 27 C | sigma, extracted | sigma, schematic | mean -+ 3 sigma, extracted |
 |---|---|---|---|
