@@ -5,12 +5,15 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+JOBS ?= 2
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
 BLOCKS := input_pair
 DESIGNS := $(BLOCKS:%=design/%.toml)
 
-.PHONY: all install netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
+.PHONY: all install tables proof-bias plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
 
-all: install netlists layout signoff
+all: install tables netlists layout proof-bias signoff
 
 # INSTALL
 install: build/.installed
@@ -19,6 +22,21 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH; the project needs it for sign-off" >&2; exit 1; }
 	mkdir -p build && touch $@
+
+# TABLES
+tables: build/tables/.built
+
+# A failed build leaves the stamp old, so make runs it again.
+build/tables/.built: siegm/tables.py $(MODELS)/cornerMOSlv.lib $(MODELS)/sg13g2_moslv_mod.lib $(MODELS)/sg13g2_moslv_parm.lib
+	$(PYTHON) -m siegm.tables --jobs $(JOBS) -o build/tables
+	touch $@
+
+proof-bias: tables
+	$(PYTHON) -m siegm.proof bias
+
+plots: tables
+	$(PYTHON) -m pip install -q -e ".[plots]"
+	$(PYTHON) -m siegm.plots -o build/plots
 
 # NETLISTS
 netlists: $(BLOCKS:%=build/cells/%.spice)
@@ -52,7 +70,7 @@ signoff-sc_integrator: netlists
 	signoff run signoff/sc_integrator.toml
 
 # TESTS
-test: build/.installed netlists
+test: build/.installed tables netlists
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -1,0 +1,313 @@
+import functools
+import math
+import zipfile
+from pathlib import Path
+
+import numpy as np
+
+from siegm import tables
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = ROOT / "build" / "tables"
+BOLTZMANN = 1.380649e-23
+MAX_FINGER_UM = max(tables.FINGER_UM)
+
+# drain geometry of the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits (um)
+Z1 = 0.34
+Z2 = 0.38
+WMIN = 0.15
+
+# Every figure is per micron of width where it scales with W. The
+# capacitances are totals: the overlaps and the drain junction are added to
+# the intrinsic parts, because a pin sees them all, and both depend on the
+# number of fingers as well as their width.
+FIGURES = {
+    "id_w": "drain current per width (A/um)",
+    "gm_id": "gm/ID (1/V)",
+    "gm_gds": "intrinsic gain gm/gds",
+    "ft": "transit frequency gm/(2 pi cgg) (Hz)",
+    "ft_gain": "frequency where the current gain |id/ig| falls to one, gm/(2 pi sqrt(cgg^2 - cdg^2)) (Hz)",
+    "cgg_w": "gate capacitance per width, overlaps included (F/um)",
+    "cgs_w": "gate-source capacitance per width, overlap included (F/um)",
+    "cgd_w": "gate-drain capacitance per width, overlap included (F/um)",
+    "cgb_w": "gate-bulk capacitance per width (F/um)",
+    "cdd_w": "drain capacitance per width, overlap and junction included (F/um)",
+    "cdg_w": "drain-to-gate transcapacitance per width, overlap included (F/um)",
+    "gmb_gm": "gmb/gm",
+    "vth": "threshold voltage (V)",
+    "vdsat": "saturation voltage (V)",
+    "gamma": "thermal noise factor sid/(4kT gm)",
+    "flicker": "gate-referred flicker density at 1 Hz times W L (V^2 um^2/Hz)",
+}
+
+
+class TableLookupError(ValueError):
+    """A lookup the tables can't answer: off the grid, an unknown name, or a bad table file."""
+
+
+def _scalar_text(archive, key):
+    value = archive[key]
+    if value.shape != () or value.dtype.kind != "U":
+        raise TableLookupError(f"{key} is not a text field")
+    return str(value)
+
+
+def _bracket(axis, value):
+    """Index of the grid step that holds each value, and the fraction along it."""
+    index = np.clip(np.searchsorted(axis, value, side="right") - 1, 0, axis.size - 2)
+    fraction = (np.asarray(value) - axis[index]) / (axis[index + 1] - axis[index])
+    return index, np.clip(fraction, 0.0, 1.0)
+
+
+def _blend(low, high, fraction):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        geometric = np.exp((1 - fraction) * np.log(low) + fraction * np.log(high))
+    return np.where((low > 0) & (high > 0), geometric, (1 - fraction) * low + fraction * high)
+
+
+def fingers(w_um):
+    """Fingers of a device, each at most as wide as the widest table finger."""
+    return max(1, math.ceil(w_um / MAX_FINGER_UM - 1e-9))
+
+
+def drain_geometry(w_um, count):
+    """Drain area (um^2) and perimeter (um) that the kit's subcircuits give a device of count fingers."""
+    finger = max(w_um / count, WMIN)
+    if count % 2:
+        return finger * (Z1 + (count - 1) / 2 * Z2), 2 * (finger * ((count - 1) / 2 + 1) + Z1 + (count - 1) / 2 * Z2)
+    return finger * Z2 / 2 * count, (finger + Z2) * count
+
+
+class Device:
+    """The tables of one device at one corner, looked up at a point of finger width, L, VGS, VDS and VSB."""
+
+    def __init__(self, device, corner, folder=None):
+        if device not in tables.DEVICES:
+            raise TableLookupError(f"unknown device '{device}', expected one of {', '.join(tables.DEVICES)}")
+        if corner not in tables.CORNERS:
+            raise TableLookupError(f"unknown corner '{corner}', expected one of {', '.join(tables.CORNERS)}")
+        self.device = device
+        self.corner = corner
+        self.temp_k = tables.CORNERS[corner][1] + 273.15
+        path = Path(folder or FOLDER) / f"{device}_{corner}.npz"
+        self.path = path
+        if not path.is_file():
+            raise TableLookupError(f"{path}: no table file; run make tables")
+        try:
+            with np.load(path, allow_pickle=False) as archive:
+                self._read(archive)
+        except TableLookupError as err:
+            raise TableLookupError(f"{path}: {err}") from None
+        except (zipfile.BadZipFile, ValueError, KeyError, OSError, EOFError) as err:
+            raise TableLookupError(f"{path}: garbled table file ({type(err).__name__}: {err})") from None
+
+    def _read(self, archive):
+        axes = ("finger_um", "l_um", "vgs", "vds", "vsb")
+        names = tables.SAVED + tuple(f"pair_{name}" for name in tables.PAIR_SAVED)
+        missing = [key for key in names + axes + ("device", "corner", "kit_digest") if key not in archive.files]
+        if missing:
+            raise TableLookupError(f"no {', '.join(missing)}")
+        if _scalar_text(archive, "device") != self.device or _scalar_text(archive, "corner") != self.corner:
+            raise TableLookupError(f"holds {archive['device']} {archive['corner']}, not {self.device} {self.corner}")
+        if _scalar_text(archive, "kit_digest") != tables.kit_digest():
+            raise TableLookupError("made from other kit model files than those installed; run make tables")
+        self.axes = {}
+        for name in axes:
+            axis = np.array(archive[name], dtype=float)
+            if axis.ndim != 1 or axis.size < 2 or not np.all(np.isfinite(axis)) or not np.all(np.diff(axis) > 0):
+                raise TableLookupError(f"axis {name} is not a rising list of two or more numbers")
+            self.axes[name] = axis
+        if self.axes["finger_um"][0] <= 0 or self.axes["l_um"][0] <= 0:
+            raise TableLookupError("a finger width or length that is not positive")
+        shape = tuple(self.axes[name].size for name in ("finger_um", "l_um", "vsb", "vds", "vgs"))
+        self.data = {}
+        pairs = [f"pair_{name}" for name in tables.PAIR_SAVED]
+        for name in tables.SAVED + tuple(pairs):
+            values = np.array(archive[name], dtype=float)
+            expected = shape[1:] if name in pairs else shape
+            if values.shape != expected:
+                raise TableLookupError(f"{name} has shape {values.shape}, the axes give {expected}")
+            if not np.all(np.isfinite(values)):
+                raise TableLookupError(f"{name} holds a value that is not finite")
+            self.data[name] = values
+
+    @property
+    def vgs_axis(self):
+        return self.axes["vgs"]
+
+    # GRID
+    def _vsb_index(self, vsb):
+        axis = self.axes["vsb"]
+        matches = np.flatnonzero(np.abs(axis - vsb) < 1e-9)
+        if matches.size != 1:
+            grid = ", ".join(f"{value:g}" for value in axis)
+            raise TableLookupError(f"VSB = {vsb:g} V is not in the {self.device} tables ({grid} V); no interpolation over VSB")
+        return int(matches[0])
+
+    def _check(self, finger_um, l_um, vgs, vds):
+        for name, value, axis, unit in (("finger width", finger_um, "finger_um", "um"), ("L", l_um, "l_um", "um"),
+                                        ("VGS", vgs, "vgs", "V"), ("VDS", vds, "vds", "V")):
+            low, high = float(self.axes[axis][0]), float(self.axes[axis][-1])
+            values = np.atleast_1d(np.asarray(value, dtype=float))
+            if not np.all(np.isfinite(values)) or np.any(values < low - 1e-12) or np.any(values > high + 1e-12):
+                raise TableLookupError(f"{name} = {value} {unit} is outside the {self.device} {self.corner} grid, "
+                                       f"{low:g} to {high:g} {unit}")
+
+    def _raw(self, name, vsb_index, finger_um, l_um, vgs, vds):
+        # Each step is geometric where both ends are positive, which follows
+        # the exponential of weak inversion and the power laws in W and L,
+        # and linear where a value is zero or negative.
+        if name.startswith("pair_"):
+            table = self.data[name][np.newaxis, :, vsb_index]
+            index_w, fraction_w = 0, 0.0
+        else:
+            table = self.data[name][:, :, vsb_index]
+            index_w, fraction_w = _bracket(np.log(self.axes["finger_um"]), math.log(finger_um))
+        index_l, fraction_l = _bracket(np.log(self.axes["l_um"]), math.log(l_um))
+        index_d, fraction_d = _bracket(self.axes["vds"], float(vds))
+        index_g, fraction_g = _bracket(self.axes["vgs"], np.asarray(vgs, dtype=float))
+
+        def plane(width, length):
+            rows = [_blend(table[width, length, index_d + step, index_g], table[width, length, index_d + step, index_g + 1],
+                           fraction_g) for step in (0, 1)]
+            return _blend(rows[0], rows[1], fraction_d)
+
+        def over_length(width):
+            return _blend(plane(width, index_l), plane(width, index_l + 1), fraction_l)
+
+        if table.shape[0] == 1:
+            return over_length(0)
+        return _blend(over_length(index_w), over_length(index_w + 1), fraction_w)
+
+    # FIGURES
+    def figures(self, l_um, vgs, vds, vsb=0.0, finger_um=MAX_FINGER_UM, names=tuple(FIGURES), count=1):
+        """Figures at one point, or along an array of VGS, of a device of count fingers of finger_um each."""
+        unknown = [name for name in names if name not in FIGURES]
+        if unknown:
+            raise TableLookupError(f"unknown figure {', '.join(unknown)}, expected one of {', '.join(FIGURES)}")
+        if count < 1 or count != int(count):
+            raise TableLookupError(f"{count} fingers")
+        self._check(finger_um, l_um, vgs, vds)
+        index = self._vsb_index(vsb)
+        raw = {name: self._raw(name, index, finger_um, l_um, vgs, vds) for name in tables.SAVED}
+        overlap = self._overlap_share(index, l_um, vgs, vds, count)
+        cgsol, cgdol = raw["cgsol"] * overlap["cgsol"], raw["cgdol"] * overlap["cgdol"]
+        cjd = self._junction(raw, finger_um, count)
+        cgg = raw["cgg"] + cgsol + cgdol
+        cdg = raw["cdg"] + cgdol
+        with np.errstate(divide="ignore", invalid="ignore"):
+            every = {
+                "id_w": raw["id"] / finger_um,
+                "gm_id": raw["gm"] / raw["id"],
+                "gm_gds": raw["gm"] / raw["gds"],
+                "ft": raw["gm"] / (2 * math.pi * cgg),
+                # the drain current also carries -j w cdg vg, which lifts the
+                # crossing of |id/ig| 5 to 20 % above gm/(2 pi cgg)
+                "ft_gain": raw["gm"] / (2 * math.pi * np.sqrt(cgg ** 2 - cdg ** 2)),
+                "cgg_w": cgg / finger_um,
+                "cgs_w": (raw["cgs"] + cgsol) / finger_um,
+                "cgd_w": (raw["cgd"] + cgdol) / finger_um,
+                "cgb_w": raw["cgb"] / finger_um,
+                "cdd_w": (raw["cdd"] + cgdol + cjd) / finger_um,
+                "cdg_w": cdg / finger_um,
+                "gmb_gm": raw["gmb"] / raw["gm"],
+                "vth": raw["vth"],
+                "vdsat": raw["vdss"],
+                "gamma": raw["sid"] / (4 * BOLTZMANN * self.temp_k * raw["gm"]),
+                "flicker": raw["sfl"] / raw["gm"] ** 2 * finger_um * l_um,
+            }
+        return {name: every[name] for name in names}
+
+    def _overlap_share(self, index, l_um, vgs, vds, count):
+        """Each overlap of a device of count fingers over count times that of one finger."""
+        # A part k of one finger's overlap follows the finger width and is not
+        # repeated by further fingers: two fingers give (2 - k) times one.
+        if count == 1:
+            return {"cgsol": 1.0, "cgdol": 1.0}
+        share = {}
+        for name in ("cgsol", "cgdol"):
+            one = self._raw(name, index, MAX_FINGER_UM, l_um, vgs, vds)
+            two = self._raw(f"pair_{name}", index, MAX_FINGER_UM, l_um, vgs, vds)
+            part = 2 - two / one
+            share[name] = 1 - part + part / count
+        return share
+
+    def _junction(self, raw, finger_um, count):
+        """Drain junction per finger of a device of count fingers."""
+        # The table's one-finger drain has the area finger*z1, an STI edge of
+        # finger + 2 z1 and a gate edge of finger. Shared drains of several
+        # fingers lose most of the STI edge, so each part is scaled alone.
+        width = finger_um * count
+        area, perimeter = drain_geometry(width, count)
+        one_area, one_perimeter = drain_geometry(finger_um, 1)
+        total = (raw["cjdbot"] * area / one_area + raw["cjdsti"] * (perimeter - width) / (one_perimeter - finger_um)
+                 + raw["cjdgat"] * count)
+        return total / count
+
+    def drain_capacitance(self, l_um, vgs, vds, vsb, w_um, count):
+        """Drain capacitance (F) of a device of count fingers: intrinsic, overlap and the junction of its drain geometry."""
+        if count < 1 or count != int(count) or not w_um > 0:
+            raise TableLookupError(f"{w_um} um in {count} fingers is not a device")
+        return float(self.figures(l_um, vgs, vds, vsb, w_um / count, ("cdd_w",), count)["cdd_w"]) * w_um
+
+    def look(self, name, l_um, vgs, vds, vsb=0.0, finger_um=MAX_FINGER_UM):
+        value = float(self.figures(l_um, vgs, vds, vsb, finger_um, (name,))[name])
+        if not math.isfinite(value):
+            raise TableLookupError(f"{name} is not defined at L = {l_um} um, VGS = {vgs} V, VDS = {vds} V, VSB = {vsb} V")
+        return value
+
+    def vgs(self, gm_id, l_um, vds, vsb=0.0, finger_um=MAX_FINGER_UM):
+        """VGS at which gm/ID takes a value, on the side where gm/ID falls steadily up to the top of the grid."""
+        curve = self.figures(l_um, self.vgs_axis, vds, vsb, finger_um, ("gm_id",))["gm_id"]
+        if not np.all(np.isfinite(curve)):
+            raise TableLookupError(f"gm/ID is not defined along VGS at L = {l_um} um, VDS = {vds} V, VSB = {vsb} V")
+        # Deep in weak inversion gm/ID wobbles by a few percent, so the branch
+        # starts where the last steady fall begins, not at the greatest value.
+        start = curve.size - 1
+        while start > 0 and curve[start - 1] > curve[start]:
+            start -= 1
+        falling = curve[start:]
+        if falling.size < 2 or not falling[-1] <= gm_id <= falling[0]:
+            raise TableLookupError(f"gm/ID = {gm_id} is outside {falling[-1]:.2f} to {falling[0]:.2f}, where it falls with "
+                                   f"VGS on the {self.device} {self.corner} grid at L = {l_um} um, VDS = {vds} V, VSB = {vsb} V")
+        step = min(int(np.flatnonzero(falling >= gm_id)[-1]), falling.size - 2)
+        low, high = self.vgs_axis[start + step], self.vgs_axis[start + step + 1]
+        fraction = (falling[step] - gm_id) / (falling[step] - falling[step + 1])
+        return float(low + fraction * (high - low))
+
+    def size(self, gm_id, l_um, current, vds, vsb=0.0):
+        """Width, fingers, VGS and small-signal figures of a device that carries a current at a gm/ID."""
+        if not (current > 0 and math.isfinite(current)):
+            raise TableLookupError(f"drain current {current} A; a positive current is needed")
+        # The current density depends on the finger width, so the width is
+        # found for one finger count at a time, from one finger upwards, and
+        # the first count whose fingers fit the widest table finger is kept.
+        narrowest = self.axes["finger_um"][0]
+        for count in range(1, 10001):
+            finger = MAX_FINGER_UM
+            for _ in range(50):
+                vgs = self.vgs(gm_id, l_um, vds, vsb, finger)
+                width = current / self.look("id_w", l_um, vgs, vds, vsb, finger)
+                if width / count > MAX_FINGER_UM * (1 + 1e-6):
+                    break
+                if width / count < narrowest:
+                    raise TableLookupError(f"{self.device} at gm/ID {gm_id}, L = {l_um} um and {current * 1e6:g} uA needs "
+                                           f"{width:.3g} um, narrower than the {narrowest:g} um finger of the tables")
+                if abs(width / count - finger) < 1e-5 * finger:
+                    break
+                finger = width / count
+            else:
+                raise TableLookupError(f"{self.device}: the width at {count} fingers did not settle in 50 steps")
+            if width / count <= MAX_FINGER_UM * (1 + 1e-6):
+                break
+        else:
+            raise TableLookupError(f"{self.device}: more than 10000 fingers")
+        point = {name: float(value) for name, value in self.figures(l_um, vgs, vds, vsb, finger, count=count).items()}
+        gm = point["gm_id"] * current
+        return {**point, "vgs": vgs, "w_um": width, "fingers": count, "finger_um": finger, "gm": gm,
+                "gds": gm / point["gm_gds"]}
+
+
+@functools.lru_cache(maxsize=None)
+def device(name, corner, folder=None):
+    return Device(name, corner, folder)
