@@ -16,8 +16,8 @@ L_UM = 0.5
 CURRENT = 50e-6
 VDS = 0.6
 GM_ID = (6, 12, 18)
-JUDGED = ("tt_27",)
-SHOWN = ("tt_27", "ss_27", "ff_27")
+JUDGED = ("tt_27", "ss_27", "ff_27")
+SHOWN = JUDGED
 LIMITS = {"gm": 0.15, "gds": 0.15, "vgs": 0.015, "w": 0.15, "ft": 0.15}
 UNITS = {"w": ("W", "um", 1e6), "vgs": ("VGS", "V", 1.0), "gm": ("gm", "mS", 1e3), "gds": ("gds", "uS", 1e6),
          "ft": ("fT", "GHz", 1e-9)}
