@@ -217,7 +217,8 @@ def report(rows):
                 row = worst(judged, figure)
                 value = row["error"][figure]
                 parts.append(f"{UNITS[figure][0]} {value * 1e3:+.1f} mV" if figure == "vgs" else f"{UNITS[figure][0]} {value:+.1%}")
-            lines.append(f"worst at {', '.join(JUDGED)}, {device}: " + ", ".join(parts))
+            corners = ", ".join(dict.fromkeys(row["corner"] for row in judged))
+            lines.append(f"worst at {corners}, {device}: " + ", ".join(parts))
     failed = [row for row in rows if row["judged"] and row["misses"]]
     if failed:
         names = "; ".join(f"{row['device']} {row['corner']} gm/ID {row['gm_id']}: {', '.join(row['misses'])}" for row in failed)
