@@ -51,9 +51,13 @@ about half of the pair current past it. The block reaches 3.275 V/V at the
 worst corner and supply. The input_pair design note records the attempts and
 the sizes.
 
-Nothing else is built yet. This includes miller_ota, sc_integrator, the sizing
-tool (tables, lookup, equations, optimiser and proofs), the behavioural loop,
-the layouts of the integrator and all views. The sc_integrator configuration
+The first part of the sizing tool is built: the device tables over finger
+width, L, VGS, VDS, VSB and the nine corners, the lookup, and the bias proof
+with its planted fault table_swap (the sizing tool note).
+
+Nothing else is built yet. This includes miller_ota, sc_integrator, the rest
+of the sizing tool (equations, optimiser and the other proofs), the
+behavioural loop, the layouts of the integrator and all views. The sc_integrator configuration
 exists and prints each of its rows as pending. Where the findings table says
 "step N", it names the step of the siegm architecture, section Order of work,
 at which the test will be built.
@@ -244,8 +248,13 @@ Findings
        input_pair loads, and a 27 C grid hides ss -40 C.
      - The tables add VDS points at 0, 0.02 and 0.05 V, VSB at 0, 0.3 and
        0.6 V, and all nine corners.
-     - step 2: tests that an off-grid VSB, temperature or VDS raises an error.
-     - open (not built yet)
+     - tests/test_tables.py: a point just outside each axis (L, VGS, VDS,
+       finger width), a VSB between or just off its grid values, and an
+       unknown corner (a temperature the tables lack) each raise an error.
+       tests/test_lookup_accuracy.py compares the lookup with ngspice at
+       VDS = 0.45 V, L = 0.3 um and finger widths off the grid. The tables
+       hold every grid point at the nine corners (test of the whole build).
+     - covered
    * - 12
      - The clock period was wrong, and a complement was missing.
      - low
@@ -736,3 +745,110 @@ supply points (least pair margin at rest 62.7 mV, tail 93.2 mV, XM7
 most), start-up from supply and bias ramps in either order with no second
 operating point, leakage of the wells (about 0.02 pA at 85 C), and the body
 tie in Magic for taps 0.3 to 4 um from the load.
+
+Review of the table width axis
+------------------------------
+
+The first bias proof, on tables of one 5 um finger, predicted a 1.53 um NMOS
+21 mV low in VGS, because the kit's devices change with their finger width.
+Adding a finger-width axis changed the plan of the tables, so the change went
+to a fresh reviewer who saw only the specification and the changed plan
+(fingers of 1, 2 and 5 um, at most 5 um per finger). The reviewer worked the
+cases below with its own ngspice runs and a small emulation of the sizing
+loop. The project took each fix before the tables were committed: fingers of
+0.15, 0.3, 0.5, 1, 2 and 5 um, a device of two 5 um fingers in every deck, and
+the drain junction kept in its three parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - F-1
+     - nf = ceil(W / 5 um) has no fixed point for some PMOS devices.
+     - high
+     - PMOS, L = 0.5 um, 50 uA, gm/ID 12, tt 27 C. At 6 fingers the lookup
+       asks for 30.011 um, which needs 7, and at 7 fingers for 29.800 um,
+       which fits 6, because narrower PMOS fingers carry more current per
+       width.
+     - The width is solved at one finger count after another, from one
+       upwards, and the first count whose fingers fit 5 um is kept.
+     - tests/test_tables.py (this device sizes to 7 fingers), and the bias
+       proof's PMOS point at gm/ID 12.
+     - fixed
+   * - F-2
+     - Fingers narrower than 1 um are refused, but 10 uA bias devices and
+       switches need them.
+     - high
+     - At 10 uA an NMOS of L = 0.5 um at gm/ID 8 needs 0.44 um at ss -40 C.
+       The width effect below 1 um is large and changes sign with corner
+       (NMOS VGS at 0.3 um -6.1 mV at tt, +8.1 mV at ss -40 C).
+     - Finger widths 0.15 (the kit's least), 0.3 and 0.5 um added.
+     - tests/test_lookup_accuracy.py at a 0.4 um finger (within 1.0 mV and
+       1.6 %), and the refusal of a finger below 0.15 um in
+       tests/test_tables.py.
+     - fixed
+   * - F-3
+     - Fingers wider than 5 um in the existing sizes are outside the tables,
+       and nothing ties a drawn device to the tool's finger count.
+     - high
+     - A 19.75 um PMOS finger carries 34 % less current per width than a
+       4.94 um finger at VSG 0.5 V. The input_pair bleed (24 um in 2
+       fingers) gives 3.1 % less current than the 5 finger version.
+     - The tool sizes with fingers of at most 5 um. The design files carry
+       the finger count, and the tool must write it when it sizes a block.
+     - step 4 (input_pair resized by the tool) and step 5 (miller_ota): the
+       rendered finger counts. Not covered yet.
+     - open
+   * - F-4
+     - The drain junction of one-finger devices is about 1.8 times too high
+       for shared drains.
+     - medium
+     - NMOS at L = 0.5 um: 0.328 fF/um for one finger, 0.182 fF/um for 2, 4
+       or 8 fingers.
+     - The junction is saved in its bottom, STI-edge and gate-edge parts
+       and scaled with the kit's drain area and perimeter for the finger
+       count. A further fault of the same kind was found while the tests
+       were written: a part of the overlap capacitance (the model's outer
+       fringe) is not repeated by further fingers, so a device of two 5 um
+       fingers is swept in every deck to measure it.
+     - tests/test_hand_checks.py (drain capacitance of 3 and 4 fingers
+       against ngspice AC within 0.03 %) and tests/test_lookup_accuracy.py
+       (cgg of 4 fingers within 0.1 %). Without the overlap split the bias
+       proof's fT was 10 % low at gm/ID 18.
+     - fixed
+   * - F-5
+     - The finger rule breaks unit-finger current mirrors.
+     - medium
+     - A 120/1 um tail drawn as 24 fingers of 5 um from a 4/1 um reference
+       gives +5.7 % at tt and +7.7 % at ss -40 C against 30 unit fingers.
+       A 15/2 um output as 3 x 5 um from a 1.5/2 um reference gives +13.0 %
+       and +20.5 %.
+     - Mirror outputs keep the finger width of their reference, and the
+       finger count sets the ratio. The 5 um rule applies to the reference
+       alone.
+     - step 3 (OTA design procedure). Not covered yet.
+     - open
+   * - F-6
+     - The interpolation test left out the case that failed.
+     - low
+     - It checked gm/ID 8, 12 and 18 at tt only, with no VGS or capacitance
+       figure. The width effect at gm/ID 6 is 17.5 mV at tt and 23.1 mV at
+       ss -40 C between 1 and 5 um fingers.
+     - gm/ID 6 added, VGS within 3 mV and cgg/W within 5 %, at tt 27 C,
+       ss -40 C and ff 85 C.
+     - tests/test_lookup_accuracy.py.
+     - fixed
+
+The reviewer found sound: log-width interpolation between the table widths
+(worst 1.27 mV in VGS, 0.86 % in current per width at 1.5 to 4.5 um fingers,
+three lengths and five corners), the scaling of current, gm, gds and
+intrinsic cgg with the finger count at a fixed finger width (four digits for
+2 to 16 fingers), one width axis per corner, and the bias proof rerun with the
+tool's finger counts (VGS within 0.9 mV, gm within 0.2 %, gds within 0.4 %).

@@ -60,6 +60,7 @@ def _bracket(axis, value):
 
 
 def _blend(low, high, fraction):
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
     with np.errstate(divide="ignore", invalid="ignore"):
         geometric = np.exp((1 - fraction) * np.log(low) + fraction * np.log(high))
     return np.where((low > 0) & (high > 0), geometric, (1 - fraction) * low + fraction * high)
@@ -123,7 +124,8 @@ class Device:
         self.data = {}
         pairs = [f"pair_{name}" for name in tables.PAIR_SAVED]
         for name in tables.SAVED + tuple(pairs):
-            values = np.array(archive[name], dtype=float)
+            # kept in single precision as stored; each lookup works in double
+            values = np.array(archive[name], dtype=np.float32)
             expected = shape[1:] if name in pairs else shape
             if values.shape != expected:
                 raise TableLookupError(f"{name} has shape {values.shape}, the axes give {expected}")

@@ -171,7 +171,7 @@ def test_grid_points_give_the_table_values(nmos):
     assert nmos.look("id_w", 0.5, 0.45, 0.6, 0.3, 2.0) == pytest.approx(nmos.data["id"][index] / 2.0, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("vsb", [0.15, 0.3 + 1e-6, 0.9, -0.3])
+@pytest.mark.parametrize("vsb", [0.15, 0.3 + 1e-6, 0.6 + 1e-6, -1e-6, 0.9])
 def test_vsb_off_the_grid_values_is_refused(nmos, vsb):
     with pytest.raises(lookup.TableLookupError, match="not in the nmos tables"):
         nmos.look("gm_id", **{**POINT, "vsb": vsb})

@@ -2,7 +2,7 @@
 
 siegm designs the readout blocks of an electromechanical delta-sigma accelerometer on IHP SG13G2 at 1.2 V. It has two parts that share one design file per block:
 
-- a sizing tool in Python (package `siegm`), which renders the blocks' netlists from their design files and runs the studies behind their sizes;
+- a sizing tool in Python (package `siegm`), which characterises the kit's devices in ngspice, looks up their figures by gm/ID, renders the blocks' netlists from their design files and runs the studies behind their sizes;
 - the blocks themselves, each with a schematic, a layout drawn from kit PCells, ngspice testbenches and a sign-off configuration.
 
 | block | state |
@@ -10,16 +10,16 @@ siegm designs the readout blocks of an electromechanical delta-sigma acceleromet
 | input_pair | NMOS differential pair with diode-connected NMOS loads in isolated p-wells, a PMOS current bleed beside each load and a mirrored tail, the capacitance-matched input stage of the capacitive front end. Drawn, extracted and signed off at nine corners, with the gain held from 1.08 V to 1.32 V. |
 | miller_ota, sc_integrator | the switched-capacitor loop-filter integrator. Specified, not built yet. |
 
-The input pair is described in doc/input_pair.md, the review of the architecture in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
+The device tables, the lookup and the bias proof are described in doc/sizing.md, the input pair in doc/input_pair.md, the review of the architecture in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
 
 ## Use
 
-    make          # netlists, layouts and both sign-off runs
+    make          # device tables, netlists, layouts, the bias proof and both sign-off runs
     make test     # pytest
 
 On a fresh machine each of the two installs the Python package with its test extras first. The kit (IHP SG13G2 under `$PDK_ROOT`, default /opt/pdk), ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen are taken from the machine; `.ci/run` installs any of the system tools that is missing.
 
-`make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches.
+`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos into build/tables (about 4 minutes with `JOBS=6`, see doc/ci_budget.md for two cores), `make proof-bias` compares the tool's predictions with ngspice, and `make plots` draws gm/ID charts into build/plots. `make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches.
 
 ## Sign-off
 
