@@ -2,7 +2,6 @@ import argparse
 import functools
 import hashlib
 import itertools
-import math
 import os
 import shlex
 import shutil
@@ -40,7 +39,7 @@ SAVED = ("id",) + QUANTITIES
 PAIR_QUANTITIES = ("cgsol", "cgdol")
 PAIR_SAVED = ("id",) + PAIR_QUANTITIES
 MODEL_FILES = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib")
-DECK_SECONDS = 300  # guard against a hung run only; a deck takes about 0.4 s
+DECK_SECONDS = 300  # guard against a hung run only; a deck takes about 1 s
 
 
 class TableError(RuntimeError):
@@ -63,9 +62,12 @@ def kit_root():
     return root
 
 
-@functools.lru_cache(maxsize=None)
 def kit_digest(root=None):
-    root = root or kit_root()
+    return _digest(root or kit_root())
+
+
+@functools.lru_cache(maxsize=None)
+def _digest(root):
     digest = hashlib.sha256()
     for name in MODEL_FILES:
         digest.update((root / "libs.tech" / "ngspice" / "models" / name).read_bytes())
