@@ -85,7 +85,7 @@ def run(text, folder):
     root = tables.kit_root()
     shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
+    env = tables.ngspice_env()
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=120)
     except FileNotFoundError:

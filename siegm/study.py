@@ -92,7 +92,8 @@ def run_bench(data, bench, corner, workdir, names=None, vdd=1.2, cell=None, seed
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", workdir / ".spiceinit")
     (workdir / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+    # one thread a run: the OSDI models' OpenMP worker must be held off too (siegm.tables.ngspice_env)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1")
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=env, capture_output=True, text=True, timeout=120)
     except FileNotFoundError:

@@ -77,6 +77,15 @@ def _digest(root):
     return digest.hexdigest()
 
 
+def ngspice_env():
+    # The kit's OSDI models start an OpenMP worker beside every ngspice run
+    # that OMP_NUM_THREADS alone does not stop. Two runs pinned to two cores
+    # then spin against each other and a 1 s deck takes 30 s, so the thread
+    # limit is set as well.
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1",
+                OMP_THREAD_LIMIT="1")
+
+
 def ngspice_version():
     try:
         done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=30)
@@ -178,7 +187,7 @@ def run_deck(device, process, temp, l_um, vsb, folder):
     folder.mkdir(parents=True)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck(device, process, temp, l_um, vsb))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
+    env = ngspice_env()
     label = f"{device} {corner_name(process, temp)} L={l_um} um VSB={vsb} V"
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
