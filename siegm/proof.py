@@ -1,8 +1,5 @@
 import argparse
 import math
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -81,20 +78,10 @@ def held_deck(device, corner, w_um, count, vgs_predicted, vgs_servo):
 
 
 def run(text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    root = tables.kit_root()
-    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    env = tables.ngspice_env()
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=120)
-    except FileNotFoundError:
-        raise ProofError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ProofError(f"{folder.name}: ngspice ran past 120 s") from None
-    if done.returncode != 0:
-        raise ProofError(f"{folder.name}: ngspice exit {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
-    return done.stdout
+        return tables.run_ngspice(text, folder, folder.name, seconds=120)
+    except tables.TableError as err:
+        raise ProofError(str(err)) from None
 
 
 def printed(text, names):

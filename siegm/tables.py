@@ -183,21 +183,26 @@ def read_sweep(path, device):
     return single, pair
 
 
-def run_deck(device, process, temp, l_um, vsb, folder):
-    folder.mkdir(parents=True)
+def run_ngspice(text, folder, label, seconds=DECK_SECONDS):
+    """One deck in batch in its own folder; its standard output, or an error that names it."""
+    folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(device, process, temp, l_um, vsb))
-    env = ngspice_env()
-    label = f"{device} {corner_name(process, temp)} L={l_um} um VSB={vsb} V"
+    (folder / "deck.sp").write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=DECK_SECONDS)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=ngspice_env(), capture_output=True,
+                              text=True, timeout=seconds)
     except FileNotFoundError:
         raise TableError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise TableError(f"deck {label} ran past {DECK_SECONDS} s") from None
+        raise TableError(f"deck {label} ran past {seconds} s") from None
     if done.returncode != 0:
         raise TableError(f"deck {label}: ngspice exit {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
+    return done.stdout
+
+
+def run_deck(device, process, temp, l_um, vsb, folder):
+    label = f"{device} {corner_name(process, temp)} L={l_um} um VSB={vsb} V"
+    run_ngspice(deck(device, process, temp, l_um, vsb), folder, label)
     try:
         sweeps = [read_sweep(folder / f"sweep{index}.txt", device) for index in range(len(VDS))]
         return np.stack([single for single, _ in sweeps], axis=2), np.stack([pair for _, pair in sweeps], axis=1)

@@ -119,3 +119,15 @@ def test_report_names_the_worst_error_per_device():
     text, _ = proof.report([row("tt_27", True, vgs=0.003), row("tt_27", True, vgs=-0.009)])
     assert "worst at tt_27, nmos: gm +0.0%, gds +0.0%, VGS -9.0 mV" in text
     assert math.isclose(proof.LIMITS["vgs"], 0.015)
+
+
+# NGSPICE RUNS
+def test_run_without_ngspice_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(proof.ProofError, match="ngspice is not on PATH"):
+        proof.run("* empty\n.end\n", tmp_path / "run")
+
+
+def test_deck_that_ngspice_refuses_is_an_error(tmp_path):
+    with pytest.raises(proof.ProofError, match="ngspice exit"):
+        proof.run("* broken\n.control\nfoo bar\nquit 1\n.endc\n.end\n", tmp_path / "run")
