@@ -3,21 +3,28 @@
 CI must end within 60 minutes on a two-core machine. We time each stage of `.ci/run` in a fresh clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on the design machine (IHP SG13G2 kit, ngspice 45, signoff 1.6c). The stages ran one after another in this order:
 
     taskset -c 0,1 python3 -m pip install -q -e ".[test]"
-    taskset -c 0,1 make netlists layout
-    taskset -c 0,1 make test
+    taskset -c 0,1 make tables
+    taskset -c 0,1 make -B netlists layout
+    taskset -c 0,1 python3 -m pytest -q
+    taskset -c 0,1 make proof-bias
     taskset -c 0,1 make signoff-input_pair
     taskset -c 0,1 make signoff-sc_integrator
 
 | stage | budget | measured |
 |---|---|---|
-| install | 3 min | 11.0 s |
-| tables, netlists, layouts | 4 min | 2.0 s (no tables yet) |
-| pytest | 5 min | 36.8 s |
-| signoff input_pair (drc, lvs, pex, four testbenches at nine corners, the gain also at 1.08 V and 1.32 V, 40 mismatch samples, one fault) | 6 min | 64.4 s |
-| signoff sc_integrator (nothing built yet, every row pending) | 30 min | 1.4 s |
-| total | 48 min, 12 min reserve | 116 s |
+| install | 3 min | 11.0 s (timed at commit fda74fb, not again) |
+| tables, netlists, layouts | 4 min | 393.0 s (tables 391.3 s, netlists and layout 1.7 s) |
+| pytest | 5 min | 79.6 s |
+| bias proof (18 points, two ngspice runs each) | in the reserve | 18.8 s |
+| signoff input_pair (drc, lvs, pex, four testbenches at nine corners, the gain also at 1.08 V and 1.32 V, 40 mismatch samples, one fault) | 6 min | 65.7 s |
+| signoff sc_integrator (no bench built yet, every row pending, the table_swap fault) | 30 min | 43.0 s |
+| total | 48 min, 12 min reserve | 611 s |
 
-A whole `bash .ci/run` under `taskset -c 0,1` in a fresh clone with an empty HOME took 2 min 10 s of wall-clock time and at most 0.4 GB of memory (`/usr/bin/time -v`), at commit 7a4bf8f. The stage figures are from commit fda74fb.
+A whole `bash .ci/run` under `taskset -c 0,1` in a fresh clone with an empty HOME took 9 min 50 s of wall-clock time and at most 0.43 GB of memory (`/usr/bin/time -v`), at commit 94fb119. The table build is the time that `siegm.tables` printed in that run, and the other stage figures are from the same clone, run one after another after it.
+
+The tables take 1.5 times their share of the second line. Each of the 540 decks sweeps seven devices (six finger widths and one pair of fingers) and costs about 1.3 s of one core, of which ngspice takes about 0.9 s and reading its text output the rest. The reserve holds the excess. If the integrator's sign-off needs it back, the decks can write binary raw files, which would save about a fifth.
+
+Two ngspice runs pinned to two cores first took 30 s each in place of 1 s, because the kit's OSDI models start an OpenMP worker that OMP_NUM_THREADS=1 does not stop, and the two workers spin against the two runs. Every ngspice run of siegm now also sets OMP_THREAD_LIMIT=1.
 
 The install figure is low because the machine already held numpy, scipy, Jinja2 and gdstk in its pip cache and site-packages. On a machine without them pip downloads and builds their wheels, which we have not timed. The kit and signoff are on the design machines. `.ci/run` installs ngspice, KLayout, Magic or Netgen from Debian only where one is missing, which we have not timed.
 
