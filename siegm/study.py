@@ -5,14 +5,12 @@ import itertools
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from siegm import design, netlist
+from siegm import design, netlist, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "input_pair"
@@ -89,20 +87,11 @@ def run_bench(data, bench, corner, workdir, names=None, vdd=1.2, cell=None, seed
         raise StudyError(f"no deck {deck_path}")
     body = deck_path.read_text().splitlines()
     deck = "\n".join([body[0], header(corner, vdd, seed), cell] + body[1:]) + "\n"
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", workdir / ".spiceinit")
-    (workdir / "deck.sp").write_text(deck)
-    # one thread a run: the OSDI models' OpenMP worker must be held off too (siegm.tables.ngspice_env)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=env, capture_output=True, text=True, timeout=120)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{bench} at {corner} ran past 120 s") from None
-    if done.returncode != 0:
-        raise StudyError(f"{bench} at {corner}, {vdd} V: ngspice exit {done.returncode}: {done.stderr.strip()[-300:]}")
-    return parse(done.stdout, names if names is not None else FIGURES[bench])
+        text = tables.run_ngspice(deck, workdir, f"{bench} at {corner}, {vdd} V", seconds=120)
+    except tables.TableError as err:
+        raise StudyError(str(err)) from None
+    return parse(text, names if names is not None else FIGURES[bench])
 
 
 def deck_names(deck):
