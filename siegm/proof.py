@@ -14,7 +14,6 @@ CURRENT = 50e-6
 VDS = 0.6
 GM_ID = (6, 12, 18)
 JUDGED = ("tt_27", "ss_27", "ff_27")
-SHOWN = JUDGED
 LIMITS = {"gm": 0.15, "gds": 0.15, "vgs": 0.015, "w": 0.15, "ft": 0.15}
 UNITS = {"w": ("W", "um", 1e6), "vgs": ("VGS", "V", 1.0), "gm": ("gm", "mS", 1e3), "gds": ("gds", "uS", 1e6),
          "ft": ("fT", "GHz", 1e-9)}
@@ -31,7 +30,7 @@ def _header(device, corner, w_um, count):
             f"xm d g 0 0 {model} w={w_um:.6g}u l={L_UM}u ng={count}"]
 
 
-def servo_deck(device, corner, w_um, count):
+def bias_deck(device, corner, w_um, count):
     # The drain is held at VDS while the gate is swept in 0.2 mV steps, and
     # the operating point is read where the drain takes the bias current. A
     # feedback servo on the gate was tried first, but the kit's gate-induced
@@ -39,7 +38,7 @@ def servo_deck(device, corner, w_um, count):
     # ground, and Newton found that one at some widths.
     sign = 1 if device == "nmos" else -1
     name = f"@{tables.instance(device)}"
-    return "\n".join([f"* siegm.proof bias servo {device} {corner}"] + _header(device, corner, w_um, count) + [
+    return "\n".join([f"* siegm.proof bias sweep {device} {corner}"] + _header(device, corner, w_um, count) + [
         f"vd d 0 {sign * VDS:g}",
         "vg g 0 0",
         ".control",
@@ -56,10 +55,10 @@ def servo_deck(device, corner, w_um, count):
         "quit 0", ".endc", ".end", ""])
 
 
-def held_deck(device, corner, w_um, count, vgs_predicted, vgs_servo):
+def held_deck(device, corner, w_um, count, vgs_predicted, vgs_biased):
     # Gate and drain held: the drain current at the predicted VGS, then, at
-    # the VGS the servo found, the current gain id/ig from a current driven
-    # into the gate, whose DC path is a large inductor.
+    # the VGS that carries the bias current, the current gain id/ig from a
+    # current driven into the gate, whose DC path is a large inductor.
     sign = 1 if device == "nmos" else -1
     return "\n".join([f"* siegm.proof bias held {device} {corner}"] + _header(device, corner, w_um, count) + [
         f"vd d 0 {sign * VDS:g}",
@@ -70,7 +69,7 @@ def held_deck(device, corner, w_um, count, vgs_predicted, vgs_servo):
         "op",
         f"let id = {-sign} * i(vd)",
         'echo "id = $&id"',
-        f"alter vg dc = {sign * vgs_servo:.6f}",
+        f"alter vg dc = {sign * vgs_biased:.6f}",
         "ac dec 40 1e6 1e12",
         "let gain = mag(i(vd))",
         "wrdata gain.txt gain",
@@ -122,16 +121,16 @@ def unity_crossing(path):
 
 
 def simulate(device, corner, w_um, count, vgs_predicted, folder):
-    servo = printed(run(servo_deck(device, corner, w_um, count), folder / "servo"), ("vgs", "id", "gm", "gds"))
-    if abs(servo["id"] / CURRENT - 1) > 1e-3:
-        raise ProofError(f"{device} {corner}: the servo settled at {servo['id'] * 1e6:.3f} uA, not {CURRENT * 1e6:g} uA")
-    held = printed(run(held_deck(device, corner, w_um, count, vgs_predicted, servo["vgs"]), folder / "held"), ("id",))
+    biased = printed(run(bias_deck(device, corner, w_um, count), folder / "sweep"), ("vgs", "id", "gm", "gds"))
+    if abs(biased["id"] / CURRENT - 1) > 1e-3:
+        raise ProofError(f"{device} {corner}: the gate sweep found {biased['id'] * 1e6:.3f} uA, not {CURRENT * 1e6:g} uA")
+    held = printed(run(held_deck(device, corner, w_um, count, vgs_predicted, biased["vgs"]), folder / "held"), ("id",))
     ft = unity_crossing(folder / "held" / "gain.txt")
     if held["id"] <= 0:
         raise ProofError(f"{device} {corner}: no drain current at the predicted VGS")
     # the width that carries the current at the predicted VGS
     width = w_um * 1e-6 * CURRENT / held["id"]
-    return {"w": width, "vgs": servo["vgs"], "gm": servo["gm"], "gds": servo["gds"], "ft": ft}
+    return {"w": width, "vgs": biased["vgs"], "gm": biased["gm"], "gds": biased["gds"], "ft": ft}
 
 
 def errors(predicted, simulated):
@@ -163,7 +162,7 @@ def worst(rows, figure):
     return max(rows, key=lambda row: abs(row["error"][figure]))
 
 
-def bias(folder=None, corners=SHOWN, judged=JUDGED, scratch=None):
+def bias(folder=None, corners=JUDGED, judged=JUDGED, scratch=None):
     rows = []
     with tempfile.TemporaryDirectory(prefix="siegm-proof-") as temporary:
         work = Path(scratch or temporary)
