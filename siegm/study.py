@@ -3,7 +3,6 @@ import copy
 import csv
 import itertools
 import math
-import os
 import re
 import sys
 import tempfile
@@ -15,11 +14,7 @@ from siegm import design, netlist, tables
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "input_pair"
 FIGURES = {"ac": ("gain_vv", "f3db_mhz", "cin_ratio", "cin_split"), "noise": ("vn_nv",), "supply": ("idd_ua",), "offset": ("vos_mv",)}
-CORNERS = {
-    "tt_27": ("tt", 27), "tt_m40": ("tt", -40), "tt_85": ("tt", 85),
-    "ss_m40": ("ss", -40), "ss_27": ("ss", 27), "ss_85": ("ss", 85),
-    "ff_m40": ("ff", -40), "ff_27": ("ff", 27), "ff_85": ("ff", 85),
-}
+CORNERS = tables.CORNERS
 COLUMNS = ("gain_min", "gain_max", "noise_max", "cin_ratio_max", "idd_max", "cin_split_min", "cin_split_max",
            "vos_min", "vos_max", "sensor_nv_tt")
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
@@ -35,10 +30,10 @@ class StudyError(RuntimeError):
 
 
 def kit_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    if not (root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file():
-        raise StudyError(f"no IHP SG13G2 ngspice models under {root}")
-    return root
+    try:
+        return tables.kit_root()
+    except tables.TableError as err:
+        raise StudyError(str(err)) from None
 
 
 def header(corner, vdd=1.2, seed=None):

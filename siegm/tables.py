@@ -264,7 +264,7 @@ def build(output, jobs=2, devices=tuple(DEVICES), corners=tuple(CORNERS), comman
                     if index_l == len(L_UM) - 1 and index_vsb == len(VSB) - 1:
                         written.append(write(Path(scratch), device, corner, grid, pair, meta))
                         grid = None
-            except TableError:
+            except BaseException:
                 for future in futures:
                     if future is not None:
                         future.cancel()

@@ -205,10 +205,8 @@ def test_inverted_vgs_gives_back_the_gm_id(nmos):
         assert nmos.look("gm_id", 0.35, vgs, 0.45, 0.3, 1.0) == pytest.approx(gm_id, rel=0.005)
 
 
-def test_higher_gm_id_needs_lower_vgs_in_both_orders(nmos):
-    low, high = nmos.vgs(8, 0.5, 0.6), nmos.vgs(16, 0.5, 0.6)
-    assert high < low
-    assert nmos.vgs(16, 0.5, 0.6) < nmos.vgs(8, 0.5, 0.6)
+def test_higher_gm_id_needs_lower_vgs(nmos):
+    assert nmos.vgs(16, 0.5, 0.6) < nmos.vgs(12, 0.5, 0.6) < nmos.vgs(8, 0.5, 0.6)
 
 
 # SIZING
