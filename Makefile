@@ -24,12 +24,18 @@ build/.installed: pyproject.toml
 	mkdir -p build && touch $@
 
 # TABLES
-tables: build/tables/.built
+PASSIVE_MODELS := $(MODELS)/capacitors_mod.lib $(MODELS)/resistors_mod.lib $(MODELS)/cornerCAP.lib $(MODELS)/cornerRES.lib
+
+tables: build/tables/.built build/tables/passives.npz
 
 # A failed build leaves the stamp old, so make runs it again.
 build/tables/.built: siegm/tables.py $(MODELS)/cornerMOSlv.lib $(MODELS)/sg13g2_moslv_mod.lib $(MODELS)/sg13g2_moslv_parm.lib
 	$(PYTHON) -m siegm.tables --jobs $(JOBS) -o build/tables
 	touch $@
+
+# The table is replaced only after every corner has run and fitted.
+build/tables/passives.npz: siegm/passives.py $(PASSIVE_MODELS)
+	$(PYTHON) -m siegm.passives --jobs $(JOBS) -o build/tables
 
 proof-bias: tables
 	$(PYTHON) -m siegm.proof bias

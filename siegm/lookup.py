@@ -138,13 +138,24 @@ class Device:
         return self.axes["vgs"]
 
     # GRID
-    def _vsb_index(self, vsb):
+    def _vsb_weights(self, vsb):
+        """Grid indices and Lagrange weights over VSB: one point on the grid, else the three nearest."""
         axis = self.axes["vsb"]
+        if not (math.isfinite(vsb) and axis[0] - 1e-9 <= vsb <= axis[-1] + 1e-9):
+            raise TableLookupError(f"VSB = {vsb} V is outside the {self.device} tables, "
+                                   f"{axis[0]:g} to {axis[-1]:g} V")
         matches = np.flatnonzero(np.abs(axis - vsb) < 1e-9)
-        if matches.size != 1:
-            grid = ", ".join(f"{value:g}" for value in axis)
-            raise TableLookupError(f"VSB = {vsb:g} V is not in the {self.device} tables ({grid} V); no interpolation over VSB")
-        return int(matches[0])
+        if matches.size:
+            return ((int(matches[0]), 1.0),)
+        nearest = sorted(np.argsort(np.abs(axis - vsb), kind="stable")[:3])
+        weights = []
+        for index in nearest:
+            weight = 1.0
+            for other in nearest:
+                if other != index:
+                    weight *= (vsb - axis[other]) / (axis[index] - axis[other])
+            weights.append((int(index), weight))
+        return tuple(weights)
 
     def _check(self, finger_um, l_um, vgs, vds):
         for name, value, axis, unit in (("finger width", finger_um, "finger_um", "um"), ("L", l_um, "l_um", "um"),
@@ -155,7 +166,20 @@ class Device:
                 raise TableLookupError(f"{name} = {value} {unit} is outside the {self.device} {self.corner} grid, "
                                        f"{low:g} to {high:g} {unit}")
 
-    def _raw(self, name, vsb_index, finger_um, l_um, vgs, vds):
+    def _raw(self, name, weights, finger_um, l_um, vgs, vds):
+        # Between the VSB points each quantity follows a parabola through
+        # three of them, in its logarithm where all three are positive,
+        # because the threshold moves as a square root of VSB.
+        values = [self._raw_at(name, index, finger_um, l_um, vgs, vds) for index, _ in weights]
+        if len(values) == 1:
+            return values[0]
+        stacked = np.stack([np.asarray(value, dtype=float) for value in values])
+        factors = np.array([weight for _, weight in weights]).reshape((-1,) + (1,) * (stacked.ndim - 1))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            geometric = np.exp(np.sum(factors * np.log(stacked), axis=0))
+        return np.where(np.all(stacked > 0, axis=0), geometric, np.sum(factors * stacked, axis=0))
+
+    def _raw_at(self, name, vsb_index, finger_um, l_um, vgs, vds):
         # Each step is geometric where both ends are positive, which follows
         # the exponential of weak inversion and the power laws in W and L,
         # and linear where a value is zero or negative.
@@ -190,35 +214,45 @@ class Device:
         if count < 1 or count != int(count):
             raise TableLookupError(f"{count} fingers")
         self._check(finger_um, l_um, vgs, vds)
-        index = self._vsb_index(vsb)
-        raw = {name: self._raw(name, index, finger_um, l_um, vgs, vds) for name in tables.SAVED}
-        overlap = self._overlap_share(index, l_um, vgs, vds, count)
-        cgsol, cgdol = raw["cgsol"] * overlap["cgsol"], raw["cgdol"] * overlap["cgdol"]
-        cjd = self._junction(raw, finger_um, count)
-        cgg = raw["cgg"] + cgsol + cgdol
-        cdg = raw["cdg"] + cgdol
+        index = self._vsb_weights(vsb)
+        # each saved quantity is read once, and only for the figures asked for
+        cache = {}
+
+        def raw(name):
+            if name not in cache:
+                cache[name] = self._raw(name, index, finger_um, l_um, vgs, vds)
+            return cache[name]
+
+        def overlap(name):
+            key = f"{name}_total"
+            if key not in cache:
+                cache[key] = raw(name) * self._overlap_share(index, l_um, vgs, vds, count)[name]
+            return cache[key]
+
+        cgg = lambda: raw("cgg") + overlap("cgsol") + overlap("cgdol")
+        cdg = lambda: raw("cdg") + overlap("cgdol")
+        every = {
+            "id_w": lambda: raw("id") / finger_um,
+            "gm_id": lambda: raw("gm") / raw("id"),
+            "gm_gds": lambda: raw("gm") / raw("gds"),
+            "ft": lambda: raw("gm") / (2 * math.pi * cgg()),
+            # the drain current also carries -j w cdg vg, which lifts the
+            # crossing of |id/ig| 5 to 20 % above gm/(2 pi cgg)
+            "ft_gain": lambda: raw("gm") / (2 * math.pi * np.sqrt(cgg() ** 2 - cdg() ** 2)),
+            "cgg_w": lambda: cgg() / finger_um,
+            "cgs_w": lambda: (raw("cgs") + overlap("cgsol")) / finger_um,
+            "cgd_w": lambda: (raw("cgd") + overlap("cgdol")) / finger_um,
+            "cgb_w": lambda: raw("cgb") / finger_um,
+            "cdd_w": lambda: (raw("cdd") + overlap("cgdol") + self._junction(raw, finger_um, count)) / finger_um,
+            "cdg_w": lambda: cdg() / finger_um,
+            "gmb_gm": lambda: raw("gmb") / raw("gm"),
+            "vth": lambda: raw("vth"),
+            "vdsat": lambda: raw("vdss"),
+            "gamma": lambda: raw("sid") / (4 * BOLTZMANN * self.temp_k * raw("gm")),
+            "flicker": lambda: raw("sfl") / raw("gm") ** 2 * finger_um * l_um,
+        }
         with np.errstate(divide="ignore", invalid="ignore"):
-            every = {
-                "id_w": raw["id"] / finger_um,
-                "gm_id": raw["gm"] / raw["id"],
-                "gm_gds": raw["gm"] / raw["gds"],
-                "ft": raw["gm"] / (2 * math.pi * cgg),
-                # the drain current also carries -j w cdg vg, which lifts the
-                # crossing of |id/ig| 5 to 20 % above gm/(2 pi cgg)
-                "ft_gain": raw["gm"] / (2 * math.pi * np.sqrt(cgg ** 2 - cdg ** 2)),
-                "cgg_w": cgg / finger_um,
-                "cgs_w": (raw["cgs"] + cgsol) / finger_um,
-                "cgd_w": (raw["cgd"] + cgdol) / finger_um,
-                "cgb_w": raw["cgb"] / finger_um,
-                "cdd_w": (raw["cdd"] + cgdol + cjd) / finger_um,
-                "cdg_w": cdg / finger_um,
-                "gmb_gm": raw["gmb"] / raw["gm"],
-                "vth": raw["vth"],
-                "vdsat": raw["vdss"],
-                "gamma": raw["sid"] / (4 * BOLTZMANN * self.temp_k * raw["gm"]),
-                "flicker": raw["sfl"] / raw["gm"] ** 2 * finger_um * l_um,
-            }
-        return {name: every[name] for name in names}
+            return {name: every[name]() for name in names}
 
     def _overlap_share(self, index, l_um, vgs, vds, count):
         """Each overlap of a device of count fingers over count times that of one finger."""
@@ -242,8 +276,8 @@ class Device:
         width = finger_um * count
         area, perimeter = drain_geometry(width, count)
         one_area, one_perimeter = drain_geometry(finger_um, 1)
-        total = (raw["cjdbot"] * area / one_area + raw["cjdsti"] * (perimeter - width) / (one_perimeter - finger_um)
-                 + raw["cjdgat"] * count)
+        total = (raw("cjdbot") * area / one_area + raw("cjdsti") * (perimeter - width) / (one_perimeter - finger_um)
+                 + raw("cjdgat") * count)
         return total / count
 
     def drain_capacitance(self, l_um, vgs, vds, vsb, w_um, count):
@@ -276,6 +310,35 @@ class Device:
         low, high = self.vgs_axis[start + step], self.vgs_axis[start + step + 1]
         fraction = (falling[step] - gm_id) / (falling[step] - falling[step + 1])
         return float(low + fraction * (high - low))
+
+    def vgs_for_current(self, current, w_um, count, l_um, vds, vsb=0.0):
+        """VGS at which a drawn device of count fingers carries a drain current."""
+        if not (current > 0 and math.isfinite(current)) or not w_um > 0 or count < 1 or count != int(count):
+            raise TableLookupError(f"{current} A in {w_um} um of {count} fingers is not a bias point")
+        finger = w_um / count
+        curve = self.figures(l_um, self.vgs_axis, vds, vsb, finger, ("id_w",))["id_w"] * finger * count
+        target = current
+        if not np.all(np.isfinite(curve)) or not curve[0] < target <= curve[-1]:
+            raise TableLookupError(f"{self.device} {self.corner} of {w_um:.4g} um, L = {l_um} um at VDS = {vds:.3f} V "
+                                   f"can't carry {current * 1e6:.4g} uA below VGS = {self.vgs_axis[-1]:g} V")
+        # the current rises steadily with VGS, so the first step past it holds it
+        step = int(np.flatnonzero(curve >= target)[0]) - 1
+        low, high = curve[step], curve[step + 1]
+        if low > 0:
+            fraction = math.log(target / low) / math.log(high / low)
+        else:
+            fraction = (target - low) / (high - low)
+        return float(self.vgs_axis[step] + fraction * (self.vgs_axis[step + 1] - self.vgs_axis[step]))
+
+    def bias(self, current, w_um, count, l_um, vds, vsb=0.0):
+        """Every figure of a drawn device at a drain current, with its VGS, gm, gds and total capacitances."""
+        vgs = self.vgs_for_current(current, w_um, count, l_um, vds, vsb)
+        point = {name: float(value) for name, value in self.figures(l_um, vgs, vds, vsb, w_um / count, count=count).items()}
+        gm = point["gm_id"] * current
+        totals = {name[:-2]: point[name] * w_um for name in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w")}
+        return {**point, **totals, "vgs": vgs, "vds": vds, "current": current, "w_um": w_um, "fingers": count,
+                "finger_um": w_um / count, "l_um": l_um, "gm": gm, "gds": gm / point["gm_gds"],
+                "gmb": gm * point["gmb_gm"]}
 
     def size(self, gm_id, l_um, current, vds, vsb=0.0):
         """Width, fingers, VGS and small-signal figures of a device that carries a current at a gm/ID."""

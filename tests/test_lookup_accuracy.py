@@ -19,6 +19,9 @@ CASES = {
     "finger_0.4": dict(l_um=1.0, finger_um=0.4, vds=0.6),
     "vds_0.45": dict(l_um=0.5, finger_um=5.0, vds=0.45),
     "fingers_4": dict(l_um=0.5, finger_um=5.0, vds=0.6, count=4),
+    "vsb_0.15": dict(l_um=0.5, finger_um=5.0, vds=0.6, vsb=0.15),
+    "vsb_0.45": dict(l_um=0.5, finger_um=5.0, vds=0.6, vsb=0.45),
+    "vsb_0.1_l_0.13": dict(l_um=0.13, finger_um=5.0, vds=0.6, vsb=0.1),
 }
 QUANTITIES = ("gm", "gds", "cgg", "cgsol", "cgdol")
 
@@ -36,8 +39,8 @@ def compare(looked, simulated):
     return errors, missed
 
 
-def deck(device, corner, l_um, finger_um, vds, count=1):
-    # PMOS runs with gate and drain negative. The body is tied to the source, as VSB is 0.
+def deck(device, corner, l_um, finger_um, vds, count=1, vsb=0.0):
+    # PMOS runs with gate, drain and body mirrored, as in the tables.
     process, temp = tables.CORNERS[corner]
     sign = 1 if device == "nmos" else -1
     vectors = " ".join(f"@{tables.instance(device)}[{quantity}]" for quantity in QUANTITIES)
@@ -45,8 +48,9 @@ def deck(device, corner, l_um, finger_um, vds, count=1):
         f"* siegm lookup accuracy {device} {corner} l={l_um}u w={finger_um}u vds={vds}",
         f".lib cornerMOSlv.lib mos_{process}",
         f".temp {temp}",
-        f"xm d g 0 0 {tables.DEVICES[device]} w={finger_um * count:g}u l={l_um}u ng={count}",
+        f"xm d g 0 b {tables.DEVICES[device]} w={finger_um * count:g}u l={l_um}u ng={count}",
         f"vd d 0 {sign * vds:g}",
+        f"vb b 0 {-sign * vsb:g}",
         "vg g 0 0",
         ".control",
         f"save i(vd) {vectors}",
@@ -61,9 +65,9 @@ def deck(device, corner, l_um, finger_um, vds, count=1):
         ""])
 
 
-def sweep(device, corner, l_um, finger_um, vds, folder, count=1):
+def sweep(device, corner, l_um, finger_um, vds, folder, count=1, vsb=0.0):
     """The simulated VGS sweep in magnitudes: vgs, id, gm, gds and cgg with its overlaps."""
-    proof.run(deck(device, corner, l_um, finger_um, vds, count), folder)
+    proof.run(deck(device, corner, l_um, finger_um, vds, count, vsb), folder)
     path = folder / "sweep.txt"
     assert path.is_file(), f"ngspice wrote no {path}"
     lines = path.read_text().splitlines()
@@ -101,10 +105,10 @@ def crossing(simulated, gm_id, finger_um):
             "gm_gds": at(simulated["gm"] / simulated["gds"]), "cgg_w": at(simulated["cgg"]) / finger_um}
 
 
-def looked_up(table, gm_id, l_um, finger_um, vds, count=1):
+def looked_up(table, gm_id, l_um, finger_um, vds, count=1, vsb=0.0):
     """Lookup figures at a gm/ID, the way the sizing uses them."""
-    vgs = table.vgs(gm_id, l_um, vds, finger_um=finger_um)
-    figures = table.figures(l_um, vgs, vds, finger_um=finger_um, names=("id_w", "gm_gds", "cgg_w"), count=count)
+    vgs = table.vgs(gm_id, l_um, vds, vsb, finger_um=finger_um)
+    figures = table.figures(l_um, vgs, vds, vsb, finger_um=finger_um, names=("id_w", "gm_gds", "cgg_w"), count=count)
     return {"vgs": vgs, **{name: float(value) for name, value in figures.items()}}
 
 
@@ -147,7 +151,7 @@ def test_figure_that_is_not_a_number_is_a_miss():
 def test_case_is_off_the_grid_where_it_should_be(case):
     point = CASES[case]
     off = [point["l_um"] not in tables.L_UM, point["finger_um"] not in tables.FINGER_UM, point["vds"] not in tables.VDS,
-           point.get("count", 1) != 1]
+           point.get("count", 1) != 1, point.get("vsb", 0.0) not in tables.VSB]
     assert sum(off) == 1, f"{case} is off the grid on {sum(off)} axes"
 
 
@@ -168,6 +172,6 @@ def test_lookup_matches_ngspice_off_the_grid(tmp_path, case, device, corner):
         failed += [f"gm/ID {gm_id} {figure}" for figure in missed]
 
     header = (f"{device} {corner} L = {point['l_um']} um, {point.get('count', 1)} x {point['finger_um']} um, "
-              f"VDS = {point['vds']} V "
+              f"VDS = {point['vds']} V, VSB = {point.get('vsb', 0.0)} V "
               "(lookup/simulated, error):")
     assert not failed, "\n".join([header] + lines + [f"missed: {', '.join(failed)}"])

@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -171,10 +172,41 @@ def test_grid_points_give_the_table_values(nmos):
     assert nmos.look("id_w", 0.5, 0.45, 0.6, 0.3, 2.0) == pytest.approx(nmos.data["id"][index] / 2.0, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("vsb", [0.15, 0.3 + 1e-6, 0.6 + 1e-6, -1e-6, 0.9])
-def test_vsb_off_the_grid_values_is_refused(nmos, vsb):
-    with pytest.raises(lookup.TableLookupError, match="not in the nmos tables"):
+@pytest.mark.parametrize("vsb", [0.6 + 1e-6, -1e-6, 0.9, float("nan")])
+def test_vsb_outside_the_grid_is_refused(nmos, vsb):
+    with pytest.raises(lookup.TableLookupError, match="outside the nmos tables"):
         nmos.look("gm_id", **{**POINT, "vsb": vsb})
+
+
+def test_vsb_weights_are_the_parabola_through_the_grid(nmos):
+    """At 0.15 V the Lagrange weights of 0, 0.3 and 0.6 V are 3/8, 3/4 and -1/8."""
+    weights = dict(nmos._vsb_weights(0.15))
+    assert weights == pytest.approx({0: 0.375, 1: 0.75, 2: -0.125}, abs=1e-12)
+    assert nmos._vsb_weights(0.3) == ((1, 1.0),)
+
+
+@pytest.mark.parametrize("vsb", [0.0, 0.3, 0.6])
+def test_vsb_is_continuous_through_a_grid_point(nmos, vsb):
+    at = nmos.look("id_w", **{**POINT, "vsb": vsb})
+    for step in (-1e-7, 1e-7):
+        if 0 <= vsb + step <= 0.6:
+            assert nmos.look("id_w", **{**POINT, "vsb": vsb + step}) == pytest.approx(at, rel=1e-5)
+
+
+def test_vsb_interpolation_follows_a_log_parabola_and_a_signed_one(nmos, tmp_path):
+    """A quantity that is exp(a + b VSB + c VSB^2) over the grid, or a signed parabola, is read back exactly."""
+    source = nmos.path
+    with np.load(source, allow_pickle=False) as archive:
+        shape = archive["vth"].shape
+    vsb = np.array(tables.VSB).reshape(1, 1, -1, 1, 1)
+    positive = np.broadcast_to(np.exp(-1.0 + 0.8 * vsb - 0.5 * vsb ** 2), shape).astype(np.float32)
+    signed = np.broadcast_to(-0.02 + 0.3 * vsb - 0.4 * vsb ** 2, shape).astype(np.float32)
+    rewrite(source, tmp_path / source.name, vth=positive, vdss=signed)
+    table = lookup.Device("nmos", "tt_27", tmp_path)
+    for point in (0.07, 0.15, 0.41, 0.55):
+        figures = table.figures(**{**POINT, "vsb": point}, names=("vth", "vdsat"))
+        assert float(figures["vth"]) == pytest.approx(math.exp(-1.0 + 0.8 * point - 0.5 * point ** 2), rel=1e-6)
+        assert float(figures["vdsat"]) == pytest.approx(-0.02 + 0.3 * point - 0.4 * point ** 2, abs=1e-7)
 
 
 @pytest.mark.parametrize("device, corner", [("nokit", "tt_27"), ("nmos", "tt_30"), ("pmos", "tt_m20"), ("nmos", "fs_27")])

@@ -1,0 +1,797 @@
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from siegm import cases, lookup, passives, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "sc_integrator.limits.toml"
+BOLTZMANN = 1.380649e-23
+TEN_KHZ = 1e4
+
+# The kit's PMOS output conductance reads low in places, so the budget never
+# takes a PMOS gm/gds above 50 (siegm architecture, section Gain).
+PMOS_GAIN_CAP = 50.0
+
+# rows of the specification that the equations predict, by figure
+ROWS = {
+    "dc_gain": "dc_gain_db",
+    "phase_margin": "phase_margin_deg",
+    "settling": "settle_ns",
+    "swing": "swing_vpp",
+    "supply_current": "supply_ma",
+    "offset": "offset_3sigma_mv",
+    "noise": "noise_uv",
+}
+
+
+class EquationError(ValueError):
+    """A relation that has no answer for its inputs, or a design that the equations can't bias."""
+
+
+def _positive(**values):
+    for name, value in values.items():
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
+            raise EquationError(f"{name} = {value!r}; a positive number is needed")
+
+
+# FEEDBACK NETWORK
+def miller_multiplier(gain):
+    """|1 - A| for the signed gain A from a gate to its drain: 1 + |A| for an inverting stage at low frequency."""
+    return float(np.abs(1 - gain))
+
+
+def input_capacitance(cgs, cgb, cgd, gain):
+    """Capacitance into the pair's gate: Cgs + Cgb + Cgd (1 - A1), with A1 the signed first-stage gain."""
+    return cgs + cgb + cgd * miller_multiplier(gain)
+
+
+def feedback_factor(ci, cs, cin, cp):
+    """beta = Ci / (Ci + Cs + Cin + Cp) of the integration phase."""
+    _positive(ci=ci)
+    if min(cs, cin, cp) < 0:
+        raise EquationError("a negative capacitance on the summing node")
+    return ci / (ci + cs + cin + cp)
+
+
+def probe_gain(loop_gain, beta):
+    """Open-loop gain A = T / beta from the loop gain that a probe reads (design review, finding 5)."""
+    _positive(beta=beta)
+    return loop_gain / beta
+
+
+def output_load(cs_next, ci, beta, c_sense, c_drains, c_wiring):
+    """Load on each output in the integration phase: next Cs, Ci (1 - beta), CMFB sense, drains and wiring."""
+    if not 0 < beta < 1:
+        raise EquationError(f"beta = {beta}; it lies between 0 and 1")
+    return cs_next + ci * (1 - beta) + c_sense + c_drains + c_wiring
+
+
+def first_stage_node(c_gate, c_drains, c_wiring, c_damping, c_body):
+    """C1: second-stage gate, pair and cascode drains, wiring, the damping capacitor and the rhigh body."""
+    # the averaging node is an AC ground for a differential signal, so the
+    # damping capacitor across each resistor sits on C1 whole
+    return c_gate + c_drains + c_wiring + c_damping + c_body
+
+
+# TWO-STAGE MILLER OTA
+def gbw(gm1, cc):
+    """Gain-bandwidth product gm1 / (2 pi Cc) in Hz."""
+    _positive(gm1=gm1, cc=cc)
+    return gm1 / (2 * math.pi * cc)
+
+
+def cascode_conductance(gds_cascode, gm_cascode, gmb_cascode, gds_load):
+    """Output conductance looking into a cascode over its bottom device."""
+    resistance = 1 / gds_cascode + 1 / gds_load + (gm_cascode + gmb_cascode) / (gds_cascode * gds_load)
+    return 1 / resistance
+
+
+def first_stage_gain(gm1, gds_pair, g_load, r_cm):
+    """gm1 / (gds1 + g_load + 1/R_cm); each averaging resistor ends on an AC ground for a differential signal."""
+    _positive(r_cm=r_cm)
+    return gm1 / (gds_pair + g_load + 1 / r_cm)
+
+
+def second_stage_gain(gm2, gds2, gds_load):
+    return gm2 / (gds2 + gds_load)
+
+
+def second_pole(gm2, cc, c1, cl):
+    """Non-dominant pole gm2 Cc / (C1 CL + Cc (C1 + CL)) in Hz."""
+    _positive(gm2=gm2, cc=cc, c1=c1, cl=cl)
+    return gm2 * cc / (2 * math.pi * (c1 * cl + cc * (c1 + cl)))
+
+
+def zero(gm2, cc, rz):
+    """Zero of Cc in series with Rz, 1 / (2 pi Cc (1/gm2 - Rz)) in Hz; positive in the right half-plane."""
+    _positive(gm2=gm2, cc=cc)
+    if abs(1 / gm2 - rz) < 1e-12 / gm2:
+        return math.inf
+    return 1 / (2 * math.pi * cc * (1 / gm2 - rz))
+
+
+def third_pole(rz, c1, cc, cl):
+    """Pole of Rz with C1, Cc and CL in series, in Hz; for Cc and CL well above C1 it is 1 / (2 pi Rz C1)."""
+    _positive(rz=rz, c1=c1, cc=cc, cl=cl)
+    return (1 / c1 + 1 / cc + 1 / cl) / (2 * math.pi * rz)
+
+
+def slew_rate(i_tail, cc, i_second, cl, c1):
+    """Output slew rate of one side, min(Itail / Cc, I2 / (CL + C1)), in V/s."""
+    _positive(i_tail=i_tail, cc=cc, i_second=i_second, cl=cl)
+    return min(i_tail / cc, i_second / (cl + c1))
+
+
+def swing(vdd, vcm, vdsat_low, vdsat_high):
+    """Differential peak-to-peak swing of two outputs centred on vcm between vdsat and vdd - vdsat."""
+    side = min(vcm - vdsat_low, vdd - vcm - vdsat_high)
+    return max(0.0, 4 * side)
+
+
+def supply_current(i_tail, i_second, i_reference, branches):
+    """Current from vdd: the tail, both second-stage sides and the bias branches."""
+    return i_tail + 2 * i_second + branches * i_reference
+
+
+# SMALL-SIGNAL MODEL
+class TwoStage:
+    """Two-node model of the Miller OTA: each stage a transconductance into a conductance and a capacitance,
+    Cc in series with Rz and the second stage's Cgd across the second stage."""
+
+    def __init__(self, gm1, g1, c1, gm2, g2, cl, cc, rz, cgd2=0.0):
+        _positive(gm1=gm1, g1=g1, c1=c1, gm2=gm2, g2=g2, cl=cl, cc=cc)
+        if rz < 0 or cgd2 < 0:
+            raise EquationError("Rz and Cgd2 can't be negative")
+        self.gm1, self.g1, self.c1, self.gm2, self.g2, self.cl = gm1, g1, c1, gm2, g2, cl
+        self.cc, self.rz, self.cgd2 = cc, rz, cgd2
+
+    def polynomials(self, time_unit=1.0):
+        """Numerators of A and A1 and their common denominator, in s times time_unit, lowest power first."""
+        poly = np.polynomial.Polynomial
+        scale = 1 / time_unit
+        y1 = poly([self.g1, self.c1 * scale])
+        y2 = poly([self.g2, self.cl * scale])
+        series = poly([1, self.rz * self.cc * scale])
+        bridge = poly([0, self.cc * scale]) + poly([0, self.cgd2 * scale]) * series   # (Yc + s Cgd2) (1 + s Rz Cc)
+        denominator = y1 * y2 * series + bridge * (y1 + y2 + self.gm2)
+        gain = self.gm1 * (self.gm2 * series - bridge)
+        first = -self.gm1 * (y2 * series + bridge)
+        return gain, first, denominator
+
+    def response(self, frequency):
+        """Signed gains A = v2/vin and A1 = v1/vin at frequencies in Hz."""
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)
+        y1, y2 = self.g1 + s * self.c1, self.g2 + s * self.cl
+        bridge = s * self.cc / (1 + s * self.rz * self.cc) + s * self.cgd2
+        determinant = y1 * y2 + bridge * (y1 + y2 + self.gm2)
+        return self.gm1 * (self.gm2 - bridge) / determinant, -self.gm1 * (y2 + bridge) / determinant
+
+    def dc_gain(self):
+        return self.gm1 * self.gm2 / (self.g1 * self.g2)
+
+
+def crossover(model, beta, low=1e3, high=1e12):
+    """Frequency in Hz where |beta A| falls through one, and the phase margin there in degrees."""
+    _positive(beta=beta)
+    magnitude = lambda frequency: abs(beta * model.response(frequency)[0]) - 1
+    if magnitude(low) <= 0:
+        raise EquationError(f"the loop gain is below one at {low:g} Hz")
+    if magnitude(high) >= 0:
+        raise EquationError(f"the loop gain is still above one at {high:g} Hz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 0:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-12:
+            break
+    frequency = math.sqrt(low * high)
+    loop = beta * model.response(frequency)[0]
+    margin = 180 + math.degrees(math.atan2(loop.imag, loop.real))
+    return frequency, margin
+
+
+# SETTLING
+class ClosedLoop:
+    """Step response of a loop T = numerator / denominator closed around unity, by its poles and residues."""
+
+    def __init__(self, numerator, denominator, time_unit=1e-9):
+        self.time_unit = time_unit
+        closed = denominator + numerator
+        self.final = numerator(0) / closed(0)
+        self.poles = closed.roots()
+        if self.poles.size and np.any(self.poles.real >= 0):
+            raise EquationError("the closed loop has a pole in the right half-plane")
+        spread = np.abs(self.poles[:, None] - self.poles[None, :])[~np.eye(self.poles.size, dtype=bool)]
+        if spread.size and spread.min() < 1e-9 * np.abs(self.poles).max():
+            raise EquationError("the closed loop has a repeated pole, which the residue form can't step")
+        derivative = closed.deriv()
+        self.residues = numerator(self.poles) / (self.poles * derivative(self.poles))
+
+    def error(self, seconds):
+        """1 - y(t)/y(final) of a unit step, at times in s."""
+        t = np.asarray(seconds, dtype=float)[..., None] / self.time_unit
+        response = self.final + np.sum(self.residues * np.exp(self.poles * t), axis=-1).real
+        return 1 - response / self.final
+
+    def settling(self, start, tolerance, horizon):
+        """Time in s after which |start * error| stays within tolerance, searched up to horizon."""
+        _positive(start=start, tolerance=tolerance, horizon=horizon)
+        if start <= tolerance:
+            return 0.0
+        grid = np.linspace(0, horizon, 4001)
+        outside = np.flatnonzero(np.abs(start * self.error(grid)) > tolerance)
+        if outside[-1] == grid.size - 1:
+            raise EquationError(f"the step has not settled within {horizon * 1e9:.3g} ns")
+        low, high = grid[outside[-1]], grid[outside[-1] + 1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if abs(start * self.error(middle)) > tolerance:
+                low = middle
+            else:
+                high = middle
+        return high
+
+
+def single_pole(tau):
+    """Loop T = 1/(s tau) as polynomials in s per ns, for the closed loop 1/(1 + s tau)."""
+    _positive(tau=tau)
+    poly = np.polynomial.Polynomial
+    return poly([1.0]), poly([0.0, tau / 1e-9])
+
+
+def step_settling(loop, step, slew, crossover_hz, tolerance, horizon):
+    """Slewing and linear settling of a step of one output to a fraction of it; returns (total, slewing) in s.
+
+    The output slews at the slew rate until its error falls to slew / (2 pi f_c), where the linear
+    response would ask for no more than the slew rate, and then settles linearly from that error."""
+    _positive(step=step, slew=slew, crossover_hz=crossover_hz)
+    linear_range = slew / (2 * math.pi * crossover_hz)
+    slewing = max(0.0, (step - linear_range) / slew)
+    start = min(step, linear_range)
+    return slewing + loop.settling(start, tolerance * step, horizon), slewing
+
+
+def settles(settle_time, phase):
+    """True when the step is within its tolerance by the end of the phase."""
+    return settle_time <= phase
+
+
+# NOISE
+def ktc(c, temp_k):
+    """rms kT/C noise voltage of a capacitor."""
+    _positive(c=c, temp_k=temp_k)
+    return math.sqrt(BOLTZMANN * temp_k / c)
+
+
+def ktc_in_band(cs, temp_k, osr):
+    """In-band input-referred kT/C noise of the differential bottom-plate integrator, sqrt(4kT / Cs / OSR)."""
+    _positive(cs=cs, temp_k=temp_k, osr=osr)
+    return math.sqrt(4 * BOLTZMANN * temp_k / cs / osr)
+
+
+def ota_noise_in_band(gm1, gamma1, gm_load, gamma_load, crossover_hz, osr, temp_k):
+    """In-band sampled OTA noise referred to the input: 8kT (gamma1 + gamma_load gm_load/gm1) / gm1
+    over the noise bandwidth (pi/2) f_c of the closed loop, folded into the band by OSR."""
+    _positive(gm1=gm1, gamma1=gamma1, crossover_hz=crossover_hz, osr=osr, temp_k=temp_k)
+    density = 8 * BOLTZMANN * temp_k * (gamma1 + gamma_load * gm_load / gm1) / gm1
+    return math.sqrt(density * math.pi / 2 * crossover_hz / osr)
+
+
+def total_noise(*terms):
+    return math.sqrt(sum(term ** 2 for term in terms))
+
+
+# OFFSET
+MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
+MISMATCH_KEYS = ("delvto", "factuo", "dw", "dl")
+
+
+def mismatch_coefficients(device, root=None):
+    """One-sigma mismatch of the kit for one device: threshold (V um), current factor (um), width and length (um)."""
+    path = (Path(root) if root else tables.kit_root()) / "libs.tech" / "ngspice" / "models" / MISMATCH_FILE
+    if not path.is_file():
+        raise EquationError(f"{path}: no mismatch file in the kit")
+    text = path.read_text()
+    values = {}
+    for key in MISMATCH_KEYS:
+        name = f"sg13g2_lv_{device}_{key}_mm"
+        found = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise EquationError(f"{path}: {len(found)} definitions of {name}, expected one")
+        try:
+            values[key] = float(found[0])
+        except ValueError:
+            raise EquationError(f"{path}: {name} = {found[0]} is not a number") from None
+        if not values[key] > 0:
+            raise EquationError(f"{path}: {name} = {found[0]} is not positive")
+    # the kit draws delvto and factuo over sqrt(W L) in square microns, and w and l in metres
+    return {"threshold": values["delvto"], "factor": values["factuo"], "width": values["dw"] * 1e6,
+            "length": values["dl"] * 1e6}
+
+
+def device_offset(coefficients, w_um, l_um, gm_id):
+    """One-sigma gate-referred mismatch of one device: threshold, current factor, width and length draws."""
+    _positive(w_um=w_um, l_um=l_um, gm_id=gm_id)
+    area = w_um * l_um
+    current = math.hypot(coefficients["factor"] / math.sqrt(area),
+                         math.hypot(coefficients["width"] / w_um, coefficients["length"] / l_um))
+    return math.hypot(coefficients["threshold"] / math.sqrt(area), current / gm_id)
+
+
+def offset_sigma(pair, load, gm_load, gm1, second=0.0, first_gain=math.inf):
+    """Input-referred one-sigma offset: both pair devices, both loads through gm_load/gm1, and the
+    second stage through the first-stage gain."""
+    _positive(gm1=gm1)
+    return math.sqrt(2 * pair ** 2 + 2 * (load * gm_load / gm1) ** 2 + 2 * (second / first_gain) ** 2)
+
+
+# COMMON MODE
+def first_stage_cm_loop(gm_load, g_node, c_node, r_cm, c_damping, c_middle):
+    """Common-mode loop of the first stage: each output through R_cm with C_damping across it onto the
+    load gates (c_middle per side). Returns the loop's closed poles, natural frequency (Hz) and damping."""
+    _positive(gm_load=gm_load, c_node=c_node, r_cm=r_cm, c_middle=c_middle)
+    poly = np.polynomial.Polynomial
+    node = poly([g_node, c_node])
+    resistor = poly([1 / r_cm, c_damping])
+    middle = poly([1 / r_cm, c_damping + c_middle])
+    characteristic = node * middle + poly([0, c_middle]) * resistor + gm_load * resistor
+    poles = characteristic.roots()
+    a0, a1, a2 = characteristic.coef
+    natural = math.sqrt(a0 / a2)
+    return {"poles": poles, "frequency": natural / (2 * math.pi), "damping": a1 / (2 * math.sqrt(a0 * a2)),
+            "disturbance": (middle, characteristic)}
+
+
+def cm_disturbance_settling(loop, tolerance, horizon):
+    """Time for a current step into both first-stage outputs to settle within a fraction of its final value."""
+    numerator, denominator = loop["disturbance"]
+    unit = 1e-9
+    scale = lambda p: np.polynomial.Polynomial(p.coef / unit ** np.arange(p.coef.size))
+    response = ClosedLoop(scale(numerator), scale(denominator) - scale(numerator), unit)
+    return response.settling(1.0, tolerance, horizon)
+
+
+def cmfb_divider(c_sense, c_node):
+    """Share of the output common mode that the sense capacitor puts on the cmfb node."""
+    _positive(c_sense=c_sense)
+    return c_sense / (c_sense + c_node)
+
+
+def cmfb_loop(gm_load, divider, g_output, c_output):
+    """Output common-mode loop through the PMOS loads: DC loop gain, unity-gain frequency (Hz), time constant (s)."""
+    _positive(gm_load=gm_load, divider=divider, g_output=g_output, c_output=c_output)
+    gain = divider * gm_load / g_output
+    unity = divider * gm_load / (2 * math.pi * c_output)
+    return {"gain": gain, "unity": unity, "tau": 1 / (2 * math.pi * unity)}
+
+
+def cmfb_refresh(c_sense, c_refresh, tolerance):
+    """Fraction of a sense-capacitor error left after each refresh by C2, and the cycles to reach a tolerance."""
+    _positive(c_sense=c_sense, c_refresh=c_refresh, tolerance=tolerance)
+    left = c_sense / (c_sense + c_refresh)
+    return left, math.ceil(math.log(tolerance) / math.log(left))
+
+
+# PASSIVES AT A CORNER
+def _cmim_side(capacitance, reference):
+    """Side of a square cap_cmim that has a capacitance at the reference corner."""
+    low, high = 1.0, 1000.0
+    if not reference.cmim(low, low) < capacitance < reference.cmim(high, high):
+        raise EquationError(f"{capacitance * 1e15:.4g} fF is outside the cap_cmim squares of 1 to 1000 um")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if reference.cmim(middle, middle) < capacitance:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def capacitor(capacitance, corner, reference="tt_27"):
+    """A cap_cmim of a typical capacitance, at a corner with its paired capacitor corner."""
+    if capacitance == 0:
+        return 0.0
+    side = _cmim_side(capacitance, passives.corner(reference))
+    return passives.corner(corner).cmim(side, side)
+
+
+def resistor(kind, resistance, width_um, corner, reference="tt_27"):
+    """Resistance and body capacitance of a resistor drawn for a typical resistance, at a corner."""
+    length = passives.corner(reference).length(kind, resistance, width_um)
+    table = passives.corner(corner)
+    return table.resistance(kind, width_um, length), table.body(kind, width_um, length)
+
+
+# OTA SIZING
+def _width_at(device, current, vgs, l_um, vds, vsb=0.0):
+    """Width and fingers that carry a current at a given VGS, with fingers of at most 5 um."""
+    narrowest = device.axes["finger_um"][0]
+    for count in range(1, 10001):
+        finger = lookup.MAX_FINGER_UM
+        for _ in range(50):
+            width = current / device.look("id_w", l_um, vgs, vds, vsb, finger)
+            if width / count > lookup.MAX_FINGER_UM * (1 + 1e-6) or width / count < narrowest:
+                break
+            if abs(width / count - finger) < 1e-6 * finger:
+                break
+            finger = width / count
+        if width / count < narrowest:
+            raise EquationError(f"{device.device} at VGS = {vgs:.3f} V and L = {l_um} um needs {width:.3g} um for "
+                                f"{current * 1e6:.3g} uA, narrower than a {narrowest:g} um finger; take a longer L")
+        if width / count <= lookup.MAX_FINGER_UM * (1 + 1e-6):
+            return width, count
+    raise EquationError(f"{device.device}: more than 10000 fingers")
+
+
+def _diode(device, current, w_um, count, l_um, vsb=0.0):
+    """VGS of a diode-connected device, whose VDS equals its VGS."""
+    vgs = 0.6
+    for _ in range(100):
+        new = device.vgs_for_current(current, w_um, count, l_um, vgs, vsb)
+        if abs(new - vgs) < 1e-7:
+            return new
+        vgs = new
+    raise EquationError(f"{device.device} diode at {current * 1e6:.3g} uA did not settle")
+
+
+def _drawn(point):
+    return {"w_um": point["w_um"], "fingers": int(point["fingers"]), "l_um": point["l_um"]}
+
+
+def size(case):
+    """Widths of every device of the case at its design corner, from its gm/ID, L and currents."""
+    corner = case["corner"]
+    nmos, pmos = lookup.device("nmos", corner), lookup.device("pmos", corner)
+    supply, currents = case["supply"], case["currents"]
+    vdd, vcmi, vcmo = supply["vdd"], supply["vcmi"], supply["vcmo"]
+    reference = supply["reference_ua"] * 1e-6
+    tail_current, second_current = currents["tail_ua"] * 1e-6, currents["second_ua"] * 1e-6
+    half = tail_current / 2
+
+    def sized(group, device, current, vds, vsb=0.0):
+        spec = case[group]
+        point = device.size(spec["gm_id"], spec["l_um"], current, vds, vsb)
+        return {**point, "l_um": spec["l_um"]}
+
+    # second stage first, because its gate is the first-stage output
+    second = sized("second", nmos, second_current, vcmo)
+    first_output = second["vgs"]
+    second_load = sized("second_load", pmos, second_current, vdd - vcmo)
+
+    # the pair's n-well sits at vdd, so its body effect follows its source
+    pair_vds, pair_vsb = 0.3, 0.3
+    for _ in range(100):
+        pair = sized("pair", pmos, half, pair_vds, pair_vsb)
+        source = vcmi + pair["vgs"]
+        new = source - first_output
+        if not 0 < new < vdd:
+            raise EquationError(f"the pair has {new:.3f} V of VSD at the case's first-stage output of "
+                                f"{first_output:.3f} V")
+        if abs(new - pair_vds) < 1e-6 and abs(vdd - source - pair_vsb) < 1e-6:
+            break
+        pair_vds, pair_vsb = new, vdd - source
+    else:
+        raise EquationError("the pair's VSD did not settle")
+
+    x = case["cascode"]["x_v"]
+    if not 0 < x < first_output:
+        raise EquationError(f"x_v = {x} V must lie between 0 and the first-stage output, {first_output:.3f} V")
+    cascode = sized("cascode", nmos, half, first_output - x, x)
+    load_w, load_count = _width_at(nmos, half, first_output, case["load"]["l_um"], x)
+    load = {"w_um": load_w, "fingers": load_count, "l_um": case["load"]["l_um"]}
+    cascode_gate = x + cascode["vgs"]
+    bias_l = case["cascode_bias"]["l_um"]
+    bias_w, bias_count = _width_at(nmos, reference, cascode_gate, bias_l, cascode_gate)
+    cascode_bias = {"w_um": bias_w, "fingers": bias_count, "l_um": bias_l}
+
+    # The tail mirrors a diode at the reference current. The diode takes the
+    # finger width of the tail's own sizing, and the finger counts set the
+    # ratio, so both devices draw alike over the corners.
+    tail = sized("tail", pmos, tail_current, vdd - source)
+    finger = tail["finger_um"]
+    diode_vgs = tail["vgs"]
+    for _ in range(100):
+        density = pmos.look("id_w", tail["l_um"], diode_vgs, diode_vgs, 0.0, finger)
+        count = max(1, round(reference / density / finger))
+        new = _diode(pmos, reference, count * finger, count, tail["l_um"])
+        if abs(new - diode_vgs) < 1e-7:
+            break
+        diode_vgs = new
+    ratio = tail_current / reference * count
+    tail_count = max(1, round(ratio * pmos.look("id_w", tail["l_um"], diode_vgs, diode_vgs, 0.0, finger)
+                              / pmos.look("id_w", tail["l_um"], diode_vgs, vdd - source, 0.0, finger)))
+    drawn = {
+        "pair": _drawn(pair),
+        "tail": {"w_um": tail_count * finger, "fingers": tail_count, "l_um": tail["l_um"]},
+        "tail_diode": {"w_um": count * finger, "fingers": count, "l_um": tail["l_um"]},
+        "cascode": _drawn(cascode),
+        "load": load,
+        "second": _drawn(second),
+        "second_load": _drawn(second_load),
+        "cascode_bias": cascode_bias,
+    }
+    return {"case": case, "devices": drawn}
+
+
+# OTA AT A CORNER
+def operating_point(design, corner):
+    """Bias of every device of a sized design at a corner, with the currents that its mirrors give there."""
+    case, drawn = design["case"], design["devices"]
+    nmos, pmos = lookup.device("nmos", corner), lookup.device("pmos", corner)
+    supply = case["supply"]
+    vdd, vcmi, vcmo = supply["vdd"], supply["vcmi"], supply["vcmo"]
+    reference = supply["reference_ua"] * 1e-6
+
+    def arguments(group):
+        device = drawn[group]
+        return device["w_um"], device["fingers"], device["l_um"]
+
+    def current(device, group, vgs, vds):
+        w_um, count, l_um = arguments(group)
+        return device.look("id_w", l_um, vgs, vds, 0.0, w_um / count) * w_um
+
+    tail_gate = _diode(pmos, reference, *arguments("tail_diode"))
+    cascode_gate = _diode(nmos, reference, *arguments("cascode_bias"))
+    x, pair_vds, tail_vds, pair_vgs = case["cascode"]["x_v"], 0.3, 0.4, 0.5
+    for step in range(300):
+        tail_current = current(pmos, "tail", tail_gate, tail_vds)
+        half = tail_current / 2
+        pair_vgs = pmos.vgs_for_current(half, *arguments("pair"), pair_vds, vdd - vcmi - pair_vgs)
+        load_vgs = nmos.vgs_for_current(half, *arguments("load"), x)
+        cascode_vds = load_vgs - x
+        if not 0 < cascode_vds < vdd:
+            raise EquationError(f"{corner}: the cascode has {cascode_vds:.3f} V of VDS; the bias leaves it no room")
+        cascode_vgs = nmos.vgs_for_current(half, *arguments("cascode"), cascode_vds, x)
+        new_x = cascode_gate - cascode_vgs
+        source = vcmi + pair_vgs
+        new_pair = source - load_vgs
+        new_tail = vdd - source
+        if not (0 < new_x < vdd and 0 < new_pair < vdd and 0 < new_tail < vdd):
+            raise EquationError(f"{corner}: no operating point (X {new_x:.3f} V, pair VSD {new_pair:.3f} V, "
+                                f"tail VSD {new_tail:.3f} V)")
+        moved = max(abs(new_x - x), abs(new_pair - pair_vds), abs(new_tail - tail_vds))
+        x, pair_vds, tail_vds = (x + new_x) / 2, (pair_vds + new_pair) / 2, (tail_vds + new_tail) / 2
+        if moved < 1e-7:
+            break
+    else:
+        raise EquationError(f"{corner}: the first-stage bias did not settle")
+
+    first_output = load_vgs
+    second_current = current(nmos, "second", first_output, vcmo)
+    points = {
+        "pair": pmos.bias(half, *arguments("pair"), pair_vds, vdd - source),
+        "tail": pmos.bias(tail_current, *arguments("tail"), tail_vds),
+        "tail_diode": pmos.bias(reference, *arguments("tail_diode"), tail_gate),
+        "cascode": nmos.bias(half, *arguments("cascode"), first_output - x, x),
+        "load": nmos.bias(half, *arguments("load"), x),
+        "second": nmos.bias(second_current, *arguments("second"), vcmo),
+        "second_load": pmos.bias(second_current, *arguments("second_load"), vdd - vcmo),
+        "cascode_bias": nmos.bias(reference, *arguments("cascode_bias"), cascode_gate),
+    }
+    nodes = {"first_output": first_output, "x": x, "source": source, "cascode_gate": cascode_gate,
+             "tail_gate": vdd - tail_gate, "load_gate": first_output,
+             "cmfb": vdd - points["second_load"]["vgs"]}
+    return {"corner": corner, "points": points, "nodes": nodes, "tail": tail_current, "second": second_current}
+
+
+def _pmos_gds(point):
+    return max(point["gds"], point["gm"] / PMOS_GAIN_CAP)
+
+
+def predict(design, corner, pmos_gain_cap=True):
+    """Every figure the equations give for a sized design at one corner, passives at their paired corner."""
+    case = design["case"]
+    network, compensation, supply = case["network"], case["compensation"], case["supply"]
+    op = operating_point(design, corner)
+    points, temp_k = op["points"], tables.CORNERS[corner][1] + 273.15
+    pair, cascode, load = points["pair"], points["cascode"], points["load"]
+    second, second_load = points["second"], points["second_load"]
+    pmos_gds = _pmos_gds if pmos_gain_cap else (lambda point: point["gds"])
+
+    # passives
+    pf = 1e-12
+    cs, ci = capacitor(network["cs_pf"] * pf, corner), capacitor(network["ci_pf"] * pf, corner)
+    cs_next = capacitor(network["load_pf"] * pf, corner)
+    c_sense = capacitor(network["sense_pf"] * pf, corner)
+    c_refresh = capacitor(network["refresh_pf"] * pf, corner)
+    cc = capacitor(compensation["cc_pf"] * pf, corner)
+    c_damping = capacitor(compensation["damping_pf"] * pf, corner)
+    rz, _ = resistor("rppd", compensation["rz_ohm"], compensation["rz_width_um"], corner)
+    r_cm, r_cm_body = resistor("rhigh", compensation["cm_resistor_mohm"] * 1e6, compensation["cm_resistor_width_um"],
+                               corner)
+
+    # first stage
+    g_load = cascode_conductance(cascode["gds"], cascode["gm"], cascode["gmb"], load["gds"])
+    g1 = pmos_gds(pair) + g_load + 1 / r_cm
+    c1 = first_stage_node(second["cgs"] + second["cgb"], pair["cdd"] + cascode["cdd"], network["wiring_first_pf"] * pf,
+                          c_damping, r_cm_body / 2)
+
+    # second stage and the loop, with beta and the load at the crossover
+    g2 = second["gds"] + pmos_gds(second_load)
+    drains = second["cdd"] - second["cgd"] + second_load["cdd"]
+    wiring_input = network["wiring_input_pf"] * pf
+
+    def network_at(beta):
+        cl = output_load(cs_next, ci, beta, c_sense, drains, network["wiring_output_pf"] * pf)
+        return TwoStage(pair["gm"], g1, c1, second["gm"], g2, cl, cc, rz, second["cgd"]), cl
+
+    def beta_at(model, frequency):
+        first = model.response(frequency)[1]
+        cin = input_capacitance(pair["cgs"], pair["cgb"], pair["cgd"], first)
+        return feedback_factor(ci, cs, cin, wiring_input), cin, abs(first)
+
+    beta = 0.5
+    for _ in range(100):
+        model, cl = network_at(beta)
+        f_c, margin = crossover(model, beta)
+        new, cin_c, a1_c = beta_at(model, f_c)
+        if abs(new - beta) < 1e-9:
+            break
+        beta = new
+    else:
+        raise EquationError(f"{corner}: beta at the crossover did not settle")
+    beta_10k, cin_10k, a1_10k = beta_at(model, TEN_KHZ)
+
+    # step
+    unit = 1e-9
+    gain, _, denominator = model.polynomials(unit)
+    loop = ClosedLoop(beta * gain, denominator, unit)
+    slew = slew_rate(op["tail"], cc + second["cgd"], op["second"], cl, c1)
+    step = network["step_v"] / 2
+    settle, slewing = step_settling(loop, step, slew, f_c, network["tolerance"], 20 * network["phase_ns"] * unit)
+
+    # noise
+    noise_ktc = ktc_in_band(cs, temp_k, network["osr"])
+    noise_ota = ota_noise_in_band(pair["gm"], pair["gamma"], load["gm"], load["gamma"], f_c, network["osr"], temp_k)
+
+    # offset
+    pair_mismatch = device_offset(mismatch_coefficients("pmos"), pair["w_um"], pair["l_um"], pair["gm_id"])
+    load_mismatch = device_offset(mismatch_coefficients("nmos"), load["w_um"], load["l_um"], load["gm_id"])
+    second_mismatch = device_offset(mismatch_coefficients("nmos"), second["w_um"], second["l_um"], second["gm_id"])
+    a1_dc = first_stage_gain(pair["gm"], pmos_gds(pair), g_load, r_cm)
+    offset = 3 * offset_sigma(pair_mismatch, load_mismatch, load["gm"], pair["gm"], second_mismatch, a1_dc)
+
+    # common mode
+    c_node_cm = c1 - c_damping + cc * (1 + second["gm"] / (cmfb_divider(c_sense, second_load["cgg"]) * second_load["gm"]))
+    cm = first_stage_cm_loop(load["gm"], g_load, c_node_cm, r_cm, c_damping, load["cgg"] + r_cm_body / 2)
+    cm_settle = cm_disturbance_settling(cm, 0.01, 100 * network["phase_ns"] * unit)
+    divider = cmfb_divider(c_sense, second_load["cgg"])
+    cmfb = cmfb_loop(second_load["gm"], divider, g2, cl)
+    refresh, refresh_cycles = cmfb_refresh(c_sense, c_refresh, network["tolerance"])
+
+    headroom = {
+        "pair": pair["vds"] - pair["vdsat"],
+        "tail": points["tail"]["vds"] - points["tail"]["vdsat"],
+        "cascode": cascode["vds"] - cascode["vdsat"],
+        "load": load["vds"] - load["vdsat"],
+        "second": second["vds"] - second["vdsat"],
+        "second_load": second_load["vds"] - second_load["vdsat"],
+    }
+    first_gain = a1_dc
+    second_gain = second_stage_gain(second["gm"], second["gds"], pmos_gds(second_load))
+    figures = {
+        "beta_10k": beta_10k, "beta_crossover": beta, "cin_10k_pf": cin_10k / pf, "cin_crossover_pf": cin_c / pf,
+        "a1_10k": a1_10k, "a1_crossover": a1_c, "c1_pf": c1 / pf, "cl_pf": cl / pf,
+        "gm1_ms": pair["gm"] * 1e3, "gm2_ms": second["gm"] * 1e3,
+        "gbw_mhz": gbw(pair["gm"], cc + second["cgd"]) / 1e6, "crossover_mhz": f_c / 1e6,
+        "phase_margin_deg": margin, "p2_mhz": second_pole(second["gm"], cc + second["cgd"], c1, cl) / 1e6,
+        "zero_mhz": zero(second["gm"], cc, rz) / 1e6, "p3_mhz": third_pole(rz, c1, cc + second["cgd"], cl) / 1e6,
+        "dc_gain_db": 20 * math.log10(model.dc_gain()), "first_gain_db": 20 * math.log10(first_gain),
+        "second_gain_db": 20 * math.log10(second_gain),
+        "slew_v_per_ns": slew * 1e-9, "slew_ns": slewing / unit, "settle_ns": settle / unit,
+        "swing_vpp": swing(supply["vdd"], supply["vcmo"], second["vdsat"], second_load["vdsat"]),
+        "supply_ma": supply_current(op["tail"], op["second"], supply["reference_ua"] * 1e-6, supply["branches"]) * 1e3,
+        "noise_ktc_uv": noise_ktc * 1e6, "noise_ota_uv": noise_ota * 1e6, "noise_uv": total_noise(noise_ktc, noise_ota) * 1e6,
+        "offset_3sigma_mv": offset * 1e3,
+        "cm_damping": cm["damping"], "cm_frequency_mhz": cm["frequency"] / 1e6, "cm_settle_ns": cm_settle / unit,
+        "cmfb_gain_db": 20 * math.log10(cmfb["gain"]), "cmfb_unity_mhz": cmfb["unity"] / 1e6,
+        "cmfb_refresh": refresh, "cmfb_refresh_cycles": refresh_cycles,
+        "tail_ua": op["tail"] * 1e6, "second_ua": op["second"] * 1e6, "rz_ohm": rz, "r_cm_mohm": r_cm / 1e6,
+        "cc_pf": cc / pf, "cs_pf": cs / pf, "ci_pf": ci / pf,
+        **{f"headroom_{name}_mv": value * 1e3 for name, value in headroom.items()},
+        "headroom_least_mv": min(headroom.values()) * 1e3,
+        **{f"v_{name}": value for name, value in op["nodes"].items()},
+    }
+    return figures
+
+
+# ROWS
+def limits(path=LIMITS):
+    """The specification's bound of each row that the equations predict: (figure, 'min' or 'max', bound)."""
+    path = Path(path)
+    if not path.is_file():
+        raise EquationError(f"{path}: no limits file")
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as err:
+        raise EquationError(f"{path}: garbled limits ({err})") from None
+    bounds = {}
+    for name, figure in ROWS.items():
+        row = rows.get(name)
+        if row is None:
+            raise EquationError(f"{path}: no row {name}")
+        senses = [sense for sense in ("min", "max") if sense in row]
+        if len(senses) != 1 or not isinstance(row[senses[0]], (int, float)):
+            raise EquationError(f"{path}: row {name} needs exactly one numeric min or max")
+        bounds[name] = (figure, senses[0], float(row[senses[0]]))
+    return bounds
+
+
+def worst(values, sense):
+    """(corner, value) of the least value for a 'min' row or the greatest for a 'max' row."""
+    if sense not in ("min", "max"):
+        raise EquationError(f"sense {sense!r}; expected 'min' or 'max'")
+    if not values:
+        raise EquationError("no corner to pick from")
+    for corner, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise EquationError(f"{corner}: {value!r} is not a finite number")
+    pick = min if sense == "min" else max
+    corner = pick(values, key=lambda name: values[name])
+    return corner, values[corner]
+
+
+def misses(figures, bounds, phase_ns=None):
+    """Rows whose figure lies past its bound; the settling also misses when it runs past the phase."""
+    found = []
+    for name, (figure, sense, bound) in bounds.items():
+        value = figures[figure]
+        if (sense == "min" and value < bound) or (sense == "max" and value > bound):
+            found.append(f"{name}: {figure} = {value:.4g}, {'below' if sense == 'min' else 'above'} {bound:g}")
+    if phase_ns is not None and not settles(figures["settle_ns"], phase_ns):
+        found.append(f"settling: {figures['settle_ns']:.4g} ns runs past the {phase_ns:g} ns phase")
+    return found
+
+
+# COMMAND
+SHOWN = ("beta_10k", "beta_crossover", "a1_10k", "a1_crossover", "c1_pf", "cl_pf", "gbw_mhz", "crossover_mhz",
+         "phase_margin_deg", "p2_mhz", "zero_mhz", "p3_mhz", "dc_gain_db", "slew_ns", "settle_ns", "swing_vpp",
+         "supply_ma", "noise_uv", "offset_3sigma_mv", "cm_damping", "cm_settle_ns", "cmfb_gain_db",
+         "cmfb_unity_mhz", "tail_ua", "second_ua", "headroom_least_mv", "v_first_output", "v_x")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m siegm.equations",
+                                     description="Predict the figures of a miller_ota case at the table corners.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    predict_parser = commands.add_parser("predict", help="size a case at its corner and predict it at every corner")
+    predict_parser.add_argument("case", help="OTA case file (TOML)")
+    predict_parser.add_argument("--corners", nargs="+", default=list(tables.CORNERS), help="default: all nine")
+    args = parser.parse_args(argv)
+    try:
+        unknown = [corner for corner in args.corners if corner not in tables.CORNERS]
+        if unknown:
+            raise EquationError(f"unknown corner {', '.join(unknown)}; expected some of {', '.join(tables.CORNERS)}")
+        case = cases.read_ota(args.case)
+        design = size(case)
+        results = {corner: predict(design, corner) for corner in args.corners}
+        bounds = limits()
+    except (cases.CaseError, EquationError, lookup.TableLookupError, passives.PassiveError) as err:
+        print(f"siegm.equations: {err}", file=sys.stderr)
+        return 1
+
+    print(f"{args.case}: sized at {case['corner']}")
+    for group, device in design["devices"].items():
+        print(f"  {group:13s} {device['w_um']:8.3f} um in {device['fingers']:3d} fingers, L = {device['l_um']:g} um")
+    print()
+    print(f"{'figure':20s}" + "".join(f"{corner:>10s}" for corner in args.corners))
+    for name in SHOWN:
+        print(f"{name:20s}" + "".join(f"{results[corner][name]:10.4g}" for corner in args.corners))
+    print()
+    for name, (figure, sense, bound) in bounds.items():
+        corner, value = worst({corner: results[corner][figure] for corner in args.corners}, sense)
+        verdict = "meets" if (value >= bound if sense == "min" else value <= bound) else "misses"
+        print(f"worst {name:15s} {value:10.4g} at {corner:7s} ({sense} {bound:g}, {verdict})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
