@@ -51,13 +51,17 @@ about half of the pair current past it. The block reaches 3.275 V/V at the
 worst corner and supply. The input_pair design note records the attempts and
 the sizes.
 
-The first part of the sizing tool is built: the device tables over finger
-width, L, VGS, VDS, VSB and the nine corners, the lookup, and the bias proof
-with its planted fault table_swap (the sizing tool note).
+The first two parts of the sizing tool are built (the sizing tool note): the
+device tables over finger width, L, VGS, VDS, VSB and the nine corners, the
+table of the kit's passives at their paired corners, the lookup, the bias
+proof with its planted fault table_swap, and the design equations of
+miller_ota with their hand checks. The equations size an OTA case at one
+corner and predict it at all nine. Nothing of them has been compared with a
+simulation of the OTA yet, which is the GBW proof of the next step.
 
-Nothing else is built yet. This includes miller_ota, sc_integrator, the rest
-of the sizing tool (equations, optimiser and the other proofs), the
-behavioural loop, the layouts of the integrator and all views. The sc_integrator configuration
+Nothing else is built yet. This includes the miller_ota and sc_integrator
+netlists, the optimiser and the other proofs, the behavioural loop, the
+layouts of the integrator and all views. The sc_integrator configuration
 exists and prints each of its rows as pending. Where the findings table says
 "step N", it names the step of the siegm architecture, section Order of work,
 at which the test will be built.
@@ -183,8 +187,10 @@ Findings
        estimates that a 53 dB OTA prints 48.2 dB at beta = 0.58.
      - dc_gain is A = T/beta at 10 kHz, with beta measured in the same run.
      - step 6: a test that A from the loop bench agrees with the slope of the
-       swing bench at zero within 1 dB.
-     - open (not built yet)
+       swing bench at zero within 1 dB. The relation A = T/beta is in the
+       equations, and tests/test_equations.py checks that T read alone lies
+       8.4 dB below A at beta = 0.38 and 7.5 dB at 0.42.
+     - open (the bench is not built yet)
    * - 6
      - The DC gain falls below 50 dB at ff and 85 C.
      - high
@@ -226,9 +232,10 @@ Findings
      - noise.vn_uv is computed from the capacitor values and the OTA noise of
        a .noise run, folded by the sampling. The limit is kept, and meeting it
        needs Cs near 1 pF.
-     - step 3: a closed-form check of 4kT/Cs/OSR at one point. step 6: the
-       noise bench command.
-     - open (not built yet)
+     - tests/test_equations.py: 4kT/Cs/OSR is 25.45 uVrms at 0.4 pF, 27 C
+       and OSR 64, and the OTA's sampled noise is 17.34 uVrms at the
+       budget's point. step 6: the noise bench command.
+     - covered (closed form), open (the bench is not built yet)
    * - 10
      - The second pole falls short of 2.5 wu.
      - medium
@@ -237,9 +244,12 @@ Findings
        settling at ss 85 C before the switches.
      - gm2 is sized with C1 and CL (4.9 mS at wu = 2 pi x 180 MHz). The CMFB
        refresh capacitors join the outputs in phase 1.
-     - step 3: the predicted GBW and second pole against ngspice within 15 %.
-       step 7: the settling row at every corner.
-     - open (not built yet)
+     - tests/test_equations.py: the Miller pole, zero and third pole by
+       hand and against the exact two-node model, C1 and CL with the device
+       capacitances. step 3: the GBW proof, the predicted GBW and second
+       pole against ngspice within 15 % (not built yet). step 7: the
+       settling row at every corner.
+     - open (GBW proof and settling row not built yet)
    * - 11
      - The table grid cannot serve switches, loads with body effect or
        corners.
@@ -249,8 +259,10 @@ Findings
      - The tables add VDS points at 0, 0.02 and 0.05 V, VSB at 0, 0.3 and
        0.6 V, and all nine corners.
      - tests/test_tables.py: a point just outside each axis (L, VGS, VDS,
-       finger width), a VSB between or just off its grid values, and an
-       unknown corner (a temperature the tables lack) each raise an error.
+       finger width, VSB) and an unknown corner (a temperature the tables
+       lack) each raise an error. Between the VSB points the lookup
+       interpolates (review H), and tests/test_lookup_accuracy.py holds it
+       to ngspice at VSB = 0.1, 0.15 and 0.45 V.
        tests/test_lookup_accuracy.py compares the lookup with ngspice at
        VDS = 0.45 V, L = 0.3 um and finger widths off the grid. The tables
        hold every grid point at the nine corners (test of the whole build).
@@ -284,9 +296,12 @@ Findings
        binding row can still pass.
      - About 0.1 pF across each averaging resistor, counted in C1 when gm2 is
        sized. Larger resistors make the damping worse.
-     - step 5: C1 with the damping capacitors. step 7: a common-mode
-       disturbance transient on sc_integrator with its real CMFB at every
-       corner (cmstep.settle_ns).
+     - tests/test_equations.py: the review's case (500 kOhm into 70 fF)
+       gives a damping of 0.114 in the equations, and 0.1 pF across 2 MOhm
+       makes the loop overdamped. C1 counts the damping capacitors. step 7:
+       a common-mode disturbance transient on sc_integrator with its real
+       CMFB at every corner (cmstep.settle_ns). The equations find a slow
+       tail in the damped loop (row EQ-1).
      - open (not built yet), pending rows sc_integrator:spec:cm_settling and
        integrator:netlist:cm_damping
    * - R2-2
@@ -833,8 +848,10 @@ the drain junction kept in its three parts.
      - Mirror outputs keep the finger width of their reference, and the
        finger count sets the ratio. The 5 um rule applies to the reference
        alone.
-     - step 3 (OTA design procedure). Not covered yet.
-     - open
+     - The equations size the tail's diode at the tail's finger width and
+       set the ratio by finger counts (tests/test_equations.py). The other
+       mirrors follow in the OTA design procedure of step 3.
+     - open for the other mirrors
    * - F-6
      - The interpolation test left out the case that failed.
      - low
@@ -852,3 +869,292 @@ three lengths and five corners), the scaling of current, gm, gds and
 intrinsic cgg with the finger count at a fixed finger width (four digits for
 2 to 16 fingers), one width axis per corner, and the bias proof rerun with the
 tool's finger counts (VGS within 0.9 mV, gm within 0.2 %, gds within 0.4 %).
+
+Transistor-level study and its review
+-------------------------------------
+
+After input_pair was signed off, the OTA of the architecture was simulated at
+transistor level on its schematic (kit transistors and resistors, ideal
+capacitors, 200 ohm ideal switches and an ideal common-mode loop) at five
+corners. It met every binding row at 0.87 to 0.99 mA and changed the
+architecture in four places (S1 to S4). A fresh reviewer then read the
+changed architecture and raised R3-1 to R3-5 by closed-form calculation. The figures in the failing-case
+column are the study's simulations or the reviewer's estimates, as marked in
+the siegm architecture. No run of this project made them. The equations of
+the sizing tool now predict the study's point (tests/cases/ota/study.toml),
+and the last column names what covers each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - S1
+     - A triode NMOS as Rz does not track 1/gm2.
+     - high
+     - 327 ohm at ff 85 C and 2.55 kOhm at ss -40 C against 1/gm2 of 150 to
+       230 ohm. The step took 11.1 ns at ss -40 C (simulated).
+     - Rz is a rppd poly resistor of about 870 ohm.
+     - The equations take Rz as rppd at its paired resistor corner (787 to
+       956 ohm over the corners). step 3: the GBW proof. steps 6 and 7: the
+       phase margin and settling rows at every corner.
+     - open (proof and rows not built yet)
+   * - S2
+     - The DC gain at ff 85 C falls below the architecture's budget.
+     - high
+     - 51.9 dB with the planned sizes against 55.5 dB expected, with the
+       cascode at 0.16 V of Vds against 0.22 V of vdsat (simulated).
+     - vcmi at 0.35 V and 2 MOhm rhigh gave 53.6 dB, 53.0 dB with PMOS
+       gm/gds held at 50.
+     - The equations predict 54.91 dB at ff 85 C and 58.37 dB at ss -40 C for
+       the study's point with the PMOS gm/gds held at 50, against 53.0 and
+       58.1 dB simulated (tests/test_equations.py, within 2 dB, because the
+       study's cascode bias and typical rhigh differ). step 6: the dc_gain
+       row.
+     - open (row not built yet)
+   * - S3
+     - beta is 0.38 to 0.42, not 0.57.
+     - medium
+     - The L = 0.5 um pair with its Miller Cgd loads the summing node
+       (simulated at 10 kHz).
+     - Cin from the lookup, never a constant.
+     - tests/test_equations.py: Cin doubles with the pair's width. The
+       equations give 0.25 to 0.30 at 10 kHz for the study's point, a listed
+       miss (row EQ-4). step 3: beta in the GBW proof.
+     - open, listed miss
+   * - S4
+     - The current budget was 1.5 mA.
+     - info
+     - Every row held at 0.87 to 0.99 mA (simulated).
+     - The optimiser starts from the study's point with a goal near 1 mA.
+     - The equations predict 0.880 to 0.959 mA over the nine corners
+       (tests/test_equations.py). step 5: the optimiser.
+     - open (optimiser not built yet)
+   * - R3-1
+     - C1 leaves out the damping capacitors.
+     - high
+     - The reviewer estimated C1 of 0.27 pF, the second pole 22 % lower,
+       about 60 degrees of phase margin and about 10.3 ns of settling at
+       ss 85 C.
+     - C1 counts the damping capacitors and the rhigh body, and gm2, Cc and
+       Rz are sized against it.
+     - tests/test_equations.py: C1 drops by exactly the damping capacitor
+       when it is left out. With it, the equations give C1 of 0.25 to
+       0.27 pF, 56.3 to 62.1 degrees and 10.6 ns at ss 85 C for the study's
+       sizes (row EQ-2). step 3: the GBW proof's second pole. step 5: the
+       optimiser.
+     - open (optimiser not built yet)
+   * - R3-2
+     - The 10 kHz beta was used at the crossover.
+     - medium
+     - The first-stage gain is 12 to 30 at 10 kHz but about 0.3 at the
+       crossover (estimate).
+     - The 10 kHz beta serves A = T/beta alone, and the crossover, phase
+       margin, settling and noise use beta at the crossover.
+     - tests/test_equations.py: the equations find beta at the crossover by
+       iteration (0.51 to 0.54 for the study's point) and a first-stage gain
+       there of 0.80 to 0.84. step 3: the GBW proof compares both betas.
+     - open (proof not built yet)
+   * - R3-3
+     - Neither the study nor the optimiser had passive corners.
+     - medium
+     - cap_wcs moves the ss 85 C step by 0.3 to 0.7 ns, and res_bcs brings
+       rhigh near 1.3 MOhm at ff 85 C (estimate).
+     - Every passive is paired with the transistor corner as the limits pair
+       them.
+     - tests/test_passives.py (the table against the kit's sheet values and
+       corner factors, and the pairing against the limits file) and
+       tests/test_equations.py (MIM capacitors +10 % at ss and -10 % at ff,
+       rhigh 1.31 MOhm at ff 85 C). step 5: the optimiser's worst corner.
+     - open (optimiser not built yet)
+   * - R3-4
+     - The noise budget left out the OTA.
+     - medium (stretch)
+     - The OTA's sampled noise is 16 to 19 uVrms in band at the study's
+       point (estimate).
+     - The OTA term is in the budget and the optimiser's noise goal.
+     - tests/test_equations.py: the formula worked out in the test (17.34 uVrms) and 16.1 to
+       20.9 uVrms for the study's point. step 6: the noise bench.
+     - open (bench not built yet)
+   * - R3-5
+     - The small first-stage loads set the offset.
+     - medium (stretch)
+     - About 8 mV at 3 sigma for loads of 1.86 um by 0.5 um (estimate).
+     - Loads of 15 um2 or more, W/L kept, and the optimiser holds the offset.
+     - tests/test_equations.py: the load term worked out in the test, and 7.0 to 7.3 mV at
+       3 sigma for the study's point. step 5: the optimiser. The 40-sample
+       offset row.
+     - open (optimiser and row not built yet)
+
+Findings of the equations
+-------------------------
+
+The equations, run on the study's point at the nine corners, show the
+weaknesses below. Each figure is a prediction of
+``python3 -m siegm.equations predict tests/cases/ota/study.toml``, not a
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - EQ-1
+     - The damped first-stage common-mode loop has a slow tail.
+     - medium
+     - After a common-mode current step into the first-stage outputs the
+       loop is overdamped (damping 2.0 to 3.4) but the outputs overshoot
+       their final value by about 30 % and reach 1 % only after 450 to
+       1140 ns. The damping capacitor passes only Cd / (Cd + Cmid) of the
+       correction at once, and the rest comes with R (Cd + Cmid), over
+       200 ns.
+     - A larger damping capacitor against the load gates, or smaller
+       resistors, judged with the common-mode disturbance bench.
+     - The figure cm_settle_ns of the equations. step 7: the pending row
+       sc_integrator:spec:cm_settling.
+     - open
+   * - EQ-2
+     - The study's sizes miss the phase margin and settling rows once the
+       damping capacitors and passive corners count.
+     - high
+     - 56.3 degrees at ff 85 C and 10.6 ns at ss 85 C, as R3-1 and R3-3
+       estimated.
+     - Resize gm2, Cc and Rz against the loaded C1 at the paired corners.
+     - step 5: the optimiser.
+     - open
+   * - EQ-3
+     - The cascode leaves saturation at 85 C.
+     - high
+     - VDS 0.155 V against 0.225 V of vdsat at ff 85 C (-70 mV) and -36 mV at
+       tt 85 C, with the bottom-load drain at 0.29 V at tt 27 C. The gain
+       still reads 54.91 dB in the equations.
+     - A headroom constraint on every device at every corner in the
+       optimiser, with the bias of the cascode as a variable.
+     - The figure headroom_least_mv of the equations. step 5: the
+       optimiser.
+     - open
+   * - EQ-4
+     - beta at 10 kHz is predicted well below the study's.
+     - medium
+     - 0.25 to 0.30 against 0.38 to 0.42, because the equations put the
+       first-stage gain at 35 to 46 at 10 kHz against the architecture's 12 to 30.
+     - None yet. The GBW proof measures beta at 10 kHz on the tool's own
+       netlist and settles which is right.
+     - tests/test_equations.py, strict xfail. step 3: the GBW proof.
+     - open, listed miss
+   * - EQ-5
+     - The architecture's offset budget reads the kit's mismatch coefficient as the
+       difference of a pair.
+     - low
+     - The kit draws 3.9 mV um over sqrt(W L) for each device, so a pair
+       differs by sqrt(2) times that. Loads of 1.86 um by 0.5 um then give
+       11.5 mV at 3 sigma at gm_load/gm1 = 0.67, not 8 mV.
+     - The equations draw each device's terms from the kit's mismatch file.
+     - tests/test_equations.py (hand check of the load term).
+     - fixed in the equations
+
+Review of the body connections
+------------------------------
+
+The device tables hold VSB at 0, 0.3 and 0.6 V, and the first draft of the
+equations tied the PMOS pair's n-well to its source and put each NMOS cascode
+in an isolated p-well tied to its source, so that both would sit at VSB = 0.
+That changed the architecture of miller_ota, so the change went to a fresh
+reviewer who saw only the specification and the changed architecture. The
+reviewer drew the OTA from the study's sizes and compared the change with every body at
+its rail in about 210 of its own ngspice runs at the corners of the limits.
+The project dropped the change: every body stays at its rail, and the lookup
+interpolates over VSB between its grid values instead (next section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - G-1
+     - Tying the pair's n-well to its source costs DC gain at 85 C.
+     - high
+     - Without its body effect the pair's threshold falls by 71 mV at ff
+       85 C, and its VSD falls from 0.298 to 0.222 V with it. The DC gain
+       fell by 2.5 dB at ff 85 C, 2.4 dB at ss 85 C and 2.2 dB at tt 85 C
+       (simulated).
+     - The pair's n-well stays at vdd, and the lookup interpolates over VSB.
+     - The equations give 54.91 dB at ff 85 C with the well at vdd against
+       53.35 dB with it tied, for the study's case. step 6: the dc_gain row.
+     - fixed (change dropped)
+   * - G-2
+     - The cascode's isolated p-well gives no headroom.
+     - medium
+     - The common-mode loop holds the first-stage output at the bottom
+       load's VGS, so the cascode's threshold does not change the room in
+       the stack. At a fixed cascode bias X rises, and the cascode's VDS
+       minus vdsat went from -0.071 to -0.101 V at ff 85 C (simulated).
+     - The cascodes stay in the substrate. The headroom itself needs a
+       cascode bias that tracks the first-stage output (row EQ-3).
+     - EQ-3.
+     - fixed (change dropped), headroom open as EQ-3
+   * - G-3
+     - At power-up the isolated p-well couples vdd onto X.
+     - medium
+     - A 1 us vdd ramp before ibias at ss -40 C forward-biased the cascode's
+       drain junction by 0.69 V with 50 fF of well capacitance (simulated).
+       That junction is the emitter of a vertical NPN the models lack.
+     - No isolated well in miller_ota.
+     - None needed.
+     - fixed (change dropped)
+   * - G-4
+     - The architecture did not say how the wells reach the extracted
+       netlist.
+     - medium
+     - The kit's LVS extracts an isolbox device with leakage diodes, and the
+       pair's n-well junction has no kit model (read from the kit).
+     - No new wells in miller_ota.
+     - None needed. The input_pair wells stay under the tool row
+       layout:well_junction.
+     - fixed (change dropped)
+   * - G-5
+     - The VSB grid also fails other devices.
+     - low
+     - The NMOS switches at vcmi (VSB 0.35 V) and the transmission gates,
+       which pass 0.1 to 1.1 V, fall between or beyond the grid points
+       (calculated).
+     - Interpolate over VSB in the lookup. VSB above 0.6 V stays an error,
+       so the transmission gates need more VSB points when the tool sizes
+       them.
+     - tests/test_lookup_accuracy.py at VSB 0.1, 0.15 and 0.45 V. The
+       switches are not sized by the tool yet.
+     - fixed within 0.6 V, open above it
+   * - G-6
+     - The new wells lacked layout rules and checks.
+     - low
+     - The isolated NMOS and nBuLay rules, an antenna diode for the cascode
+       gate, and a pair ring on the tail net (read from the kit's rules).
+     - No new wells in miller_ota.
+     - None needed.
+     - fixed (change dropped)
+
+Outside the change the reviewer found, in its own runs with the architecture's Cc of
+0.225 pF, an 870 ohm Rz and the 0.1 pF damping capacitors, 49 to 56 degrees
+of phase margin, which agrees in direction with EQ-2. At 18.55 um the second
+stage has 1/gm2 of about 290 to 390 ohm, not the 150 to 230 ohm that the
+architecture quotes for Rz; the equations give 270 to 410 ohm. No single fixed cascode bias
+was best at both ff 85 C (0.72 to 0.76 V) and ss 85 C (0.86 V or more), which
+supports the tracking bias of EQ-3.

@@ -662,7 +662,7 @@ def predict(design, corner, pmos_gain_cap=True):
     # common mode
     c_node_cm = c1 - c_damping + cc * (1 + second["gm"] / (cmfb_divider(c_sense, second_load["cgg"]) * second_load["gm"]))
     cm = first_stage_cm_loop(load["gm"], g_load, c_node_cm, r_cm, c_damping, load["cgg"] + r_cm_body / 2)
-    cm_settle = cm_disturbance_settling(cm, 0.01, 100 * network["phase_ns"] * unit)
+    cm_settle = cm_disturbance_settling(cm, 0.01, 1000 * network["phase_ns"] * unit)
     divider = cmfb_divider(c_sense, second_load["cgg"])
     cmfb = cmfb_loop(second_load["gm"], divider, g2, cl)
     refresh, refresh_cycles = cmfb_refresh(c_sense, c_refresh, network["tolerance"])

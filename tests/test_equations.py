@@ -57,7 +57,7 @@ def test_beta_of_the_budget_capacitors():
 MILLER = dict(gm1=0.6e-3, g1=1.5e-5, c1=0.25e-12, gm2=3e-3, g2=1.5e-4, cl=1e-12, cc=0.25e-12)
 
 
-def test_miller_pole_and_zero_by_hand():
+def test_miller_pole_and_zero_hand_check():
     """gm2 = 3 mS, Cc = C1 = 0.25 pF, CL = 1 pF, Rz = 870 ohm:
     p2 = 3e-3 * 0.25e-12 / (2 pi (0.25e-24 + 0.25e-12 * 1.25e-12)) = 212.2 MHz;
     z = 1 / (2 pi 0.25e-12 (333.3 - 870)) = -1186.2 MHz, in the left half-plane because Rz > 1/gm2;
@@ -105,7 +105,7 @@ def test_miller_pole_and_zero_of_the_sized_study_ota(study, predicted):
     assert abs(figures["zero_mhz"]) > 2 * figures["p2_mhz"]
 
 
-def test_offset_of_the_study_loads_by_hand():
+def test_offset_of_the_study_loads_hand_check():
     """Loads of 1.86 um by 0.5 um: the kit draws 3.9 mV um / sqrt(0.93 um^2) = 4.044 mV per device, so a
     pair of loads at gm_load/gm1 = 0.67 gives sqrt(2) 4.044 * 0.67 = 3.83 mV at one sigma and 11.5 mV at
     three. The budget's 8 mV took 3.9 mV um as the difference of a pair, a factor sqrt(2) low."""
@@ -354,7 +354,7 @@ def test_study_gain_and_current_against_its_simulation(predicted):
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the equations give beta at 10 kHz of 0.25 to 0.30 against the "
                                        "study's 0.38 to 0.42, because they take a first-stage gain of 35 to 46 at "
-                                       "10 kHz against the 12 to 30 that the plan quotes; the GBW proof will compare "
+                                       "10 kHz against the 12 to 30 that the architecture quotes; the GBW proof will compare "
                                        "beta with ngspice on the tool's own netlist")
 def test_study_beta_at_10_khz(predicted):
     for figures in predicted.values():
@@ -417,7 +417,7 @@ def test_noise_terms_at_the_study_point(predicted):
 
 
 def test_cascode_headroom_at_ff_85(predicted):
-    """The plan's tight spot: at ff 85 C the first-stage output sits near 0.465 V and the cascode has about
+    """The architecture's tight spot: at ff 85 C the first-stage output sits near 0.465 V and the cascode has about
     0.16 V of VDS against 0.22 V of vdsat."""
     figures = predicted["ff_85"]
     assert figures["v_first_output"] == pytest.approx(0.465, abs=0.015)

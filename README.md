@@ -10,7 +10,7 @@ siegm designs the readout blocks of an electromechanical delta-sigma acceleromet
 | input_pair | NMOS differential pair with diode-connected NMOS loads in isolated p-wells, a PMOS current bleed beside each load and a mirrored tail, the capacitance-matched input stage of the capacitive front end. Drawn, extracted and signed off at nine corners, with the gain held from 1.08 V to 1.32 V. |
 | miller_ota, sc_integrator | the switched-capacitor loop-filter integrator. Specified, not built yet. |
 
-The device tables, the lookup and the bias proof are described in doc/sizing.md, the input pair in doc/input_pair.md, the review of the architecture in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
+The device and passive tables, the lookup, the bias proof and the design equations are described in doc/sizing.md, the input pair in doc/input_pair.md, the review of the architecture in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
 
 ## Use
 
@@ -19,7 +19,7 @@ The device tables, the lookup and the bias proof are described in doc/sizing.md,
 
 On a fresh machine each of the two installs the Python package with its test extras first. The kit (IHP SG13G2 under `$PDK_ROOT`, default /opt/pdk), ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen are taken from the machine; `.ci/run` installs any of the system tools that is missing.
 
-`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos into build/tables (about 4 minutes with `JOBS=6`, see doc/ci_budget.md for two cores), `make proof-bias` compares the tool's predictions with ngspice, and `make plots` draws gm/ID charts into build/plots. `make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches.
+`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos into build/tables (about 4 minutes with `JOBS=6`, see doc/ci_budget.md for two cores) and measures the kit's cap_cmim, rhigh and rppd at the nine corners, `make proof-bias` compares the tool's predictions with ngspice, and `make plots` draws gm/ID charts into build/plots. `make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches, and `python3 -m siegm.equations predict tests/cases/ota/study.toml` sizes an OTA case and prints its predicted figures at the nine corners.
 
 ## Sign-off
 
@@ -34,7 +34,7 @@ Only SIGNOFF PASS, the last line of a run, is signed off. A run that ends in SIG
 
 | path | content |
 |---|---|
-| siegm/ | the Python package: design-file reader, netlist renderer, layout generators, studies |
+| siegm/ | the Python package: tables, lookup, design equations, proofs, design-file reader, netlist renderer, layout generators, studies |
 | design/ | one TOML design file per block, the single source of device sizes |
 | cells/ | schematic netlists rendered from design/, committed |
 | benches/ | ngspice testbenches, one folder per block |

@@ -1,6 +1,6 @@
 # Sizing tool
 
-The sizing tool works from tables of sg13_lv_nmos and sg13_lv_pmos that ngspice characterises on this machine. A designer picks a length and a gm/ID for each device, and the tables give its width, bias voltages, small-signal figures, capacitances and noise at each corner. This note covers the tables, the lookup and the bias proof. The equations, the optimiser and the capacitance matching will build on them.
+The sizing tool works from tables of sg13_lv_nmos and sg13_lv_pmos that ngspice characterises on this machine. A designer picks a length and a gm/ID for each device, and the tables give its width, bias voltages, small-signal figures, capacitances and noise at each corner. This note covers the tables of the devices and the passives, the lookup, the bias proof and the design equations of miller_ota. The GBW proof, the optimiser and the capacitance matching will build on them.
 
 ## Tables
 
@@ -45,7 +45,7 @@ pmos.drain_capacitance(0.5, vgs, 0.3, 0.0, w_um=20.0, count=4)
 | gamma | sid / (4 kT gm) |
 | flicker | gate-referred flicker density at 1 Hz times W L (V^2 um^2/Hz) |
 
-Between grid points each saved quantity is interpolated geometrically (its logarithm over log L, log finger width, VDS and VGS) where both neighbours are positive, and linearly where one is zero or negative. This follows the exponential of weak inversion and the near power laws in L and W. VSB is looked up only at its three grid values, and the temperature only at the three of the corners. A point off the grid, an unknown device, corner or figure, or a table file that is missing, truncated or garbled raises `lookup.TableLookupError`. Nothing is extrapolated or clamped.
+Between grid points each saved quantity is interpolated geometrically (its logarithm over log L, log finger width, VDS and VGS) where both neighbours are positive, and linearly where one is zero or negative. This follows the exponential of weak inversion and the near power laws in L and W. Between the VSB points each quantity follows the parabola through the three grid values, in its logarithm where all three are positive, because the threshold moves with the square root of the surface potential plus VSB. The temperature is looked up only at the three of the corners. A point off the grid, an unknown device, corner or figure, or a table file that is missing, truncated or garbled raises `lookup.TableLookupError`. Nothing is extrapolated or clamped.
 
 `size()` draws every device with fingers of at most 5 um. It solves the width at one finger, then two and so on, and keeps the first count whose fingers fit, because the current per width changes with the finger width and a count picked from a first guess can have no fixed point (design review, F-1). A width that needs fingers narrower than 0.15 um is refused. The capacitances depend on the number of fingers as well as their width:
 
@@ -58,7 +58,7 @@ Plots of gm/ID against VGS, and gm/gds and fT against gm/ID, for both devices at
 
 ## Accuracy
 
-The lookup was compared with direct ngspice sweeps (1 mV steps in VGS) of devices off the grid, at the same gm/ID as the sizing uses it, at tt 27 C, ss -40 C and ff 85 C and gm/ID 6, 8, 12 and 18. The limits are 5 % in ID/W, gm/gds and cgg/W and 3 mV in VGS (tests/test_lookup_accuracy.py). The worst errors over the three corners and four gm/ID values, from the run at commit c54f38e:
+The lookup was compared with direct ngspice sweeps (1 mV steps in VGS) of devices off the grid, at the same gm/ID as the sizing uses it, at tt 27 C, ss -40 C and ff 85 C and gm/ID 6, 8, 12 and 18. The limits are 5 % in ID/W, gm/gds and cgg/W and 3 mV in VGS (tests/test_lookup_accuracy.py). The worst errors over the three corners and four gm/ID values, from the run at commit c54f38e (the VSB rows from the run at commit 772fba3):
 
 | case | device | VGS | ID/W | gm/gds | cgg/W |
 |---|---|---|---|---|---|
@@ -74,6 +74,12 @@ The lookup was compared with direct ngspice sweeps (1 mV steps in VGS) of device
 | | pmos | -0.3 mV | -0.3 % | -3.0 % | +0.1 % |
 | 4 fingers of 5 um, L = 0.5 um | nmos | +0.1 mV | +0.1 % | +0.0 % | -0.0 % |
 | | pmos | +0.3 mV | +0.1 % | -0.1 % | -0.0 % |
+| VSB = 0.15 V, L = 0.5 um | nmos | -0.2 mV | +0.3 % | -0.2 % | -0.2 % |
+| | pmos | +0.7 mV | +1.5 % | -0.7 % | +0.5 % |
+| VSB = 0.45 V, L = 0.5 um | nmos | +0.3 mV | -0.2 % | +0.2 % | -0.1 % |
+| | pmos | +0.4 mV | -0.9 % | +0.4 % | -0.3 % |
+| VSB = 0.1 V, L = 0.13 um | nmos | +0.5 mV | +1.0 % | +0.3 % | -0.0 % |
+| | pmos | +0.4 mV | +1.1 % | -0.1 % | -0.1 % |
 
 Every kind of figure is also compared once with a hand calculation or a second simulation at tt 27 C (tests/test_hand_checks.py, run at commit a32c583):
 
@@ -110,3 +116,197 @@ From the run at commit c54f38e:
 | pmos | 18 | 19 | 92.82 um | 0.4155 V | +0.1 %, +0.1 mV, -0.0 %, -0.1 %, +0.1 % |
 
 Over ss, tt and ff at 27 C the worst errors were 1.0 % in W, 0.8 mV in VGS, 0.2 % in gm, 0.3 % in gds and 0.3 % in fT. With the nmos and pmos tables swapped in the lookup (the table_swap fault) the proof failed at every point of tt 27 C, with gds off by up to -85 % for the NMOS and +444 % for the PMOS, and W by up to +1425 % (run on a patched copy at commit 7358e7a).
+
+## Passives
+
+The equations take the capacitors and resistors of the kit from a small table, build/tables/passives.npz, so that they never call the simulator. Each transistor corner is paired with the kit's passive corner as the sign-off limits pair them (signoff/sc_integrator.limits.toml):
+
+| transistor corner | cornerRES.lib | cornerCAP.lib |
+|---|---|---|
+| tt_m40, tt_27, tt_85 | res_typ | cap_typ |
+| ss_m40, ss_27, ss_85 | res_wcs | cap_wcs |
+| ff_m40, ff_27, ff_85 | res_bcs | cap_bcs |
+
+The passives run at the temperature of their corner. `make tables` runs `python3 -m siegm.passives --jobs 2 -o build/tables`, one ngspice deck per corner (nine in all), which took 0.3 s on two cores and 0.6 s on one. The file holds every measured point and every fitted figure, the widths, the ngspice version, a SHA-256 digest of capacitors_mod.lib, resistors_mod.lib, cornerCAP.lib and cornerRES.lib, and the command that made it. A table whose digest differs from the installed model files is refused. A deck that fails, prints nothing, or gives a value that is not finite or not positive stops the build with the deck's name, and an earlier passives.npz is left as it was.
+
+```python
+from siegm import passives
+
+p = passives.corner("ss_85")                # cached; passives.Passives("ss_85") reads afresh
+p.cmim(20.0, 20.0)                          # F of one cap_cmim, w and l in um
+p.resistance("rhigh", 0.5, 100.0)           # ohm
+p.body("rhigh", 0.5, 100.0)                 # F from the resistor to its bn terminal
+p.length("rppd", 2e3, 1.0)                  # um of rppd at 1 um width for 2 kohm
+```
+
+A size that is not positive, a resistor width that the table does not hold, an unknown kind or corner and a missing or stale table raise `passives.PassiveError`.
+
+### Measurement
+
+- cap_cmim is measured at three square sizes (5, 10 and 20 um) by an AC run at 1 MHz, C = Im(I)/(2 pi f V). The result is fitted by least squares to C = ca w l + cp 2 (w + l).
+- rhigh and rppd are measured at widths of 0.5, 1 and 2 um. rhigh is run at lengths of 10, 50 and 200 um and rppd at 2, 5 and 20 um, with the body bn at 0 V. R = dV/dI comes from a DC run with one end at 0.5 V and the other at 0.49 and 0.51 V. Each width is fitted to R = r_length l + r_end.
+- The body capacitance comes from an AC run with both ends driven together, taking the current into bn. It is split the same way into a per-length part and an end part.
+
+Every fit must leave each point within 0.5 % of the line, or the build fails. The kit's models are linear in size, so the residuals of this build were below 2e-8.
+
+### Figures
+
+Resistors are given at w = 0.5 um (rhigh) and w = 1 um (rppd). The end part is the sum of both contacts. `python3 -m siegm.passives --print` prints this table from build/tables/passives.npz.
+
+| corner | rhigh ohm/um | rhigh end ohm | rppd ohm/um | rppd end ohm | cmim fF/um^2 | cmim aF/um |
+|---|---|---|---|---|---|---|
+| tt_m40 | 3767.62 | 372.3 | 254.45 | 74.5 | 1.4997 | 39.99 |
+| tt_27 | 3238.10 | 320.0 | 256.92 | 70.0 | 1.5000 | 40.00 |
+| tt_85 | 2829.01 | 279.6 | 259.80 | 66.1 | 1.5003 | 40.01 |
+| ss_m40 | 4709.52 | 372.3 | 279.90 | 74.5 | 1.6496 | 39.99 |
+| ss_27 | 4047.63 | 320.0 | 282.61 | 70.0 | 1.6500 | 40.00 |
+| ss_85 | 3536.27 | 279.6 | 285.78 | 66.1 | 1.6504 | 40.01 |
+| ff_m40 | 2825.71 | 372.3 | 229.01 | 74.5 | 1.3497 | 39.99 |
+| ff_27 | 2428.58 | 320.0 | 231.23 | 70.0 | 1.3500 | 40.00 |
+| ff_85 | 2121.76 | 279.6 | 233.82 | 66.1 | 1.3503 | 40.01 |
+
+The body capacitance is the same at every corner and temperature, and the same for rhigh and rppd of equal size:
+
+| width | per length (aF/um) | end (aF) |
+|---|---|---|
+| 0.5 um | 95.0 | 106.7 |
+| 1 um | 140.0 | 170.4 |
+| 2 um | 230.0 | 297.8 |
+
+### Hand checks
+
+`tests/test_passives.py` checks a fresh build against the kit's own parameters. Every check below passed, and the measured figures match the model parameters to better than 0.001 %.
+
+| check | expected | measured |
+|---|---|---|
+| rhigh tt_27 per length | 1360 ohm/sq over (w - 0.08 um), 3238.10 ohm/um at 0.5 um | 3238.10 ohm/um |
+| rhigh and rppd ends | 2 rzspec / w, 320 ohm (rhigh, 0.5 um), 70 ohm (rppd, 1 um) | 320.0 ohm, 70.0 ohm |
+| rhigh ss_27 and ff_27 over tt_27 | 1700/1360 = 1.25 and 1020/1360 = 0.75 | 1.2500 and 0.7500 |
+| rppd tt_27 per length | 260 ohm/sq over (w + 0.012 um), 256.92 ohm/um at 1 um | 256.92 ohm/um |
+| rppd ss_27 and ff_27 over tt_27 | 286/260 = 1.10 and 234/260 = 0.90 | 1.1000 and 0.9000 |
+| cmim area part | 1.5, 1.65 and 1.35 fF/um^2 (tt, ss, ff at 27 C) | 1.5000, 1.6500, 1.3500 |
+| cmim perimeter part | 40 aF/um (CJSW) at every corner | 39.99 to 40.01 aF/um |
+| rhigh tt_85 over tt_27 | 1 + tc1 (58 K) = 0.8666 | 0.8737 |
+| body per length and end | 90 aF/um^2 and 25 aF/um over the area and edge of the subcircuit | same to 0.001 % |
+
+The rhigh temperature ratio is 0.8 % above tc1 alone because of the model's tc2 of 2.1e-6/K^2. With both terms the ratio is 0.87366, as measured. The tests hold these checks to 5 % for the tt_27 figures, 3 % for the corner ratios and the cmim, and 2 % for the temperature ratio.
+
+### Notes on the kit's models
+
+- The width offset of rhigh and rppd is applied twice. The subcircuit passes w - 0.04 um (rhigh) or w + 0.006 um (rppd) to r3_cmc, and the model card adds xw of the same value again. The rhigh sheet width is therefore w - 0.08 um, and at w = 0.5 um the resistance per length is 9.5 % above the figure from w - 0.04 um alone (4.3 % at 1 um, 2.1 % at 2 um). The table follows ngspice, because sign-off runs the same models.
+- The contact resistance (r_end) does not follow the resistor corner. It is set by rzspec alone, so only the per-length part moves between res_typ, res_wcs and res_bcs.
+- rppd has two temperature coefficients. The body rises by 1.1 % from 27 to 85 C (tc1 170e-6/K, tc2 0.4e-6/K^2), while the contacts fall by 5.5 % (tc1rc -950e-6/K).
+- cap_cmim ignores cap_cpara, so its perimeter part stays at 40 aF/um at every corner and only the area part follows cap_wcs and cap_bcs. The cmim temperature coefficient is small (+0.02 % from 27 to 85 C).
+- We found no voltage or frequency dependence worth keeping. In a separate run at tt_27 (not part of the build or the tests), one rhigh of 0.5 by 50 um and one rppd of 1 by 5 um changed by less than 4 ppm as the level of both ends went from 0 to 1.2 V. Their body capacitance stayed the same across that range and from 1 kHz to 100 MHz.
+
+## Equations
+
+siegm.equations holds the design relations of miller_ota in its integration-phase network, one function a relation, in SI units and without a simulator call. Device figures come from the lookup, and every capacitor and resistor from the passive table at the corner that the limits pair with the transistor corner (typical with tt, cap_wcs and res_wcs with ss, cap_bcs and res_bcs with ff).
+
+```
+python3 -m siegm.equations predict tests/cases/ota/study.toml [--corners tt_27 ss_85 ...]
+```
+
+sizes the OTA of a case file at the case's own corner and then predicts every figure at the nine corners, with the worst corner of each specification row. A case file that is missing, not TOML, lacks a key, holds a value that is not a number or is out of range, or names an unknown device or device group stops the command with one line that names the file, the section and the key.
+
+### OTA cases
+
+A case file (tests/cases/ota/*.toml) holds the integration-phase network, the compensation, the currents, and gm/ID and L of each device group at the corner named by `corner`. tests/cases/ota/study.toml is the transistor-level study of the siegm architecture read in these terms.
+
+| section | keys |
+|---|---|
+| supply | vdd, vcmi, vcmo, reference_ua (the 10 uA ibias), branches (bias branches from vdd at the reference current) |
+| network | cs_pf, ci_pf, load_pf (next stage's Cs), sense_pf and refresh_pf (CMFB), wiring_input_pf, wiring_first_pf, wiring_output_pf, phase_ns, step_v (differential), osr, tolerance |
+| compensation | cc_pf, rz_ohm and rz_width_um (rppd), cm_resistor_mohm and cm_resistor_width_um (rhigh), damping_pf |
+| currents | tail_ua, second_ua (each side) |
+| pair, tail, second, second_load | device, gm_id, l_um |
+| cascode | device, gm_id, l_um, x_v (the bottom-load drain at the case's corner) |
+| load, cascode_bias | device, l_um |
+
+Capacitor and resistor values are typical values at 27 C. The tool draws each as a cap_cmim square or a resistor of the given width that has the value at tt 27 C, and reads the drawn part at every other corner.
+
+### Sizing and bias
+
+The load and the cascode bias take no gm/ID, because their gates are set elsewhere. The averaging resistors carry no DC current, so the gates of the bottom loads sit at the first-stage output, which is also the gate of the second stage. The second stage is therefore sized first from its gm/ID at VDS = vcmo, and its VGS fixes the first-stage output. The pair is sized at VSD = vcmi + VSG - V1, the cascode at its gm/ID with its source at x_v, and the bottom load at the shared VGS with its drain at x_v. The cascode bias is a diode at the reference current, and its width gives x_v plus the cascode's VGS. The tail's diode carries the reference current at the tail's own finger width, and the finger counts set the ratio (design review, F-5). Every body sits at its rail. The pair's n-well is at vdd, so its VSB is vdd minus its source, and the cascodes sit in the substrate at VSB = X. Tying each body to its source was reviewed and rejected (design review, G-1 to G-6), because the pair then loses its body effect and with it about 2.5 dB of gain at 85 C.
+
+At every other corner the drawn sizes are kept and the bias is solved again. Both diodes take the reference current, the tail current follows from its mirror at the tail's VSD, and the first stage is iterated until the node X, the pair's VSD and the tail's VSD settle. The second stage then carries the current of the bottom loads' mirror at VDS = vcmo, which is why it draws more than its width ratio (siegm architecture, section Current). Its PMOS loads take whatever VSG carries that current, as the output CMFB makes them.
+
+### Relations
+
+| relation | function | source |
+|---|---|---|
+| beta = Ci / (Ci + Cs + Cin + Cp) | feedback_factor | integrator gain Cs/Ci of the reference thesis, section 5.4.2, equations 5-32 to 5-35 |
+| Cin = Cgs + Cgb + Cgd abs(1 - A1), with A1 the signed first-stage gain at the frequency in question | input_capacitance, miller_multiplier | Miller effect, "Analysis and Design of Analog Integrated Circuits" |
+| A = T / beta | probe_gain | design review, finding 5 |
+| CL = Cs,next + Ci (1 - beta) + Csense + drains + wiring | output_load | siegm architecture, Budgets |
+| C1 = second-stage gate + pair and cascode drains + wiring + damping capacitor + half the rhigh body | first_stage_node | design review, R3-1 |
+| A1 = gm1 / (gds1 + gcascode + 1/Rcm), A2 = gm2 / (gds2 + gds,load) | first_stage_gain, cascode_conductance, second_stage_gain | "Analysis and Design of Analog Integrated Circuits" |
+| GBW = gm1 / (2 pi Cc) | gbw | same |
+| p2 = gm2 Cc / (2 pi (C1 CL + Cc (C1 + CL))) | second_pole | same |
+| z = 1 / (2 pi Cc (1/gm2 - Rz)), positive in the right half-plane | zero | same |
+| p3 = (1/C1 + 1/Cc + 1/CL) / (2 pi Rz) | third_pole | same |
+| exact two-node response A(s), A1(s) with Cc in series with Rz and Cgd2 across the second stage | TwoStage | nodal analysis |
+| crossover and phase margin of beta A(s), with beta taken at the crossover by iteration | crossover | design review, R3-2 |
+| step: slewing at min(Itail / Cc, I2 / (CL + C1)) down to slew / (2 pi fc), then the linear response to the tolerance | step_settling, ClosedLoop | "Analog Integrated Circuit Design" (Johns and Martin), slew rate and settling |
+| swing = 4 min(vcmo - vdsat,n, vdd - vcmo - vdsat,p) differential | swing | |
+| supply = Itail + 2 I2 + branches Iref | supply_current | |
+| kT/C: sqrt(kT/C); in band sqrt(4kT / Cs / OSR) | ktc, ktc_in_band | noise folding of the reference thesis, section 3.2.2, equations 3-42 to 3-48; design review, finding 9 |
+| OTA sampled noise: sqrt(8kT (gamma1 + gamma,load gm,load/gm1) / gm1 x (pi/2) fc / OSR) | ota_noise_in_band | "Understanding Delta-Sigma Data Converters", noise of switched-capacitor integrators; design review, R3-4 |
+| offset: each device sqrt((Avt)^2/(W L) + ((Abeta^2/(W L) + (dW/W)^2 + (dL/L)^2) / (gm/ID)^2)), pair and loads twice, loads through gm,load/gm1, second stage through A1 | device_offset, offset_sigma, mismatch_coefficients | "Matching Properties of MOS Transistors" (Pelgrom et al.); coefficients from the kit's mismatch file |
+| first-stage common-mode loop: outputs through Rcm with Cd across it onto the load gates | first_stage_cm_loop, cm_disturbance_settling | second review, case 1 |
+| output CMFB: divider Csense / (Csense + Cgg,load), loop gain k gm,load / G2, unity-gain frequency k gm,load / (2 pi CL), refresh left Csense / (Csense + Crefresh) per cycle | cmfb_divider, cmfb_loop, cmfb_refresh | "Analog Integrated Circuit Design" (Johns and Martin), switched-capacitor CMFB |
+
+The crossover, phase margin and step come from the exact two-node response, not from the pole and zero approximations, because p2 and p3 lie less than ten times apart (seven to nine times for the study's OTA), where the closed forms are off by 10 to 30 %. The closed forms are reported beside it. Cc in the GBW, p2 and the slew rate includes the second stage's Cgd, which sits across the second stage beside it. The PMOS gm/gds is capped at 50 in every gain, as the budget takes it (siegm architecture, section Gain).
+
+The settling is counted per side for half the differential step (0.25 V of a 0.5 V step), and the tolerance is a fraction of the step. The final value is the one the finite loop gain gives, as the step bench takes it. The linear part is the step response of beta A(s) closed around unity, from the poles and residues of the closed loop, and the settling time is the last time the error crosses the tolerance, found on a 4001-point grid and then by bisection.
+
+The first-stage common-mode loop is a second-order loop. For a common-mode current into the first-stage outputs, the outputs see C1 without the damping capacitor, plus Cc times (1 + gm2 / (k gm,load)) because the second stage drives Cc against the CMFB. Its characteristic polynomial is (g + s C1) (1/R + s (Cd + Cm)) + s Cm (1/R + s Cd) + gm,load (1/R + s Cd), with Cm the load gate and the rhigh body at the middle node.
+
+### Hand checks
+
+Each check is a test in tests/test_equations.py with its numbers worked out in the docstring.
+
+| check | expected | tool |
+|---|---|---|
+| kT/C of 0.4 pF at 300 K | 101.76 uVrms | 101.76 uVrms |
+| 4kT/Cs/OSR at 0.4 pF, 27 C, OSR 64 | 25.45 uVrms | 25.45 uVrms |
+| OTA sampled noise at gm1 = 0.61 mS, gm,load/gm1 = 0.67, fc = 135 MHz | 17.34 uVrms | 17.34 uVrms |
+| single-pole settling to 0.1 % with tau = 1 ns | 6.9078 ns | 6.9078 ns |
+| slewing 1.5 ns at 0.1 V/ns, then ln(400) tau | 7.491 ns | 7.491 ns |
+| beta of Ci 0.8, Cs 0.4, Cin 0.15 and 0.05 pF of wiring | 0.5714 | 0.5714 |
+| p2, z with and without Rz, p3, GBW of gm2 = 3 mS, Cc = C1 = 0.25 pF, CL = 1 pF, Rz = 870 ohm | 212.2, -1186.2, +1909.9, 1646, 382.0 MHz | within 0.1 % |
+| the same against the exact two-node model | zero exact, p2 238.3 (Rz = 0) and 280.7 MHz, p3 1398.8 MHz | p2 within 12 % and 32 %, p3 within 18 % |
+| offset of the study's loads, 1.86 um by 0.5 um | 4.044 mV per device, 11.5 mV at 3 sigma through 0.67 | same |
+| the second review's common-mode loop, 500 kOhm into 70 fF | damping 0.114 | 0.114 |
+| CMFB refresh with equal capacitors to 0.1 % | 10 cycles | 10 cycles |
+
+The kit draws its threshold mismatch for each device (3.9 mV um over sqrt(W L) for the NMOS, 2.2 mV um for the PMOS), so a pair differs by sqrt(2) times that. The architecture's offset budget took 3.9 mV um as the difference of a pair, and its 8 mV for the study's loads is 11.5 mV by the kit (design review, EQ-5).
+
+### The study's OTA
+
+The tool sizes the study's case back to the study's devices within 4 %: the pair 80.18 um in 17 fingers (79 um in the study), the second stage 18.58 um (18.55), its PMOS loads 73.89 um (73.9), the cascode 3.77 um (3.66) and the bottom load 1.83 um (1.86). The cascode bias comes out at 0.42 um by 2 um (0.5 by 2 in the study), because the case's x_v of 0.29 V sets it. Predicted at the nine corners with `python3 -m siegm.equations predict tests/cases/ota/study.toml` at commit 772fba3:
+
+| figure | tt -40 | tt 27 | tt 85 | ss -40 | ss 27 | ss 85 | ff -40 | ff 27 | ff 85 |
+|---|---|---|---|---|---|---|---|---|---|
+| beta at 10 kHz | 0.266 | 0.273 | 0.289 | 0.284 | 0.289 | 0.299 | 0.248 | 0.257 | 0.285 |
+| beta at the crossover | 0.524 | 0.529 | 0.532 | 0.537 | 0.541 | 0.544 | 0.510 | 0.515 | 0.518 |
+| C1 (pF) | 0.260 | 0.259 | 0.259 | 0.269 | 0.267 | 0.267 | 0.252 | 0.250 | 0.251 |
+| CL (pF) | 0.976 | 0.972 | 0.970 | 1.053 | 1.050 | 1.048 | 0.899 | 0.895 | 0.893 |
+| GBW (MHz) | 496 | 419 | 370 | 450 | 379 | 334 | 553 | 469 | 414 |
+| crossover (MHz) | 198 | 165 | 143 | 186 | 154 | 133 | 212 | 177 | 154 |
+| phase margin (deg) | 61.1 | 59.1 | 57.3 | 62.1 | 60.1 | 58.2 | 59.9 | 58.0 | 56.3 |
+| p2 (MHz) | 249 | 204 | 171 | 233 | 192 | 161 | 266 | 217 | 182 |
+| zero (MHz) | -1195 | -1329 | -1498 | -968 | -1062 | -1178 | -1516 | -1714 | -1976 |
+| p3 (MHz) | 1679 | 1678 | 1668 | 1443 | 1441 | 1433 | 1982 | 1982 | 1969 |
+| DC gain (dB) | 58.37 | 57.48 | 55.94 | 58.37 | 57.62 | 56.50 | 58.29 | 57.25 | 54.91 |
+| settling (ns) | 5.90 | 7.05 | 10.18 | 6.26 | 7.53 | 10.60 | 5.51 | 8.00 | 9.65 |
+| swing (Vpp) | 1.55 | 1.44 | 1.31 | 1.55 | 1.43 | 1.30 | 1.55 | 1.45 | 1.32 |
+| supply (mA) | 0.959 | 0.912 | 0.881 | 0.959 | 0.911 | 0.880 | 0.959 | 0.914 | 0.883 |
+| noise (uVrms) | 27.9 | 31.6 | 34.4 | 26.8 | 30.3 | 33.0 | 29.2 | 33.0 | 36.0 |
+| offset, 3 sigma (mV) | 7.11 | 7.25 | 7.18 | 7.01 | 7.22 | 7.16 | 7.19 | 7.25 | 7.18 |
+| first-stage CM damping | 2.95 | 2.62 | 2.36 | 3.44 | 3.04 | 2.73 | 2.45 | 2.18 | 1.99 |
+| first-stage CM to 1 % (ns) | 855 | 735 | 644 | 1140 | 980 | 857 | 597 | 514 | 450 |
+| CMFB loop gain (dB) | 11.9 | 11.9 | 11.9 | 12.8 | 12.7 | 12.6 | 11.0 | 11.1 | 11.1 |
+| least VDS - vdsat (mV) | 39 | 56 | -36 | 54 | 75 | 3 | 25 | 19 | -70 |
+
+Against the study's simulation (which had no damping capacitors, typical passives and an ideal common-mode loop), the equations give 54.91 dB at ff 85 C against the study's 53.0 dB (both with the PMOS gm/gds held at 50), 58.37 against 58.1 dB at ss -40 C, and 0.880 to 0.959 mA against 0.87 to 0.99 mA. With the damping capacitors left out of the case, at the study's five corners, they give 61 to 68 degrees of phase margin against the study's 69 to 75, a crossover of 142 to 225 MHz against 114 to 159 MHz and settling of 4.3 to 7.9 ns against 6.3 to 8.3 ns. The equations are compared with ngspice on their own netlist by the GBW proof, which is not built yet, so every figure here is a prediction. The design review lists what the predictions show (EQ-1 to EQ-5): the study's sizes miss the phase margin and settling rows once the damping capacitors and passive corners count, the cascode leaves saturation at 85 C, the damped common-mode loop has a slow tail, and beta at 10 kHz is predicted at 0.25 to 0.30 against the study's 0.38 to 0.42, a listed miss until the GBW proof settles it.
