@@ -66,6 +66,28 @@ def _blend(low, high, fraction):
     return np.where((low > 0) & (high > 0), geometric, (1 - fraction) * low + fraction * high)
 
 
+def _slope(axis, rows, index):
+    """Fritsch-Carlson slope at a grid point, one-sided at the ends of the rows held."""
+    left = (rows[index] - rows[index - 1]) / (axis[index] - axis[index - 1]) if index - 1 in rows else None
+    right = (rows[index + 1] - rows[index]) / (axis[index + 1] - axis[index]) if index + 1 in rows else None
+    if left is None or right is None:
+        return right if left is None else left
+    step_left, step_right = axis[index] - axis[index - 1], axis[index + 1] - axis[index]
+    weight_left, weight_right = 2 * step_right + step_left, step_right + 2 * step_left
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (weight_left + weight_right) / (weight_left / left + weight_right / right)
+    return np.where(left * right > 0, mean, 0.0)
+
+
+def _monotone(axis, rows, index, value):
+    """Monotone cubic through the rows around the step from axis[index] to axis[index + 1]."""
+    step = axis[index + 1] - axis[index]
+    t = (value - axis[index]) / step
+    start, end = _slope(axis, rows, index), _slope(axis, rows, index + 1)
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * rows[index] + (t ** 3 - 2 * t ** 2 + t) * step * start
+            + (-2 * t ** 3 + 3 * t ** 2) * rows[index + 1] + (t ** 3 - t ** 2) * step * end)
+
+
 def fingers(w_um):
     """Fingers of a device, each at most as wide as the widest table finger."""
     return max(1, math.ceil(w_um / MAX_FINGER_UM - 1e-9))
@@ -180,9 +202,10 @@ class Device:
         return np.where(np.all(stacked > 0, axis=0), geometric, np.sum(factors * stacked, axis=0))
 
     def _raw_at(self, name, vsb_index, finger_um, l_um, vgs, vds):
-        # Each step is geometric where both ends are positive, which follows
-        # the exponential of weak inversion and the power laws in W and L,
-        # and linear where a value is zero or negative.
+        # Each step over L, finger width and VGS is geometric where both ends
+        # are positive, which follows the exponential of weak inversion and
+        # the power laws in W and L, and linear where a value is zero or
+        # negative.
         if name.startswith("pair_"):
             table = self.data[name][np.newaxis, :, vsb_index]
             index_w, fraction_w = 0, 0.0
@@ -193,10 +216,21 @@ class Device:
         index_d, fraction_d = _bracket(self.axes["vds"], float(vds))
         index_g, fraction_g = _bracket(self.axes["vgs"], np.asarray(vgs, dtype=float))
 
+        # Over VDS a monotone cubic through two grid points either side
+        # follows the knee from triode to saturation, where a straight step
+        # read gm/gds 25 % low. It runs in the logarithm where every point
+        # is positive, and in the values near VDS = 0, where ID starts at zero.
+        axis_d = self.axes["vds"]
+        near = range(max(0, index_d - 1), min(axis_d.size - 1, index_d + 2) + 1)
+
         def plane(width, length):
-            rows = [_blend(table[width, length, index_d + step, index_g], table[width, length, index_d + step, index_g + 1],
-                           fraction_g) for step in (0, 1)]
-            return _blend(rows[0], rows[1], fraction_d)
+            rows = {step: np.asarray(_blend(table[width, length, step, index_g], table[width, length, step, index_g + 1],
+                                            fraction_g), dtype=float) for step in near}
+            positive = np.all([row > 0 for row in rows.values()], axis=0)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                logs = {step: np.log(row) for step, row in rows.items()}
+                geometric = np.exp(_monotone(axis_d, logs, index_d, float(vds)))
+            return np.where(positive, geometric, _monotone(axis_d, rows, index_d, float(vds)))
 
         def over_length(width):
             return _blend(plane(width, index_l), plane(width, index_l + 1), fraction_l)
@@ -252,7 +286,8 @@ class Device:
             "flicker": lambda: raw("sfl") / raw("gm") ** 2 * finger_um * l_um,
         }
         with np.errstate(divide="ignore", invalid="ignore"):
-            return {name: every[name]() for name in names}
+            values = {name: every[name]() for name in names}
+        return {name: float(value) if np.ndim(value) == 0 else value for name, value in values.items()}
 
     def _overlap_share(self, index, l_um, vgs, vds, count):
         """Each overlap of a device of count fingers over count times that of one finger."""

@@ -13,24 +13,33 @@ L_UM = 0.5
 CURRENT = 50e-6
 VDS = 0.6
 GM_ID = (6, 12, 18)
+# Two points with the body off the source and VDS off the grid: a PMOS pair
+# with its n-well at vdd, and an NMOS cascode near the edge of saturation.
+BODY_POINTS = (("pmos", 18, 0.3, 0.38), ("nmos", 8, 0.16, 0.25))  # device, gm/ID, VDS, VSB
 JUDGED = ("tt_27", "ss_27", "ff_27")
-LIMITS = {"gm": 0.15, "gds": 0.15, "vgs": 0.015, "w": 0.15, "ft": 0.15}
+LIMITS = {"gm": 0.15, "gds": 0.15, "gmb": 0.15, "vgs": 0.015, "w": 0.15, "ft": 0.15}
 UNITS = {"w": ("W", "um", 1e6), "vgs": ("VGS", "V", 1.0), "gm": ("gm", "mS", 1e3), "gds": ("gds", "uS", 1e6),
-         "ft": ("fT", "GHz", 1e-9)}
+         "gmb": ("gmb", "mS", 1e3), "ft": ("fT", "GHz", 1e-9)}
 
 
 class ProofError(RuntimeError):
     """A proof that could not run to the end."""
 
 
-def _header(device, corner, w_um, count):
+def points():
+    """Every proof point: device, gm/ID, VDS and VSB, all magnitudes."""
+    return [(device, gm_id, VDS, 0.0) for device in tables.DEVICES for gm_id in GM_ID] + list(BODY_POINTS)
+
+
+def _header(device, corner, w_um, count, vsb):
     process, temp = tables.CORNERS[corner]
     model = tables.DEVICES[device]
+    sign = 1 if device == "nmos" else -1
     return [f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}",
-            f"xm d g 0 0 {model} w={w_um:.6g}u l={L_UM}u ng={count}"]
+            f"xm d g 0 b {model} w={w_um:.6g}u l={L_UM}u ng={count}", f"vb b 0 {-sign * vsb:g}"]
 
 
-def bias_deck(device, corner, w_um, count):
+def bias_deck(device, corner, w_um, count, vds=VDS, vsb=0.0):
     # The drain is held at VDS while the gate is swept in 0.2 mV steps, and
     # the operating point is read where the drain takes the bias current. A
     # feedback servo on the gate was tried first, but the kit's gate-induced
@@ -38,8 +47,8 @@ def bias_deck(device, corner, w_um, count):
     # ground, and Newton found that one at some widths.
     sign = 1 if device == "nmos" else -1
     name = f"@{tables.instance(device)}"
-    return "\n".join([f"* siegm.proof bias sweep {device} {corner}"] + _header(device, corner, w_um, count) + [
-        f"vd d 0 {sign * VDS:g}",
+    return "\n".join([f"* siegm.proof bias sweep {device} {corner}"] + _header(device, corner, w_um, count, vsb) + [
+        f"vd d 0 {sign * vds:g}",
         "vg g 0 0",
         ".control",
         f"dc vg 0 {sign * 1.2:g} {sign * 0.0002:g}",
@@ -51,17 +60,18 @@ def bias_deck(device, corner, w_um, count):
         f"let id = {-sign} * i(vd)",
         f"let gm = {name}[gm]",
         f"let gds = {name}[gds]",
-        'echo "vgs = $&vgs"', 'echo "id = $&id"', 'echo "gm = $&gm"', 'echo "gds = $&gds"',
+        f"let gmb = {name}[gmb]",
+        'echo "vgs = $&vgs"', 'echo "id = $&id"', 'echo "gm = $&gm"', 'echo "gds = $&gds"', 'echo "gmb = $&gmb"',
         "quit 0", ".endc", ".end", ""])
 
 
-def held_deck(device, corner, w_um, count, vgs_predicted, vgs_biased):
+def held_deck(device, corner, w_um, count, vgs_predicted, vgs_biased, vds=VDS, vsb=0.0):
     # Gate and drain held: the drain current at the predicted VGS, then, at
     # the VGS that carries the bias current, the current gain id/ig from a
     # current driven into the gate, whose DC path is a large inductor.
     sign = 1 if device == "nmos" else -1
-    return "\n".join([f"* siegm.proof bias held {device} {corner}"] + _header(device, corner, w_um, count) + [
-        f"vd d 0 {sign * VDS:g}",
+    return "\n".join([f"* siegm.proof bias held {device} {corner}"] + _header(device, corner, w_um, count, vsb) + [
+        f"vd d 0 {sign * vds:g}",
         f"vg bias 0 {sign * vgs_predicted:.6f}",
         "lbias bias g 1e9",
         "iin 0 g dc 0 ac 1",
@@ -120,17 +130,18 @@ def unity_crossing(path):
     return math.exp(math.log(frequency[index]) + fraction * math.log(frequency[index + 1] / frequency[index]))
 
 
-def simulate(device, corner, w_um, count, vgs_predicted, folder):
-    biased = printed(run(bias_deck(device, corner, w_um, count), folder / "sweep"), ("vgs", "id", "gm", "gds"))
+def simulate(device, corner, w_um, count, vgs_predicted, folder, vds=VDS, vsb=0.0):
+    biased = printed(run(bias_deck(device, corner, w_um, count, vds, vsb), folder / "sweep"), ("vgs", "id", "gm", "gds", "gmb"))
     if abs(biased["id"] / CURRENT - 1) > 1e-3:
         raise ProofError(f"{device} {corner}: the gate sweep found {biased['id'] * 1e6:.3f} uA, not {CURRENT * 1e6:g} uA")
-    held = printed(run(held_deck(device, corner, w_um, count, vgs_predicted, biased["vgs"]), folder / "held"), ("id",))
+    held = printed(run(held_deck(device, corner, w_um, count, vgs_predicted, biased["vgs"], vds, vsb), folder / "held"),
+                   ("id",))
     ft = unity_crossing(folder / "held" / "gain.txt")
     if held["id"] <= 0:
         raise ProofError(f"{device} {corner}: no drain current at the predicted VGS")
     # the width that carries the current at the predicted VGS
     width = w_um * 1e-6 * CURRENT / held["id"]
-    return {"w": width, "vgs": biased["vgs"], "gm": biased["gm"], "gds": biased["gds"], "ft": ft}
+    return {"w": width, "vgs": biased["vgs"], "gm": biased["gm"], "gds": biased["gds"], "gmb": biased["gmb"], "ft": ft}
 
 
 def errors(predicted, simulated):
@@ -167,32 +178,33 @@ def bias(folder=None, corners=JUDGED, judged=JUDGED, scratch=None):
     with tempfile.TemporaryDirectory(prefix="siegm-proof-") as temporary:
         work = Path(scratch or temporary)
         for corner in corners:
-            for device in tables.DEVICES:
-                table = lookup.Device(device, corner, folder)
-                for gm_id in GM_ID:
-                    point = table.size(gm_id, L_UM, CURRENT, VDS)
-                    predicted = {"w": point["w_um"] * 1e-6, "vgs": point["vgs"], "gm": point["gm"],
-                                 "gds": point["gds"], "ft": point["ft_gain"]}
-                    simulated = simulate(device, corner, point["w_um"], point["fingers"], point["vgs"],
-                                         work / f"{corner}_{device}_{gm_id}")
-                    error = errors(predicted, simulated)
-                    rows.append({"corner": corner, "device": device, "gm_id": gm_id, "fingers": point["fingers"],
-                                 "predicted": predicted, "simulated": simulated, "error": error,
-                                 "misses": misses(error), "judged": corner in judged})
+            tables_at = {device: lookup.Device(device, corner, folder) for device in tables.DEVICES}
+            for device, gm_id, vds, vsb in points():
+                point = tables_at[device].size(gm_id, L_UM, CURRENT, vds, vsb)
+                predicted = {"w": point["w_um"] * 1e-6, "vgs": point["vgs"], "gm": point["gm"], "gds": point["gds"],
+                             "gmb": point["gm"] * point["gmb_gm"], "ft": point["ft_gain"]}
+                simulated = simulate(device, corner, point["w_um"], point["fingers"], point["vgs"],
+                                     work / f"{corner}_{device}_{gm_id}_{vds:g}_{vsb:g}", vds, vsb)
+                error = errors(predicted, simulated)
+                rows.append({"corner": corner, "device": device, "gm_id": gm_id, "vds": vds, "vsb": vsb,
+                             "fingers": point["fingers"], "predicted": predicted, "simulated": simulated, "error": error,
+                             "misses": misses(error), "judged": corner in judged})
     return rows
 
 
 def report(rows):
-    lines = [f"bias proof: L = {L_UM} um, ID = {CURRENT * 1e6:g} uA, VDS = {VDS} V (VSD for PMOS), VSB = 0 V; "
-             f"limits gm, gds, W and fT {LIMITS['gm']:.0%}, VGS {LIMITS['vgs'] * 1e3:g} mV; judged at {', '.join(JUDGED)}",
-             f"{'corner':<7} {'device':<6} {'gm/ID':>5} {'nf':>3} {'figure':<10} {'predicted':>10} {'simulated':>10} "
-             f"{'error':>9}"]
+    lines = [f"bias proof: L = {L_UM} um, ID = {CURRENT * 1e6:g} uA, VDS and VSB as listed (magnitudes); "
+             f"limits gm, gds, gmb, W and fT {LIMITS['gm']:.0%}, VGS {LIMITS['vgs'] * 1e3:g} mV; "
+             f"judged at {', '.join(JUDGED)}",
+             f"{'corner':<7} {'device':<6} {'gm/ID':>5} {'VDS':>5} {'VSB':>5} {'nf':>3} {'figure':<10} {'predicted':>10} "
+             f"{'simulated':>10} {'error':>9}"]
     for row in rows:
         for figure, (label, unit, scale) in UNITS.items():
             error = row["error"][figure]
             shown = f"{error * 1e3:+.1f} mV" if figure == "vgs" else f"{error:+.1%}"
             flag = ("  MISS" if row["judged"] else "  over") if figure in row["misses"] else ""
-            lines.append(f"{row['corner']:<7} {row['device']:<6} {row['gm_id']:>5} {row['fingers']:>3} "
+            lines.append(f"{row['corner']:<7} {row['device']:<6} {row['gm_id']:>5} {row.get('vds', VDS):>5.3g} "
+                         f"{row.get('vsb', 0.0):>5.3g} {row['fingers']:>3} "
                          f"{label + ' (' + unit + ')':<10} {row['predicted'][figure] * scale:>10.4g} "
                          f"{row['simulated'][figure] * scale:>10.4g} {shown:>9}{flag}")
     for device in tables.DEVICES:
@@ -207,7 +219,8 @@ def report(rows):
             lines.append(f"worst at {corners}, {device}: " + ", ".join(parts))
     failed = [row for row in rows if row["judged"] and row["misses"]]
     if failed:
-        names = "; ".join(f"{row['device']} {row['corner']} gm/ID {row['gm_id']}: {', '.join(row['misses'])}" for row in failed)
+        names = "; ".join(f"{row['device']} {row['corner']} gm/ID {row['gm_id']} at VDS {row.get('vds', VDS):g} V, "
+                          f"VSB {row.get('vsb', 0.0):g} V: {', '.join(row['misses'])}" for row in failed)
         lines.append(f"bias proof: FAIL ({names})")
     else:
         lines.append(f"bias proof: PASS ({sum(row['judged'] for row in rows)} points)")

@@ -20,7 +20,9 @@ PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
 L_UM = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0)
 VGS = tuple(round(0.01 * step, 2) for step in range(121))
-VDS = (0.0, 0.02, 0.05) + tuple(round(0.1 * step, 1) for step in range(1, 13))
+# dense through the knee from triode to saturation, where cascodes and
+# switches sit
+VDS = (0.0, 0.02, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4) + tuple(round(0.1 * step, 1) for step in range(5, 13))
 VSB = (0.0, 0.3, 0.6)
 FINGER_UM = (0.15, 0.3, 0.5, 1.0, 2.0, 5.0)  # one finger each, side by side in every deck
 

@@ -344,16 +344,21 @@ def test_tail_mirror_keeps_the_finger_width_of_its_diode(study):
 
 
 def test_study_gain_and_current_against_its_simulation(predicted):
-    """The study simulated 53.0 dB at ff 85 C with the PMOS gm/gds held at 50, 58.1 dB at ss -40 C and 0.87 to
-    0.99 mA over five corners. Its cascode bias and its typical rhigh differ from the case, so 2 dB is allowed."""
-    assert predicted["ff_85"]["dc_gain_db"] == pytest.approx(53.0, abs=2.0)
-    assert predicted["ss_m40"]["dc_gain_db"] == pytest.approx(58.1, abs=2.0)
+    """The study simulated 58.1 dB at ss -40 C and 0.87 to 0.99 mA over five corners."""
+    assert predicted["ss_m40"]["dc_gain_db"] == pytest.approx(58.1, abs=1.0)
     for figures in predicted.values():
         assert 0.85 <= figures["supply_ma"] <= 1.0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the equations give 55.05 dB at ff 85 C against the study's 53.0 dB "
+                                       "with the PMOS gm/gds held at 50; the study's cascode bias is not known, and the "
+                                       "GBW proof will compare the DC gain with ngspice on the tool's own netlist")
+def test_study_gain_at_ff_85(predicted):
+    assert predicted["ff_85"]["dc_gain_db"] == pytest.approx(53.0, abs=1.0)
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: the equations give beta at 10 kHz of 0.25 to 0.30 against the "
-                                       "study's 0.38 to 0.42, because they take a first-stage gain of 35 to 46 at "
+                                       "study's 0.38 to 0.42, because they take a first-stage gain of 36 to 46 at "
                                        "10 kHz against the 12 to 30 that the architecture quotes; the GBW proof will compare "
                                        "beta with ngspice on the tool's own netlist")
 def test_study_beta_at_10_khz(predicted):

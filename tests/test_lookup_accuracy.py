@@ -22,6 +22,9 @@ CASES = {
     "vsb_0.15": dict(l_um=0.5, finger_um=5.0, vds=0.6, vsb=0.15),
     "vsb_0.45": dict(l_um=0.5, finger_um=5.0, vds=0.6, vsb=0.45),
     "vsb_0.1_l_0.13": dict(l_um=0.13, finger_um=5.0, vds=0.6, vsb=0.1),
+    "vds_0.16": dict(l_um=0.5, finger_um=5.0, vds=0.16),
+    "vds_0.13": dict(l_um=0.5, finger_um=5.0, vds=0.13),
+    "vds_0.03": dict(l_um=0.5, finger_um=5.0, vds=0.03),
 }
 QUANTITIES = ("gm", "gds", "cgg", "cgsol", "cgdol")
 
@@ -175,3 +178,15 @@ def test_lookup_matches_ngspice_off_the_grid(tmp_path, case, device, corner):
               f"VDS = {point['vds']} V, VSB = {point.get('vsb', 0.0)} V "
               "(lookup/simulated, error):")
     assert not failed, "\n".join([header] + lines + [f"missed: {', '.join(failed)}"])
+
+
+# LISTED MISS
+@pytest.mark.xfail(strict=True, reason="listed miss (design review, H-4): between the VSB points a parabola reads the "
+                                       "weak-inversion PMOS gm/gds at L = 2 um, ss -40 C and VSB = 0.15 V about 6 % high; "
+                                       "more VSB points would cut it to about 4 %")
+def test_vsb_parabola_in_weak_inversion_at_long_l(tmp_path):
+    simulated = sweep("pmos", "ss_m40", 2.0, 5.0, 1.2, tmp_path, vsb=0.15)
+    index = int(round(0.42 / STEP))
+    truth = simulated["gm"][index] / simulated["gds"][index]
+    looked = lookup.device("pmos", "ss_m40").look("gm_gds", 2.0, 0.42, 1.2, 0.15, 5.0)
+    assert abs(looked / truth - 1) <= LIMITS["gm_gds"], f"gm/gds {looked:.1f} against {truth:.1f}"

@@ -4,7 +4,7 @@ import pytest
 
 from siegm import proof
 
-TRUTH = {"w": 10e-6, "vgs": 0.5, "gm": 1e-3, "gds": 4e-5, "ft": 2e9}
+TRUTH = {"w": 10e-6, "vgs": 0.5, "gm": 1e-3, "gds": 4e-5, "gmb": 1.5e-4, "ft": 2e9}
 
 
 def guess(**errors):
@@ -16,7 +16,7 @@ def guess(**errors):
 
 
 # LIMITS
-@pytest.mark.parametrize("figure", ["gm", "gds", "w", "ft"])
+@pytest.mark.parametrize("figure", ["gm", "gds", "gmb", "w", "ft"])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_relative_error_just_past_the_limit_fails(figure, sign):
     assert proof.misses(proof.errors(guess(**{figure: sign * 0.151}), TRUTH)) == [figure]
@@ -112,12 +112,12 @@ def test_report_fails_on_a_judged_miss_only():
     assert "  over" in text and "MISS" not in text
     text, passed = proof.report([row("tt_27", True, gds=-0.2), row("ss_27", False)])
     assert not passed
-    assert text.splitlines()[-1] == "bias proof: FAIL (nmos tt_27 gm/ID 12: gds)"
+    assert text.splitlines()[-1] == "bias proof: FAIL (nmos tt_27 gm/ID 12 at VDS 0.6 V, VSB 0 V: gds)"
 
 
 def test_report_names_the_worst_error_per_device():
     text, _ = proof.report([row("tt_27", True, vgs=0.003), row("tt_27", True, vgs=-0.009)])
-    assert "worst at tt_27, nmos: gm +0.0%, gds +0.0%, VGS -9.0 mV" in text
+    assert "worst at tt_27, nmos: gm +0.0%, gds +0.0%, gmb +0.0%, VGS -9.0 mV" in text
     assert math.isclose(proof.LIMITS["vgs"], 0.015)
 
 
@@ -131,3 +131,16 @@ def test_run_without_ngspice_is_an_error(monkeypatch, tmp_path):
 def test_deck_that_ngspice_refuses_is_an_error(tmp_path):
     with pytest.raises(proof.ProofError, match="ngspice exit"):
         proof.run("* broken\n.control\nfoo bar\nquit 1\n.endc\n.end\n", tmp_path / "run")
+
+
+def test_points_hold_a_body_point_for_each_device():
+    points = proof.points()
+    assert len(points) == 8
+    assert ("pmos", 18, 0.3, 0.38) in points and ("nmos", 8, 0.16, 0.25) in points
+
+
+@pytest.mark.parametrize("device, body", [("pmos", "vb b 0 0.38"), ("nmos", "vb b 0 -0.38")])
+def test_body_sits_above_the_pmos_source_and_below_the_nmos_source(device, body):
+    for deck in (proof.bias_deck(device, "tt_27", 10.0, 2, 0.3, 0.38),
+                 proof.held_deck(device, "tt_27", 10.0, 2, 0.5, 0.5, 0.3, 0.38)):
+        assert body in deck.splitlines()

@@ -99,7 +99,7 @@ def test_every_table_of_the_build_is_there_and_whole():
     for device in tables.DEVICES:
         for corner in tables.CORNERS:
             table = lookup.Device(device, corner)
-            assert table.data["gm"].shape == (6, 10, 3, 15, 121)
+            assert table.data["gm"].shape == (6, 10, 3, len(tables.VDS), 121)
             assert table.axes["l_um"].tolist() == list(tables.L_UM)
 
 
@@ -178,6 +178,11 @@ def test_vsb_outside_the_grid_is_refused(nmos, vsb):
         nmos.look("gm_id", **{**POINT, "vsb": vsb})
 
 
+def test_figures_at_one_point_are_plain_numbers(nmos):
+    figures = nmos.figures(**POINT)
+    assert all(type(value) is float for value in figures.values())
+
+
 def test_vsb_weights_are_the_parabola_through_the_grid(nmos):
     """At 0.15 V the Lagrange weights of 0, 0.3 and 0.6 V are 3/8, 3/4 and -1/8."""
     weights = dict(nmos._vsb_weights(0.15))
@@ -191,6 +196,18 @@ def test_vsb_is_continuous_through_a_grid_point(nmos, vsb):
     for step in (-1e-7, 1e-7):
         if 0 <= vsb + step <= 0.6:
             assert nmos.look("id_w", **{**POINT, "vsb": vsb + step}) == pytest.approx(at, rel=1e-5)
+
+
+def test_vds_interpolation_is_exact_on_lines_and_monotone_through_a_knee():
+    axis = np.array(tables.VDS)
+    line = {index: 0.3 + 2.0 * axis[index] for index in range(axis.size)}
+    for value in (0.03, 0.16, 0.45, 1.15):
+        index = min(int(np.searchsorted(axis, value)) - 1, axis.size - 2)
+        assert lookup._monotone(axis, line, index, value) == pytest.approx(0.3 + 2.0 * value, rel=1e-12)
+    knee = {index: min(axis[index], 0.2) for index in range(axis.size)}    # rises, then flat
+    index = tables.VDS.index(0.2)
+    for value in np.linspace(0.2, 0.25, 11):
+        assert 0.2 - 1e-12 <= lookup._monotone(axis, knee, index, value) <= 0.2 + 1e-12
 
 
 def test_vsb_interpolation_follows_a_log_parabola_and_a_signed_one(nmos, tmp_path):
