@@ -912,11 +912,12 @@ and the last column names what covers each row.
        cascode at 0.16 V of Vds against 0.22 V of vdsat (simulated).
      - vcmi at 0.35 V and 2 MOhm rhigh gave 53.6 dB, 53.0 dB with PMOS
        gm/gds held at 50.
-     - The equations predict 54.91 dB at ff 85 C and 58.37 dB at ss -40 C for
+     - The equations predict 55.05 dB at ff 85 C and 58.42 dB at ss -40 C for
        the study's point with the PMOS gm/gds held at 50, against 53.0 and
-       58.1 dB simulated (tests/test_equations.py, within 2 dB, because the
-       study's cascode bias and typical rhigh differ). step 6: the dc_gain
-       row.
+       58.1 dB simulated. ss -40 C agrees within 1 dB (tests/test_equations.py),
+       and ff 85 C lies 2.05 dB apart, a listed miss, because the study's
+       cascode bias is not known. step 3: the GBW proof's DC gain. step 6:
+       the dc_gain row.
      - open (row not built yet)
    * - S3
      - beta is 0.38 to 0.42, not 0.57.
@@ -933,7 +934,7 @@ and the last column names what covers each row.
      - info
      - Every row held at 0.87 to 0.99 mA (simulated).
      - The optimiser starts from the study's point with a goal near 1 mA.
-     - The equations predict 0.880 to 0.959 mA over the nine corners
+     - The equations predict 0.880 to 0.958 mA over the nine corners
        (tests/test_equations.py). step 5: the optimiser.
      - open (optimiser not built yet)
    * - R3-1
@@ -946,7 +947,7 @@ and the last column names what covers each row.
        Rz are sized against it.
      - tests/test_equations.py: C1 drops by exactly the damping capacitor
        when it is left out. With it, the equations give C1 of 0.25 to
-       0.27 pF, 56.3 to 62.1 degrees and 10.6 ns at ss 85 C for the study's
+       0.27 pF, 56.2 to 62.1 degrees and 10.6 ns at ss 85 C for the study's
        sizes (row EQ-2). step 3: the GBW proof's second pole. step 5: the
        optimiser.
      - open (optimiser not built yet)
@@ -980,14 +981,14 @@ and the last column names what covers each row.
        point (estimate).
      - The OTA term is in the budget and the optimiser's noise goal.
      - tests/test_equations.py: the formula worked out in the test (17.34 uVrms) and 16.1 to
-       20.9 uVrms for the study's point. step 6: the noise bench.
+       20.8 uVrms for the study's point. step 6: the noise bench.
      - open (bench not built yet)
    * - R3-5
      - The small first-stage loads set the offset.
      - medium (stretch)
      - About 8 mV at 3 sigma for loads of 1.86 um by 0.5 um (estimate).
      - Loads of 15 um2 or more, W/L kept, and the optimiser holds the offset.
-     - tests/test_equations.py: the load term worked out in the test, and 7.0 to 7.3 mV at
+     - tests/test_equations.py: the load term worked out in the test, and 7.1 to 7.3 mV at
        3 sigma for the study's point. step 5: the optimiser. The 40-sample
        offset row.
      - open (optimiser and row not built yet)
@@ -1015,7 +1016,7 @@ simulation.
      - The damped first-stage common-mode loop has a slow tail.
      - medium
      - After a common-mode current step into the first-stage outputs the
-       loop is overdamped (damping 2.0 to 3.4) but the outputs overshoot
+       loop is overdamped (damping 2.0 to 3.5) but the outputs overshoot
        their final value by about 30 % and reach 1 % only after 450 to
        1140 ns. The damping capacitor passes only Cd / (Cd + Cmid) of the
        correction at once, and the rest comes with R (Cd + Cmid), over
@@ -1029,7 +1030,7 @@ simulation.
      - The study's sizes miss the phase margin and settling rows once the
        damping capacitors and passive corners count.
      - high
-     - 56.3 degrees at ff 85 C and 10.6 ns at ss 85 C, as R3-1 and R3-3
+     - 56.2 degrees at ff 85 C and 10.6 ns at ss 85 C, as R3-1 and R3-3
        estimated.
      - Resize gm2, Cc and Rz against the loaded C1 at the paired corners.
      - step 5: the optimiser.
@@ -1037,9 +1038,9 @@ simulation.
    * - EQ-3
      - The cascode leaves saturation at 85 C.
      - high
-     - VDS 0.155 V against 0.225 V of vdsat at ff 85 C (-70 mV) and -36 mV at
+     - VDS 0.150 V against 0.223 V of vdsat at ff 85 C (-72 mV) and -37 mV at
        tt 85 C, with the bottom-load drain at 0.29 V at tt 27 C. The gain
-       still reads 54.91 dB in the equations.
+       still reads 55.05 dB in the equations.
      - A headroom constraint on every device at every corner in the
        optimiser, with the bias of the cascode as a variable.
      - The figure headroom_least_mv of the equations. step 5: the
@@ -1049,7 +1050,7 @@ simulation.
      - beta at 10 kHz is predicted well below the study's.
      - medium
      - 0.25 to 0.30 against 0.38 to 0.42, because the equations put the
-       first-stage gain at 35 to 46 at 10 kHz against the architecture's 12 to 30.
+       first-stage gain at 36 to 46 at 10 kHz against the architecture's 12 to 30.
      - None yet. The GBW proof measures beta at 10 kHz on the tool's own
        netlist and settles which is right.
      - tests/test_equations.py, strict xfail. step 3: the GBW proof.
@@ -1097,8 +1098,8 @@ interpolates over VSB between its grid values instead (next section).
        fell by 2.5 dB at ff 85 C, 2.4 dB at ss 85 C and 2.2 dB at tt 85 C
        (simulated).
      - The pair's n-well stays at vdd, and the lookup interpolates over VSB.
-     - The equations give 54.91 dB at ff 85 C with the well at vdd against
-       53.35 dB with it tied, for the study's case. step 6: the dc_gain row.
+     - The equations give 55.05 dB at ff 85 C for the study's case with the
+       well at vdd. step 6: the dc_gain row.
      - fixed (change dropped)
    * - G-2
      - The cascode's isolated p-well gives no headroom.
@@ -1158,3 +1159,110 @@ stage has 1/gm2 of about 290 to 390 ohm, not the 150 to 230 ohm that the
 architecture quotes for Rz; the equations give 270 to 410 ohm. No single fixed cascode bias
 was best at both ff 85 C (0.72 to 0.76 V) and ss 85 C (0.86 V or more), which
 supports the tracking bias of EQ-3.
+
+Review of the VSB interpolation
+-------------------------------
+
+With every body at its rail, the pair's VBS and the cascode's VSB fall
+between the table's VSB points, so the lookup now interpolates over VSB
+between 0 and 0.6 V (a parabola through the three grid values, in the
+logarithm where all three are positive). A VSB outside that range is still an
+error. The change went to a fresh reviewer who saw only the specification and
+the changed plan and tested the lookup as a black box against 162 of its own
+ngspice sweeps (both devices, nine corners, L of 0.13, 0.5 and 2 um, fingers
+of 0.15 and 5 um, VDS from 0.02 to 1.2 V). Over those sweeps the worst errors
+of the VSB interpolation alone were 2.2 % in ID/W, 1.6 % in gm/ID, 0.8 % in
+gmb/gm, 3.5 % in cgg/W, 1.4 % in gamma, 0.8 mV in vth and 1.45 mV in VGS at a
+gm/ID up to 0.8 of its peak. The lookup was continuous through 0.3 V and kept
+ID falling with VSB and rising with VGS at 61 VSB values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - H-1
+     - The input_pair diode loads lie outside the VSB range.
+     - high
+     - With their bodies at vss the loads run at VSB = 0.58 to 0.68 V, and
+       0.70 to 0.80 V at 1.32 V, and the lookup refuses them (simulated and
+       looked up).
+     - None needed in this design. Each input_pair load sits in its own
+       isolated p-well with its body on its source, so the tool sees it at
+       VSB = 0.
+     - The input_pair design note.
+     - not a fault of this design
+   * - H-2
+     - The transmission gates lie outside the VSB range.
+     - high
+     - The input gates pass 0.1 to 1.1 V and the CMFB gates 0.35 to 0.85 V,
+       so one of the two devices of each gate is off the table everywhere
+       except at 0.6 V. At 0.65 V the refused NMOS carries 12 to 44 % of the
+       gate's conductance (simulated).
+     - VSB points up to 1.2 V before the tool sizes the switches.
+     - The switch sizing, not built yet.
+     - open
+   * - H-3
+     - The VDS interpolation was far off at the cascode's VDS.
+     - high
+     - At VDS = 0.16 V, between the grid points 0.1 and 0.2 V, gm/gds read
+       22 to 29 % low and VGS 5.5 to 6.4 mV low at gm/ID 10 to 15 (simulated),
+       whatever the VSB.
+     - VDS points at 0.075, 0.15, 0.25 and 0.35 V, and a monotone cubic over
+       VDS in the logarithm where the values are positive.
+     - tests/test_lookup_accuracy.py at VDS = 0.03, 0.13 and 0.16 V (worst
+       -2.7 % in gm/gds, 0.7 mV in VGS), and the bias proof's point at
+       VDS = 0.16 V and VSB = 0.25 V (gds within 0.7 %).
+     - fixed
+   * - H-4
+     - The VSB parabola misses in weak inversion at long L, and VGS at a
+       gm/ID near its peak is ill-conditioned.
+     - medium
+     - PMOS at ss -40 C, L = 2 um, VBS = 0.15 V and VSG = 0.42 V: gm/gds
+       2535 looked up against 2392 simulated, +6.0 %, and cgg/W -3.5 % at
+       VDS = 0.02 V. gm/ID 24 at a peak of 24.0 gave VGS 11.5 mV off.
+     - VSB points at 0.15 and 0.45 V would bring the first to about 4 %, at
+       5/3 of the table build time, which we did not take. A gm/ID target
+       near the peak should be refused.
+     - tests/test_lookup_accuracy.py, a listed miss (+5.98 %). The gm/ID near
+       the peak is not covered.
+     - open, listed miss
+   * - H-5
+     - VSB at the edge of the range has a tolerance of 1e-9 V only.
+     - medium
+     - 0.6 + 1e-6 V raises, so a finite-difference step of the optimiser
+       at a switch to vcmo would stop it.
+     - The optimiser must keep VSB inside the range; the lookup still
+       refuses anything outside it.
+     - tests/test_tables.py (0.6 + 1e-6 and -1e-6 V refused). step 5: the
+       optimiser.
+     - open
+   * - H-6
+     - No proof ran at a VSB off zero, and nothing would catch a sign slip of
+       the PMOS body.
+     - medium
+     - The architecture's proofs all sit at VSB = 0 (read).
+     - The bias proof gains a PMOS point at VBS = 0.38 V and an NMOS point at
+       VSB = 0.25 V, and compares gmb at every point.
+     - The bias proof (24 points, gmb within 0.4 %), and tests/test_proof.py
+       (the body source above the PMOS source and below the NMOS source). No
+       planted fault was added, because the fault list of the architecture
+       is fixed.
+     - fixed
+   * - H-7
+     - figures() returned 0-d arrays for a single point.
+     - low
+     - json.dumps failed on them (run).
+     - Plain floats for a single point.
+     - tests/test_tables.py.
+     - fixed
+
+The reviewer did not check multi-finger devices at off-grid VSB, off-grid VGS
+together with off-grid VSB, ft, cgs, cgd and cdg, noise against .noise runs,
+or temperatures between corners.

@@ -12,7 +12,7 @@ The sizing tool works from tables of sg13_lv_nmos and sg13_lv_pmos that ngspice 
 | finger width | 0.15, 0.3, 0.5, 1, 2 and 5 um, one finger each |
 | L | 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5 and 2.0 um |
 | VGS | 0 to 1.2 V in 10 mV steps |
-| VDS | 0, 0.02, 0.05, then 0.1 to 1.2 V in 0.1 V steps |
+| VDS | 0, 0.02, 0.05, 0.075, 0.1, then 0.15 to 0.4 V in 0.05 V steps and 0.5 to 1.2 V in 0.1 V steps |
 | VSB | 0, 0.3 and 0.6 V |
 
 Every voltage is a magnitude. The PMOS decks run with the source at 0 V and the gate, drain and body mirrored, so VGS means VSG for the PMOS. One deck per device, corner, L and VSB (540 in all) places the six single fingers side by side, plus one device of two 5 um fingers, and runs the nested DC sweep. With `--jobs N` that many ngspice runs go at once, one thread and one run folder each.
@@ -45,7 +45,7 @@ pmos.drain_capacitance(0.5, vgs, 0.3, 0.0, w_um=20.0, count=4)
 | gamma | sid / (4 kT gm) |
 | flicker | gate-referred flicker density at 1 Hz times W L (V^2 um^2/Hz) |
 
-Between grid points each saved quantity is interpolated geometrically (its logarithm over log L, log finger width, VDS and VGS) where both neighbours are positive, and linearly where one is zero or negative. This follows the exponential of weak inversion and the near power laws in L and W. Between the VSB points each quantity follows the parabola through the three grid values, in its logarithm where all three are positive, because the threshold moves with the square root of the surface potential plus VSB. The temperature is looked up only at the three of the corners. A point off the grid, an unknown device, corner or figure, or a table file that is missing, truncated or garbled raises `lookup.TableLookupError`. Nothing is extrapolated or clamped.
+Between grid points each saved quantity is interpolated geometrically (its logarithm over log L, log finger width and VGS) where both neighbours are positive, and linearly where one is zero or negative. Over VDS it follows a monotone cubic (Fritsch and Carlson) through two grid points on either side, in its logarithm where all four are positive and in the values near VDS = 0, where the drain current starts at zero. A straight step across the knee from triode to saturation read gm/gds 26 to 29 % low at VDS = 0.15 to 0.16 V on the first grid of 0.1 V steps (design review, H-3), so the grid is also denser up to 0.4 V. This follows the exponential of weak inversion and the near power laws in L and W. Between the VSB points each quantity follows the parabola through the three grid values, in its logarithm where all three are positive, because the threshold moves with the square root of the surface potential plus VSB. The temperature is looked up only at the three of the corners. A point off the grid, an unknown device, corner or figure, or a table file that is missing, truncated or garbled raises `lookup.TableLookupError`. Nothing is extrapolated or clamped.
 
 `size()` draws every device with fingers of at most 5 um. It solves the width at one finger, then two and so on, and keeps the first count whose fingers fit, because the current per width changes with the finger width and a count picked from a first guess can have no fixed point (design review, F-1). A width that needs fingers narrower than 0.15 um is refused. The capacitances depend on the number of fingers as well as their width:
 
@@ -58,7 +58,7 @@ Plots of gm/ID against VGS, and gm/gds and fT against gm/ID, for both devices at
 
 ## Accuracy
 
-The lookup was compared with direct ngspice sweeps (1 mV steps in VGS) of devices off the grid, at the same gm/ID as the sizing uses it, at tt 27 C, ss -40 C and ff 85 C and gm/ID 6, 8, 12 and 18. The limits are 5 % in ID/W, gm/gds and cgg/W and 3 mV in VGS (tests/test_lookup_accuracy.py). The worst errors over the three corners and four gm/ID values, from the run at commit c54f38e (the VSB rows from the run at commit 772fba3):
+The lookup was compared with direct ngspice sweeps (1 mV steps in VGS) of devices off the grid, at the same gm/ID as the sizing uses it, at tt 27 C, ss -40 C and ff 85 C and gm/ID 6, 8, 12 and 18. The limits are 5 % in ID/W, gm/gds and cgg/W and 3 mV in VGS (tests/test_lookup_accuracy.py). The worst errors over the three corners and four gm/ID values, from the run at commit e59b841:
 
 | case | device | VGS | ID/W | gm/gds | cgg/W |
 |---|---|---|---|---|---|
@@ -70,8 +70,8 @@ The lookup was compared with direct ngspice sweeps (1 mV steps in VGS) of device
 | | pmos | +0.2 mV | +0.4 % | +0.4 % | -0.1 % |
 | finger 0.4 um, L = 1 um | nmos | -1.0 mV | +0.2 % | +1.2 % | +0.1 % |
 | | pmos | +0.8 mV | -0.3 % | +1.6 % | -0.2 % |
-| VDS = 0.45 V, L = 0.5 um | nmos | -0.2 mV | -0.2 % | -1.8 % | +0.1 % |
-| | pmos | -0.3 mV | -0.3 % | -3.0 % | +0.1 % |
+| VDS = 0.45 V, L = 0.5 um | nmos | +0.1 mV | -0.1 % | -0.3 % | -0.0 % |
+| | pmos | +0.3 mV | -0.1 % | -0.5 % | -0.0 % |
 | 4 fingers of 5 um, L = 0.5 um | nmos | +0.1 mV | +0.1 % | +0.0 % | -0.0 % |
 | | pmos | +0.3 mV | +0.1 % | -0.1 % | -0.0 % |
 | VSB = 0.15 V, L = 0.5 um | nmos | -0.2 mV | +0.3 % | -0.2 % | -0.2 % |
@@ -79,7 +79,15 @@ The lookup was compared with direct ngspice sweeps (1 mV steps in VGS) of device
 | VSB = 0.45 V, L = 0.5 um | nmos | +0.3 mV | -0.2 % | +0.2 % | -0.1 % |
 | | pmos | +0.4 mV | -0.9 % | +0.4 % | -0.3 % |
 | VSB = 0.1 V, L = 0.13 um | nmos | +0.5 mV | +1.0 % | +0.3 % | -0.0 % |
-| | pmos | +0.4 mV | +1.1 % | -0.1 % | -0.1 % |
+| | pmos | +0.4 mV | +1.1 % | -0.0 % | -0.1 % |
+| VDS = 0.16 V, L = 0.5 um | nmos | -0.3 mV | -0.3 % | -1.7 % | +0.1 % |
+| | pmos | -0.2 mV | -0.3 % | -1.2 % | +0.1 % |
+| VDS = 0.13 V, L = 0.5 um | nmos | +0.4 mV | -0.5 % | -2.7 % | -0.1 % |
+| | pmos | +0.4 mV | -0.5 % | -2.5 % | -0.1 % |
+| VDS = 0.03 V, L = 0.5 um | nmos | +0.6 mV | -0.5 % | -0.7 % | +0.1 % |
+| | pmos | +0.7 mV | -0.5 % | -0.8 % | +0.2 % |
+
+One case is a listed miss in the same tests. At L = 2 um, ss -40 C and VBS = 0.15 V the PMOS gm/gds in weak inversion reads +6.0 % (2535 against 2392), because the VSB parabola bends less than the device there (design review, H-4).
 
 Every kind of figure is also compared once with a hand calculation or a second simulation at tt 27 C (tests/test_hand_checks.py, run at commit a32c583):
 
@@ -102,20 +110,22 @@ Known gaps:
 
 ## Bias proof
 
-`make proof-bias` runs `python3 -m siegm.proof bias`, and CI runs it with every build. For each device at L = 0.5 um, ID = 50 uA and gm/ID 6, 12 and 18, at VDS = 0.6 V and VSB = 0, the tool predicts W, the finger count, VGS, gm, gds and ft_gain from the tables. ngspice then runs the device of that width and finger count with its drain held at 0.6 V and its gate swept in 0.2 mV steps, and reads the operating point where the drain takes 50 uA. A gate servo was tried first, but the kit's gate-induced drain leakage gives that loop a second solution with the gate volts below ground. A second run holds the gate at the predicted VGS and reads the drain current there, which gives the simulated width as the predicted one times 50 uA over that current. The same run reads fT where |id/ig| crosses one, with an AC current driven into the gate through a 1 GH inductor. The proof fails when gm, gds, W or fT is off by more than 15 % or VGS by more than 15 mV, at tt, ss and ff 27 C.
+`make proof-bias` runs `python3 -m siegm.proof bias`, and CI runs it with every build. For each device at L = 0.5 um, ID = 50 uA and gm/ID 6, 12 and 18, at VDS = 0.6 V and VSB = 0, and at two points with the body off the source and VDS between grid points, the tool predicts W, the finger count, VGS, gm, gds, gmb and ft_gain from the tables. The two points are a PMOS at gm/ID 18, VSD = 0.3 V and VBS = 0.38 V, like the pair of miller_ota with its n-well at vdd, and an NMOS at gm/ID 8, VDS = 0.16 V and VSB = 0.25 V, like its cascode near the edge of saturation (design review, H-3 and H-6). ngspice then runs the device of that width and finger count with its drain and body held and its gate swept in 0.2 mV steps, and reads the operating point where the drain takes 50 uA. A gate servo was tried first, but the kit's gate-induced drain leakage gives that loop a second solution with the gate volts below ground. A second run holds the gate at the predicted VGS and reads the drain current there, which gives the simulated width as the predicted one times 50 uA over that current. The same run reads fT where |id/ig| crosses one, with an AC current driven into the gate through a 1 GH inductor. The proof fails when gm, gds, gmb, W or fT is off by more than 15 % or VGS by more than 15 mV, at tt, ss and ff 27 C.
 
-From the run at commit c54f38e:
+At tt 27 C, from the run at commit e59b841:
 
-| device | gm/ID | fingers | W predicted | VGS predicted | error of W, VGS, gm, gds, fT |
-|---|---|---|---|---|---|
-| nmos | 6 | 1 | 1.579 um | 0.6026 V | -0.2 %, -0.3 mV, +0.0 %, +0.1 %, -0.0 % |
-| nmos | 12 | 2 | 8.178 um | 0.3926 V | -0.7 %, -0.6 mV, +0.0 %, -0.3 %, +0.0 % |
-| nmos | 18 | 6 | 27.27 um | 0.3088 V | -0.5 %, -0.3 mV, -0.0 %, -0.3 %, -0.0 % |
-| pmos | 6 | 2 | 6.087 um | 0.6787 V | -0.3 %, -0.5 mV, +0.2 %, -0.3 %, +0.3 % |
-| pmos | 12 | 7 | 29.79 um | 0.4922 V | -0.1 %, -0.1 mV, +0.1 %, -0.2 %, +0.2 % |
-| pmos | 18 | 19 | 92.82 um | 0.4155 V | +0.1 %, +0.1 mV, -0.0 %, -0.1 %, +0.1 % |
+| device | gm/ID | VDS | VSB | fingers | W predicted | VGS predicted | error of W, VGS, gm, gds, gmb, fT |
+|---|---|---|---|---|---|---|---|
+| nmos | 6 | 0.6 V | 0 V | 1 | 1.579 um | 0.6026 V | -0.2 %, -0.3 mV, +0.0 %, +0.1 %, -0.1 %, -0.0 % |
+| nmos | 12 | 0.6 V | 0 V | 2 | 8.178 um | 0.3926 V | -0.7 %, -0.6 mV, +0.0 %, -0.3 %, -0.2 %, +0.0 % |
+| nmos | 18 | 0.6 V | 0 V | 6 | 27.27 um | 0.3088 V | -0.5 %, -0.3 mV, -0.0 %, -0.3 %, -0.1 %, -0.0 % |
+| pmos | 6 | 0.6 V | 0 V | 2 | 6.087 um | 0.6787 V | -0.3 %, -0.5 mV, +0.2 %, -0.3 %, +0.1 %, +0.3 % |
+| pmos | 12 | 0.6 V | 0 V | 7 | 29.79 um | 0.4922 V | -0.1 %, -0.1 mV, +0.1 %, -0.2 %, +0.0 %, +0.2 % |
+| pmos | 18 | 0.6 V | 0 V | 19 | 92.82 um | 0.4155 V | +0.1 %, +0.1 mV, -0.0 %, -0.1 %, -0.0 %, +0.1 % |
+| pmos | 18 | 0.3 V | 0.38 V | 21 | 100.9 um | 0.4786 V | +0.2 %, +0.1 mV, -0.2 %, -0.4 %, -0.2 %, +0.0 % |
+| nmos | 8 | 0.16 V | 0.25 V | 1 | 4.04 um | 0.5197 V | -0.5 %, -0.7 mV, -0.2 %, +0.7 %, -0.4 %, -0.3 % |
 
-Over ss, tt and ff at 27 C the worst errors were 1.0 % in W, 0.8 mV in VGS, 0.2 % in gm, 0.3 % in gds and 0.3 % in fT. With the nmos and pmos tables swapped in the lookup (the table_swap fault) the proof failed at every point of tt 27 C, with gds off by up to -85 % for the NMOS and +444 % for the PMOS, and W by up to +1425 % (run on a patched copy at commit 7358e7a).
+Over ss, tt and ff at 27 C the worst errors were 1.0 % in W, 0.8 mV in VGS, 0.2 % in gm, 0.7 % in gds, 0.4 % in gmb and 0.3 % in fT (24 points). With the nmos and pmos tables swapped in the lookup (the table_swap fault) the proof failed at every point of tt 27 C, with gds off by up to -85 % for the NMOS and +444 % for the PMOS, and W by up to +1425 % (run on a patched copy at commit 7358e7a). The same patch on the lookup of commit e59b841 failed every point of tt 27 C again, with gds off by up to -85 % (NMOS) and +452 % (PMOS) and VGS by up to -397 mV.
 
 ## Passives
 
@@ -284,29 +294,29 @@ The kit draws its threshold mismatch for each device (3.9 mV um over sqrt(W L) f
 
 ### The study's OTA
 
-The tool sizes the study's case back to the study's devices within 4 %: the pair 80.18 um in 17 fingers (79 um in the study), the second stage 18.58 um (18.55), its PMOS loads 73.89 um (73.9), the cascode 3.77 um (3.66) and the bottom load 1.83 um (1.86). The cascode bias comes out at 0.42 um by 2 um (0.5 by 2 in the study), because the case's x_v of 0.29 V sets it. Predicted at the nine corners with `python3 -m siegm.equations predict tests/cases/ota/study.toml` at commit 772fba3:
+The tool sizes the study's case back to the study's devices within 2 %: the pair 80.06 um in 17 fingers (79 um in the study), the second stage 18.58 um (18.55), its PMOS loads 73.89 um (73.9), the cascode 3.73 um (3.66) and the bottom load 1.83 um (1.86). The cascode bias comes out at 0.42 um by 2 um (0.5 by 2 in the study), because the case's x_v of 0.29 V sets it. Predicted at the nine corners with `python3 -m siegm.equations predict tests/cases/ota/study.toml` at commit e59b841:
 
 | figure | tt -40 | tt 27 | tt 85 | ss -40 | ss 27 | ss 85 | ff -40 | ff 27 | ff 85 |
 |---|---|---|---|---|---|---|---|---|---|
-| beta at 10 kHz | 0.266 | 0.273 | 0.289 | 0.284 | 0.289 | 0.299 | 0.248 | 0.257 | 0.285 |
+| beta at 10 kHz | 0.265 | 0.272 | 0.288 | 0.283 | 0.289 | 0.298 | 0.247 | 0.256 | 0.283 |
 | beta at the crossover | 0.524 | 0.529 | 0.532 | 0.537 | 0.541 | 0.544 | 0.510 | 0.515 | 0.518 |
 | C1 (pF) | 0.260 | 0.259 | 0.259 | 0.269 | 0.267 | 0.267 | 0.252 | 0.250 | 0.251 |
-| CL (pF) | 0.976 | 0.972 | 0.970 | 1.053 | 1.050 | 1.048 | 0.899 | 0.895 | 0.893 |
-| GBW (MHz) | 496 | 419 | 370 | 450 | 379 | 334 | 553 | 469 | 414 |
+| CL (pF) | 0.976 | 0.972 | 0.970 | 1.053 | 1.050 | 1.047 | 0.898 | 0.895 | 0.893 |
+| GBW (MHz) | 496 | 419 | 370 | 450 | 379 | 334 | 552 | 469 | 414 |
 | crossover (MHz) | 198 | 165 | 143 | 186 | 154 | 133 | 212 | 177 | 154 |
-| phase margin (deg) | 61.1 | 59.1 | 57.3 | 62.1 | 60.1 | 58.2 | 59.9 | 58.0 | 56.3 |
+| phase margin (deg) | 61.1 | 59.1 | 57.2 | 62.1 | 60.1 | 58.2 | 59.9 | 58.0 | 56.2 |
 | p2 (MHz) | 249 | 204 | 171 | 233 | 192 | 161 | 266 | 217 | 182 |
-| zero (MHz) | -1195 | -1329 | -1498 | -968 | -1062 | -1178 | -1516 | -1714 | -1976 |
-| p3 (MHz) | 1679 | 1678 | 1668 | 1443 | 1441 | 1433 | 1982 | 1982 | 1969 |
-| DC gain (dB) | 58.37 | 57.48 | 55.94 | 58.37 | 57.62 | 56.50 | 58.29 | 57.25 | 54.91 |
-| settling (ns) | 5.90 | 7.05 | 10.18 | 6.26 | 7.53 | 10.60 | 5.51 | 8.00 | 9.65 |
+| zero (MHz) | -1196 | -1329 | -1499 | -968 | -1061 | -1178 | -1517 | -1716 | -1978 |
+| p3 (MHz) | 1680 | 1679 | 1668 | 1443 | 1441 | 1433 | 1982 | 1982 | 1969 |
+| DC gain (dB) | 58.42 | 57.56 | 56.05 | 58.42 | 57.64 | 56.59 | 58.35 | 57.33 | 55.05 |
+| settling (ns) | 5.90 | 7.05 | 10.18 | 6.26 | 7.52 | 10.60 | 5.51 | 8.01 | 9.65 |
 | swing (Vpp) | 1.55 | 1.44 | 1.31 | 1.55 | 1.43 | 1.30 | 1.55 | 1.45 | 1.32 |
-| supply (mA) | 0.959 | 0.912 | 0.881 | 0.959 | 0.911 | 0.880 | 0.959 | 0.914 | 0.883 |
-| noise (uVrms) | 27.9 | 31.6 | 34.4 | 26.8 | 30.3 | 33.0 | 29.2 | 33.0 | 36.0 |
-| offset, 3 sigma (mV) | 7.11 | 7.25 | 7.18 | 7.01 | 7.22 | 7.16 | 7.19 | 7.25 | 7.18 |
-| first-stage CM damping | 2.95 | 2.62 | 2.36 | 3.44 | 3.04 | 2.73 | 2.45 | 2.18 | 1.99 |
-| first-stage CM to 1 % (ns) | 855 | 735 | 644 | 1140 | 980 | 857 | 597 | 514 | 450 |
+| supply (mA) | 0.958 | 0.913 | 0.880 | 0.958 | 0.913 | 0.880 | 0.958 | 0.912 | 0.881 |
+| noise (uVrms) | 27.9 | 31.6 | 34.4 | 26.8 | 30.3 | 33.0 | 29.2 | 33.0 | 35.9 |
+| offset, 3 sigma (mV) | 7.17 | 7.28 | 7.21 | 7.07 | 7.22 | 7.18 | 7.24 | 7.31 | 7.21 |
+| first-stage CM damping | 2.96 | 2.62 | 2.36 | 3.45 | 3.04 | 2.73 | 2.46 | 2.19 | 1.99 |
+| first-stage CM to 1 % (ns) | 854 | 735 | 643 | 1139 | 979 | 857 | 597 | 514 | 450 |
 | CMFB loop gain (dB) | 11.9 | 11.9 | 11.9 | 12.8 | 12.7 | 12.6 | 11.0 | 11.1 | 11.1 |
-| least VDS - vdsat (mV) | 39 | 56 | -36 | 54 | 75 | 3 | 25 | 19 | -70 |
+| least VDS - vdsat (mV) | 38 | 55 | -37 | 54 | 75 | 2 | 25 | 18 | -72 |
 
-Against the study's simulation (which had no damping capacitors, typical passives and an ideal common-mode loop), the equations give 54.91 dB at ff 85 C against the study's 53.0 dB (both with the PMOS gm/gds held at 50), 58.37 against 58.1 dB at ss -40 C, and 0.880 to 0.959 mA against 0.87 to 0.99 mA. With the damping capacitors left out of the case, at the study's five corners, they give 61 to 68 degrees of phase margin against the study's 69 to 75, a crossover of 142 to 225 MHz against 114 to 159 MHz and settling of 4.3 to 7.9 ns against 6.3 to 8.3 ns. The equations are compared with ngspice on their own netlist by the GBW proof, which is not built yet, so every figure here is a prediction. The design review lists what the predictions show (EQ-1 to EQ-5): the study's sizes miss the phase margin and settling rows once the damping capacitors and passive corners count, the cascode leaves saturation at 85 C, the damped common-mode loop has a slow tail, and beta at 10 kHz is predicted at 0.25 to 0.30 against the study's 0.38 to 0.42, a listed miss until the GBW proof settles it.
+Against the study's simulation (which had no damping capacitors, typical passives and an ideal common-mode loop), the equations give 55.05 dB at ff 85 C against the study's 53.0 dB (both with the PMOS gm/gds held at 50), 58.42 against 58.1 dB at ss -40 C, and 0.880 to 0.958 mA against 0.87 to 0.99 mA. The 2 dB at ff 85 C is a listed miss, because the study's cascode bias is not known. With the damping capacitors left out of the case, at the study's five corners, they give 61 to 68 degrees of phase margin against the study's 69 to 75, a crossover of 143 to 225 MHz against 114 to 159 MHz and settling of 4.3 to 7.9 ns against 6.3 to 8.3 ns. The equations are compared with ngspice on their own netlist by the GBW proof, which is not built yet, so every figure here is a prediction. The design review lists what the predictions show (EQ-1 to EQ-5): the study's sizes miss the phase margin and settling rows once the damping capacitors and passive corners count, the cascode leaves saturation at 85 C, the damped common-mode loop has a slow tail, and beta at 10 kHz is predicted at 0.25 to 0.30 against the study's 0.38 to 0.42, a listed miss until the GBW proof settles it.
