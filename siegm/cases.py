@@ -11,9 +11,9 @@ DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 # device group also names the only device that the topology allows there.
 OTA_SECTIONS = {
     "supply": {"vdd": True, "vcmi": True, "vcmo": True, "reference_ua": True, "branches": False},
-    "network": {"cs_pf": True, "ci_pf": True, "load_pf": False, "sense_pf": False, "refresh_pf": False, "wiring_input_pf": False,
-                "wiring_first_pf": False, "wiring_output_pf": False, "phase_ns": True, "step_v": True,
-                "osr": True, "tolerance": True},
+    "network": {"cs_pf": True, "ci_pf": True, "load_pf": False, "sense_pf": True, "refresh_pf": True,
+                "wiring_input_pf": False, "wiring_first_pf": False, "wiring_output_pf": False, "phase_ns": True,
+                "step_v": True, "osr": True, "tolerance": True},
     "compensation": {"cc_pf": True, "rz_ohm": True, "rz_width_um": True, "cm_resistor_mohm": True,
                      "cm_resistor_width_um": True, "damping_pf": False},
     "currents": {"tail_ua": True, "second_ua": True},

@@ -450,6 +450,7 @@ def _study_data():
     ("supply", "vcmi", 0.599, 0.6, "vcmi < vcmo < vdd"),
     ("compensation", "cc_pf", 1e-6, 0.0, "must be above zero"),
     ("network", "load_pf", 0.0, -1e-6, "must be at least zero"),
+    ("network", "refresh_pf", 1e-6, 0.0, "must be above zero"),
     ("supply", "branches", 2, 2.5, "whole number"),
 ])
 def test_case_values_just_past_each_bound(section, key, good, bad, message):
