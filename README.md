@@ -19,7 +19,7 @@ The device and passive tables, the lookup, the bias proof and the design equatio
 
 On a fresh machine each of the two installs the Python package with its test extras first. The kit (IHP SG13G2 under `$PDK_ROOT`, default /opt/pdk), ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen are taken from the machine; `.ci/run` installs any of the system tools that is missing.
 
-`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos into build/tables (about 4 minutes with `JOBS=6`, see doc/ci_budget.md for two cores) and measures the kit's cap_cmim, rhigh and rppd at the nine corners, `make proof-bias` compares the tool's predictions with ngspice, and `make plots` draws gm/ID charts into build/plots. `make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches, and `python3 -m siegm.equations predict tests/cases/ota/study.toml` sizes an OTA case and prints its predicted figures at the nine corners.
+`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos into build/tables (about 4 minutes with `JOBS=7`, see doc/ci_budget.md for two cores) and measures the kit's cap_cmim, rhigh and rppd at the nine corners, `make proof-bias` compares the tool's predictions with ngspice, and `make plots` draws gm/ID charts into build/plots. `make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches, and `python3 -m siegm.equations predict tests/cases/ota/study.toml` sizes an OTA case and prints its predicted figures at the nine corners.
 
 ## Sign-off
 

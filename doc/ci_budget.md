@@ -13,16 +13,16 @@ CI must end within 60 minutes on a two-core machine. We time each stage of `.ci/
 | stage | budget | measured |
 |---|---|---|
 | install | 3 min | 11.0 s (timed at commit fda74fb, not again) |
-| tables, netlists, layouts | 4 min | 393.0 s (tables 391.3 s, netlists and layout 1.7 s) |
-| pytest | 5 min | 79.6 s |
-| bias proof (18 points, two ngspice runs each) | in the reserve | 18.8 s |
-| signoff input_pair (drc, lvs, pex, four testbenches at nine corners, the gain also at 1.08 V and 1.32 V, 40 mismatch samples, one fault) | 6 min | 65.7 s |
-| signoff sc_integrator (no bench built yet, every row pending, the table_swap fault) | 30 min | 43.0 s |
-| total | 48 min, 12 min reserve | 611 s |
+| tables, netlists, layouts | 4 min | 485.6 s (device tables 483.6 s, passive table 0.3 s, netlists and layout 1.7 s timed at commit 94fb119) |
+| pytest | 5 min | 112.5 s |
+| bias proof (24 points, two ngspice runs each) | in the reserve | 21.5 s |
+| signoff input_pair (drc, lvs, pex, four testbenches at nine corners, the gain also at 1.08 V and 1.32 V, 40 mismatch samples, one fault) | 6 min | 101 s (sum of the check times) |
+| signoff sc_integrator (no bench built yet, every row pending, the table_swap fault) | 30 min | 45 s (the fault check) |
+| total | 48 min, 12 min reserve | 748 s (the whole run) |
 
-A whole `bash .ci/run` under `taskset -c 0,1` in a fresh clone with an empty HOME took 9 min 50 s of wall-clock time and at most 0.43 GB of memory (`/usr/bin/time -v`), at commit 94fb119. The table build is the time that `siegm.tables` printed in that run, and the other stage figures are from the same clone, run one after another after it.
+A whole `bash .ci/run` under `taskset -c 0,1` in a fresh clone with an empty HOME took 12 min 28 s of wall-clock time and at most 0.81 GB of memory (`/usr/bin/time -v`), at commit 52e923a. The table build and the pytest time are the figures that `siegm.tables` and pytest printed in that run, the bias proof and the passive table were timed in the same clone after it, and the sign-off lines are the check times that signoff printed (input_pair about 100 s, sc_integrator 45 s for its one fault). The install and the netlists and layouts were not timed again. At commit 94fb119, before the VDS grid grew from 15 to 19 points, the whole run took 9 min 50 s and 0.43 GB.
 
-The tables take 1.5 times their share of the second line. Each of the 540 decks sweeps seven devices (six finger widths and one pair of fingers) and costs about 1.3 s of one core, of which ngspice takes about 0.9 s and reading its text output the rest. The reserve holds the excess. If the integrator's sign-off needs it back, the decks can write binary raw files, which would save about a fifth.
+The tables take twice their share of the second line. Each of the 540 decks sweeps seven devices (six finger widths and one pair of fingers) over 19 drain voltages and costs about 1.8 s of one core. The four drain voltages added through the knee from triode to saturation (design review, H-3) cost about 100 s of the 484 s. The reserve holds the excess. If the integrator's sign-off needs it back, the decks can write binary raw files, which would save about a fifth.
 
 Two ngspice runs pinned to two cores first took 30 s each in place of 1 s, because the kit's OSDI models start an OpenMP worker that OMP_NUM_THREADS=1 does not stop, and the two workers spin against the two runs. Every ngspice run of siegm now also sets OMP_THREAD_LIMIT=1.
 
