@@ -474,3 +474,29 @@ def test_capacitor_outside_the_drawable_squares():
         equations.capacitor(1e-18, "tt_27")
     assert equations.capacitor(0.0, "ss_85") == 0.0
     assert equations.capacitor(0.1e-12, "tt_27") == pytest.approx(0.1e-12, rel=1e-9)
+
+
+def test_crossover_and_phase_margin_from_the_poles():
+    """The crossover and phase margin of the exact model agree with the same loop written from its own poles
+    and zero: |T| = beta A0 |1 - s/z| / prod |1 + s/p| and phase margin 180 - sum atan(f/p) - atan(f/z)."""
+    model = equations.TwoStage(**MILLER, rz=870.0)
+    frequency, margin = equations.crossover(model, 0.5)
+    gain, _, denominator = model.polynomials(1e-9)
+    poles = -denominator.roots() * 1e9 / (2 * math.pi)
+    zero = gain.roots()[0] * 1e9 / (2 * math.pi)
+    s = 1j * frequency
+    loop = 0.5 * model.dc_gain() * (1 - s / zero) / np.prod(1 + s / poles)
+    assert abs(loop) == pytest.approx(1.0, rel=1e-6)
+    assert margin == pytest.approx(180 + math.degrees(np.angle(loop)), abs=1e-6)
+    assert 180 - sum(math.degrees(math.atan(frequency / pole.real)) for pole in poles) \
+        + math.degrees(math.atan(frequency / -zero.real)) == pytest.approx(margin, abs=0.5)
+
+
+def test_cmfb_loop_by_hand():
+    """gm 2 mS of PMOS load, half of the output CM on the cmfb node, 0.1 mS at the output, 1 pF:
+    loop gain 0.5 * 2m / 0.1m = 10, unity-gain frequency 0.5 * 2m / (2 pi 1p) = 159.15 MHz, tau 1 ns."""
+    loop = equations.cmfb_loop(2e-3, 0.5, 1e-4, 1e-12)
+    assert loop["gain"] == pytest.approx(10.0)
+    assert loop["unity"] == pytest.approx(159.15e6, rel=1e-4)
+    assert loop["tau"] == pytest.approx(1e-9, rel=1e-9)
+    assert equations.cmfb_divider(0.1e-12, 0.1e-12) == pytest.approx(0.5)
