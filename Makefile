@@ -11,9 +11,9 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 BLOCKS := input_pair
 DESIGNS := $(BLOCKS:%=design/%.toml)
 
-.PHONY: all install tables proof-bias plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
+.PHONY: all install tables proof-bias proof-gbw plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
 
-all: install tables netlists layout proof-bias signoff
+all: install tables netlists layout proof-bias proof-gbw signoff
 
 # INSTALL
 install: build/.installed
@@ -39,6 +39,9 @@ build/tables/passives.npz: siegm/passives.py $(PASSIVE_MODELS)
 
 proof-bias: tables
 	$(PYTHON) -m siegm.proof bias
+
+proof-gbw: tables
+	$(PYTHON) -m siegm.proof gbw
 
 plots: tables
 	$(PYTHON) -m pip install -q -e ".[plots]"

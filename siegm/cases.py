@@ -10,10 +10,10 @@ DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 # Each section lists its keys and whether a value must be above zero. A
 # device group also names the only device that the topology allows there.
 OTA_SECTIONS = {
-    "supply": {"vdd": True, "vcmi": True, "vcmo": True, "reference_ua": True, "branches": False},
+    "supply": {"vdd": True, "vcmi": True, "vcmo": True, "reference_ua": True},
     "network": {"cs_pf": True, "ci_pf": True, "load_pf": False, "sense_pf": True, "refresh_pf": True,
                 "wiring_input_pf": False, "wiring_first_pf": False, "wiring_output_pf": False, "phase_ns": True,
-                "step_v": True, "osr": True, "tolerance": True},
+                "step_v": True, "osr": True, "tolerance": True, "switch_ohm": False},
     "compensation": {"cc_pf": True, "rz_ohm": True, "rz_width_um": True, "cm_resistor_mohm": True,
                      "cm_resistor_width_um": True, "damping_pf": False},
     "currents": {"tail_ua": True, "second_ua": True},
@@ -26,6 +26,7 @@ OTA_GROUPS = {
     "second": ("sg13_lv_nmos", ("gm_id", "l_um")),
     "second_load": ("sg13_lv_pmos", ("gm_id", "l_um")),
     "cascode_bias": ("sg13_lv_nmos", ("l_um",)),
+    "reference": ("sg13_lv_nmos", ("gm_id", "l_um")),
 }
 DERIVED = {
     "load": "its gate is the second stage's gate, so its gm/ID follows from the second stage",
@@ -109,6 +110,4 @@ def check_ota(data, path="case"):
         raise CaseError(f"{path}: [supply] needs vcmi < vcmo < vdd")
     if network["tolerance"] >= 1:
         raise CaseError(f"{path}: [network] tolerance = {network['tolerance']:g} is a fraction of the step, below 1")
-    if supply["branches"] != int(supply["branches"]):
-        raise CaseError(f"{path}: [supply] branches = {supply['branches']:g} is not a whole number")
     return case

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from siegm import cases, lookup, passives, tables
+from siegm import cases, lookup, netlist, passives, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sc_integrator.limits.toml"
 BOLTZMANN = 1.380649e-23
 TEN_KHZ = 1e4
+MAX_DIODE_FINGERS = 10
 
 # The kit's PMOS output conductance reads low in places, so the budget never
 # takes a PMOS gm/gds above 50 (siegm architecture, section Gain).
@@ -59,6 +60,17 @@ def feedback_factor(ci, cs, cin, cp):
     return ci / (ci + cs + cin + cp)
 
 
+def feedback_factor_ac(frequency, ci, cs, cin_fixed, cgd, first_gain, cp, r_switch=0.0):
+    """Complex beta at a frequency: Cs through the phase-2 switch, and the pair's Cgd times (1 - A1) with the
+    signed, complex first-stage gain A1, whose imaginary part acts as a conductance on the summing node."""
+    _positive(ci=ci, frequency=frequency)
+    if min(cs, cin_fixed, cgd, cp, r_switch) < 0:
+        raise EquationError("a negative capacitance or resistance on the summing node")
+    s = 2j * math.pi * frequency
+    sampling = cs / (1 + s * r_switch * cs)
+    return ci / (ci + sampling + cin_fixed + cgd * (1 - first_gain) + cp)
+
+
 def probe_gain(loop_gain, beta):
     """Open-loop gain A = T / beta from the loop gain that a probe reads (design review, finding 5)."""
     _positive(beta=beta)
@@ -84,6 +96,13 @@ def gbw(gm1, cc):
     """Gain-bandwidth product gm1 / (2 pi Cc) in Hz."""
     _positive(gm1=gm1, cc=cc)
     return gm1 / (2 * math.pi * cc)
+
+
+def loaded_gbw(gm1, gm2, g1, g2, c1, cl, cc, rz=0.0):
+    """GBW of the loaded two-stage OTA, gm1 gm2 / (2 pi a1) with a1 = Cc (g1 + g2 + gm2) + g1 CL + g2 C1
+    + g1 g2 Rz Cc, the s term of its denominator. It falls below gm1 / (2 pi Cc) when gm2/g2 is low."""
+    _positive(gm1=gm1, gm2=gm2, cc=cc)
+    return gm1 * gm2 / (2 * math.pi * (cc * (g1 + g2 + gm2) + g1 * cl + g2 * c1 + g1 * g2 * rz * cc))
 
 
 def cascode_conductance(gds_cascode, gm_cascode, gmb_cascode, gds_load):
@@ -134,51 +153,75 @@ def swing(vdd, vcm, vdsat_low, vdsat_high):
     return max(0.0, 4 * side)
 
 
-def supply_current(i_tail, i_second, i_reference, branches):
+def supply_current(i_tail, i_second, branches):
     """Current from vdd: the tail, both second-stage sides and the bias branches."""
-    return i_tail + 2 * i_second + branches * i_reference
+    return i_tail + 2 * i_second + sum(branches)
 
 
 # SMALL-SIGNAL MODEL
 class TwoStage:
     """Two-node model of the Miller OTA: each stage a transconductance into a conductance and a capacitance,
-    Cc in series with Rz and the second stage's Cgd across the second stage."""
+    Cc in series with Rz, and the second stage's gate-drain capacitance across it. cdg1 and cdg2 are the drain
+    transcapacitances, by which each drain current lags its gate at high frequency; cdg2 defaults to Cgd2, a
+    plain capacitor, and cdg1 to none."""
 
-    def __init__(self, gm1, g1, c1, gm2, g2, cl, cc, rz, cgd2=0.0):
+    def __init__(self, gm1, g1, c1, gm2, g2, cl, cc, rz, cgd2=0.0, cdg1=0.0, cdg2=None):
         _positive(gm1=gm1, g1=g1, c1=c1, gm2=gm2, g2=g2, cl=cl, cc=cc)
-        if rz < 0 or cgd2 < 0:
-            raise EquationError("Rz and Cgd2 can't be negative")
+        cdg2 = cgd2 if cdg2 is None else cdg2
+        if rz < 0 or min(cgd2, cdg1, cdg2) < 0:
+            raise EquationError("Rz and the gate-drain capacitances can't be negative")
         self.gm1, self.g1, self.c1, self.gm2, self.g2, self.cl = gm1, g1, c1, gm2, g2, cl
-        self.cc, self.rz, self.cgd2 = cc, rz, cgd2
+        self.cc, self.rz, self.cgd2, self.cdg1, self.cdg2 = cc, rz, cgd2, cdg1, cdg2
 
     def polynomials(self, time_unit=1.0):
         """Numerators of A and A1 and their common denominator, in s times time_unit, lowest power first."""
         poly = np.polynomial.Polynomial
         scale = 1 / time_unit
-        y1 = poly([self.g1, self.c1 * scale])
-        y2 = poly([self.g2, self.cl * scale])
         series = poly([1, self.rz * self.cc * scale])
-        bridge = poly([0, self.cc * scale]) + poly([0, self.cgd2 * scale]) * series   # (Yc + s Cgd2) (1 + s Rz Cc)
-        denominator = y1 * y2 * series + bridge * (y1 + y2 + self.gm2)
-        gain = self.gm1 * (self.gm2 * series - bridge)
-        first = -self.gm1 * (y2 * series + bridge)
-        return gain, first, denominator
+        coupling = poly([0, self.cc * scale])
+        # each admittance times (1 + s Rz Cc)
+        y11 = poly([self.g1, (self.c1 + self.cgd2) * scale]) * series + coupling
+        y12 = -(coupling + poly([0, self.cgd2 * scale]) * series)
+        y21 = poly([self.gm2, -self.cdg2 * scale]) * series - coupling
+        y22 = poly([self.g2, (self.cl + self.cgd2) * scale]) * series + coupling
+        denominator, rest = divmod(y11 * y22 - y12 * y21, series)
+        if np.max(np.abs(rest.coef)) > 1e-9 * np.max(np.abs(denominator.coef)):
+            raise EquationError("the two-node determinant does not divide by (1 + s Rz Cc)")
+        source = poly([self.gm1, -self.cdg1 * scale])
+        return source * y21, -source * y22, denominator
 
     def response(self, frequency):
         """Signed gains A = v2/vin and A1 = v1/vin at frequencies in Hz."""
         s = 2j * math.pi * np.asarray(frequency, dtype=float)
-        y1, y2 = self.g1 + s * self.c1, self.g2 + s * self.cl
-        bridge = s * self.cc / (1 + s * self.rz * self.cc) + s * self.cgd2
-        determinant = y1 * y2 + bridge * (y1 + y2 + self.gm2)
-        return self.gm1 * (self.gm2 - bridge) / determinant, -self.gm1 * (y2 + bridge) / determinant
+        coupling = s * self.cc / (1 + s * self.rz * self.cc)
+        y11 = self.g1 + s * (self.c1 + self.cgd2) + coupling
+        y12 = -coupling - s * self.cgd2
+        y21 = self.gm2 - s * self.cdg2 - coupling
+        y22 = self.g2 + s * (self.cl + self.cgd2) + coupling
+        determinant = y11 * y22 - y12 * y21
+        source = self.gm1 - s * self.cdg1
+        return source * y21 / determinant, -source * y22 / determinant
 
     def dc_gain(self):
         return self.gm1 * self.gm2 / (self.g1 * self.g2)
 
 
+def phase_crossing(model, degrees=-135.0, low=1e3, high=1e11):
+    """Frequency in Hz where the phase of A falls through a value, the second pole's mark at -135 degrees."""
+    grid = np.geomspace(low, high, 801)
+    angles = np.degrees(np.unwrap(np.angle(model.response(grid)[0])))
+    below = np.flatnonzero(angles < degrees)
+    if below.size == 0 or below[0] == 0:
+        raise EquationError(f"the phase of A does not fall through {degrees:g} degrees between {low:g} and {high:g} Hz")
+    index = below[0]
+    fraction = (angles[index - 1] - degrees) / (angles[index - 1] - angles[index])
+    return math.exp(math.log(grid[index - 1]) + fraction * math.log(grid[index] / grid[index - 1]))
+
+
 def crossover(model, beta, low=1e3, high=1e12):
-    """Frequency in Hz where |beta A| falls through one, and the phase margin there in degrees."""
-    _positive(beta=beta)
+    """Frequency in Hz where |beta A| falls through one, and the phase margin there in degrees; beta may be
+    complex, and its phase then counts in the margin."""
+    _positive(beta=abs(beta))
     magnitude = lambda frequency: abs(beta * model.response(frequency)[0]) - 1
     if magnitude(low) <= 0:
         raise EquationError(f"the loop gain is below one at {low:g} Hz")
@@ -381,7 +424,7 @@ def cmfb_refresh(c_sense, c_refresh, tolerance):
 
 
 # PASSIVES AT A CORNER
-def _cmim_side(capacitance, reference):
+def cmim_side(capacitance, reference):
     """Side of a square cap_cmim that has a capacitance at the reference corner."""
     low, high = 1.0, 1000.0
     if not reference.cmim(low, low) < capacitance < reference.cmim(high, high):
@@ -399,7 +442,7 @@ def capacitor(capacitance, corner, reference="tt_27"):
     """A cap_cmim of a typical capacitance, at a corner with its paired capacitor corner."""
     if capacitance == 0:
         return 0.0
-    side = _cmim_side(capacitance, passives.corner(reference))
+    side = cmim_side(capacitance, passives.corner(reference))
     return passives.corner(corner).cmim(side, side)
 
 
@@ -488,35 +531,72 @@ def size(case):
     load_w, load_count = _width_at(nmos, half, first_output, case["load"]["l_um"], x)
     load = {"w_um": load_w, "fingers": load_count, "l_um": case["load"]["l_um"]}
     cascode_gate = x + cascode["vgs"]
-    bias_l = case["cascode_bias"]["l_um"]
-    bias_w, bias_count = _width_at(nmos, reference, cascode_gate, bias_l, cascode_gate)
-    cascode_bias = {"w_um": bias_w, "fingers": bias_count, "l_um": bias_l}
 
-    # The tail mirrors a diode at the reference current. The diode takes the
-    # finger width of the tail's own sizing, and the finger counts set the
-    # ratio, so both devices draw alike over the corners.
-    tail = sized("tail", pmos, tail_current, vdd - source)
-    finger = tail["finger_um"]
-    diode_vgs = tail["vgs"]
+    # ibias enters a diode, whose twin pulls the reference out of the tail's
+    # diode, and a twin of that diode feeds the cascode bias
+    spec = case["reference"]
+    vgs = 0.6
     for _ in range(100):
-        density = pmos.look("id_w", tail["l_um"], diode_vgs, diode_vgs, 0.0, finger)
-        count = max(1, round(reference / density / finger))
-        new = _diode(pmos, reference, count * finger, count, tail["l_um"])
-        if abs(new - diode_vgs) < 1e-7:
+        point = nmos.size(spec["gm_id"], spec["l_um"], reference, vgs)
+        if abs(point["vgs"] - vgs) < 1e-7:
             break
-        diode_vgs = new
-    ratio = tail_current / reference * count
-    tail_count = max(1, round(ratio * pmos.look("id_w", tail["l_um"], diode_vgs, diode_vgs, 0.0, finger)
-                              / pmos.look("id_w", tail["l_um"], diode_vgs, vdd - source, 0.0, finger)))
+        vgs = point["vgs"]
+    ibias = {**_drawn({**point, "l_um": spec["l_um"]})}
+
+    # The tail mirrors its diode. Both take one finger width and the finger
+    # counts set the ratio, so they draw alike over the corners (design
+    # review, F-5). The diode gets the fewest fingers whose ratio lands
+    # within half a percent of the tail current, each finger at the current
+    # density of the tail's gm/ID. The ratio counts the current that the
+    # ibias mirror delivers at its own VDS, not the nominal reference.
+    tail = sized("tail", pmos, tail_current, vdd - source)
+    length = tail["l_um"]
+    delivered = reference
+    best = None
+    for count in range(1, MAX_DIODE_FINGERS + 1):
+        finger, diode_vgs = tail["finger_um"], tail["vgs"]
+        for _ in range(100):
+            delivered = nmos.look("id_w", ibias["l_um"], point["vgs"], vdd - diode_vgs, 0.0,
+                                  ibias["w_um"] / ibias["fingers"]) * ibias["w_um"]
+            finger = delivered / pmos.look("id_w", length, tail["vgs"], tail["vgs"], 0.0, finger) / count
+            if not lookup.WMIN <= finger <= lookup.MAX_FINGER_UM:
+                break
+            new = _diode(pmos, delivered, count * finger, count, length)
+            if abs(new - diode_vgs) < 1e-7:
+                break
+            diode_vgs = new
+        if not lookup.WMIN <= finger <= lookup.MAX_FINGER_UM:
+            continue
+        ratio = (tail_current / delivered * count * pmos.look("id_w", length, diode_vgs, diode_vgs, 0.0, finger)
+                 / pmos.look("id_w", length, diode_vgs, vdd - source, 0.0, finger))
+        tail_count = max(1, round(ratio))
+        error = abs(tail_count / ratio - 1)
+        if best is None or error < best[0]:
+            best = (error, count, finger, diode_vgs, delivered, tail_count)
+        if error <= 0.005:
+            break
+    if best is None:
+        raise EquationError(f"no finger width of the tail's diode between {lookup.WMIN} and {lookup.MAX_FINGER_UM} um "
+                            f"carries {reference * 1e6:g} uA at the tail's gm/ID")
+    _, count, finger, diode_vgs, delivered, tail_count = best
+
+    # the cascode bias diode carries what the tail diode's twin gives it
+    bias_current = pmos.look("id_w", length, diode_vgs, vdd - cascode_gate, 0.0, finger) * count * finger
+    bias_l = case["cascode_bias"]["l_um"]
+    bias_w, bias_count = _width_at(nmos, bias_current, cascode_gate, bias_l, cascode_gate)
+    diode = {"w_um": count * finger, "fingers": count, "l_um": length}
     drawn = {
         "pair": _drawn(pair),
-        "tail": {"w_um": tail_count * finger, "fingers": tail_count, "l_um": tail["l_um"]},
-        "tail_diode": {"w_um": count * finger, "fingers": count, "l_um": tail["l_um"]},
+        "tail": {"w_um": tail_count * finger, "fingers": tail_count, "l_um": length},
+        "tail_diode": diode,
         "cascode": _drawn(cascode),
         "load": load,
         "second": _drawn(second),
         "second_load": _drawn(second_load),
-        "cascode_bias": cascode_bias,
+        "cascode_bias": {"w_um": bias_w, "fingers": bias_count, "l_um": bias_l},
+        "reference": ibias,
+        "reference_mirror": dict(ibias),
+        "bias_mirror": dict(diode),
     }
     return {"case": case, "devices": drawn}
 
@@ -538,8 +618,20 @@ def operating_point(design, corner):
         w_um, count, l_um = arguments(group)
         return device.look("id_w", l_um, vgs, vds, 0.0, w_um / count) * w_um
 
-    tail_gate = _diode(pmos, reference, *arguments("tail_diode"))
-    cascode_gate = _diode(nmos, reference, *arguments("cascode_bias"))
+    # the bias branches, each at the current its mirror gives at its own VDS
+    ibias_gate = _diode(nmos, reference, *arguments("reference"))
+    tail_gate, cascode_gate = 0.6, 0.6
+    for _ in range(100):
+        tail_reference = current(nmos, "reference_mirror", ibias_gate, vdd - tail_gate)
+        new_tail_gate = _diode(pmos, tail_reference, *arguments("tail_diode"))
+        bias_reference = current(pmos, "bias_mirror", new_tail_gate, vdd - cascode_gate)
+        new_cascode_gate = _diode(nmos, bias_reference, *arguments("cascode_bias"))
+        moved = max(abs(new_tail_gate - tail_gate), abs(new_cascode_gate - cascode_gate))
+        tail_gate, cascode_gate = new_tail_gate, new_cascode_gate
+        if moved < 1e-7:
+            break
+    else:
+        raise EquationError(f"{corner}: the bias branches did not settle")
     x, pair_vds, tail_vds, pair_vgs = case["cascode"]["x_v"], 0.3, 0.4, 0.5
     for step in range(300):
         tail_current = current(pmos, "tail", tail_gate, tail_vds)
@@ -569,17 +661,21 @@ def operating_point(design, corner):
     points = {
         "pair": pmos.bias(half, *arguments("pair"), pair_vds, vdd - source),
         "tail": pmos.bias(tail_current, *arguments("tail"), tail_vds),
-        "tail_diode": pmos.bias(reference, *arguments("tail_diode"), tail_gate),
+        "tail_diode": pmos.bias(tail_reference, *arguments("tail_diode"), tail_gate),
         "cascode": nmos.bias(half, *arguments("cascode"), first_output - x, x),
         "load": nmos.bias(half, *arguments("load"), x),
         "second": nmos.bias(second_current, *arguments("second"), vcmo),
         "second_load": pmos.bias(second_current, *arguments("second_load"), vdd - vcmo),
-        "cascode_bias": nmos.bias(reference, *arguments("cascode_bias"), cascode_gate),
+        "cascode_bias": nmos.bias(bias_reference, *arguments("cascode_bias"), cascode_gate),
+        "reference": nmos.bias(reference, *arguments("reference"), ibias_gate),
+        "reference_mirror": nmos.bias(tail_reference, *arguments("reference_mirror"), vdd - tail_gate),
+        "bias_mirror": pmos.bias(bias_reference, *arguments("bias_mirror"), vdd - cascode_gate),
     }
     nodes = {"first_output": first_output, "x": x, "source": source, "cascode_gate": cascode_gate,
-             "tail_gate": vdd - tail_gate, "load_gate": first_output,
+             "tail_gate": vdd - tail_gate, "load_gate": first_output, "ibias": ibias_gate,
              "cmfb": vdd - points["second_load"]["vgs"]}
-    return {"corner": corner, "points": points, "nodes": nodes, "tail": tail_current, "second": second_current}
+    return {"corner": corner, "points": points, "nodes": nodes, "tail": tail_current, "second": second_current,
+            "branches": (tail_reference, bias_reference)}
 
 
 def _pmos_gds(point):
@@ -608,29 +704,35 @@ def predict(design, corner, pmos_gain_cap=True):
     r_cm, r_cm_body = resistor("rhigh", compensation["cm_resistor_mohm"] * 1e6, compensation["cm_resistor_width_um"],
                                corner)
 
-    # first stage
+    # first stage; the PMOS gain cap is a budget for the gain rows, so the
+    # dynamics use the table's own conductances
     g_load = cascode_conductance(cascode["gds"], cascode["gm"], cascode["gmb"], load["gds"])
-    g1 = pmos_gds(pair) + g_load + 1 / r_cm
+    g1 = pair["gds"] + g_load + 1 / r_cm
+    g1_budget = pmos_gds(pair) + g_load + 1 / r_cm
     c1 = first_stage_node(second["cgs"] + second["cgb"], pair["cdd"] + cascode["cdd"], network["wiring_first_pf"] * pf,
                           c_damping, r_cm_body / 2)
 
     # second stage and the loop, with beta and the load at the crossover
-    g2 = second["gds"] + pmos_gds(second_load)
+    g2 = second["gds"] + second_load["gds"]
+    g2_budget = second["gds"] + pmos_gds(second_load)
     drains = second["cdd"] - second["cgd"] + second_load["cdd"]
     wiring_input = network["wiring_input_pf"] * pf
 
     def network_at(beta):
         cl = output_load(cs_next, ci, beta, c_sense, drains, network["wiring_output_pf"] * pf)
-        return TwoStage(pair["gm"], g1, c1, second["gm"], g2, cl, cc, rz, second["cgd"]), cl
+        return TwoStage(pair["gm"], g1, c1, second["gm"], g2, cl, cc, rz, second["cgd"], pair["cdg"], second["cdg"]), cl
 
     def beta_at(model, frequency):
         first = model.response(frequency)[1]
         cin = input_capacitance(pair["cgs"], pair["cgb"], pair["cgd"], first)
-        return feedback_factor(ci, cs, cin, wiring_input), cin, abs(first)
+        beta = feedback_factor_ac(frequency, ci, cs, pair["cgs"] + pair["cgb"], pair["cgd"], first, wiring_input,
+                                  network["switch_ohm"])
+        return beta, cin, abs(first)
 
+    # beta is complex at the crossover, and its phase counts in the margin
     beta = 0.5
     for _ in range(100):
-        model, cl = network_at(beta)
+        model, cl = network_at(abs(beta))
         f_c, margin = crossover(model, beta)
         new, cin_c, a1_c = beta_at(model, f_c)
         if abs(new - beta) < 1e-9:
@@ -639,6 +741,7 @@ def predict(design, corner, pmos_gain_cap=True):
     else:
         raise EquationError(f"{corner}: beta at the crossover did not settle")
     beta_10k, cin_10k, a1_10k = beta_at(model, TEN_KHZ)
+    beta_10k, beta_phase, beta = abs(beta_10k), math.degrees(np.angle(beta)), abs(beta)
 
     # step
     unit = 1e-9
@@ -656,7 +759,7 @@ def predict(design, corner, pmos_gain_cap=True):
     pair_mismatch = device_offset(mismatch_coefficients("pmos"), pair["w_um"], pair["l_um"], pair["gm_id"])
     load_mismatch = device_offset(mismatch_coefficients("nmos"), load["w_um"], load["l_um"], load["gm_id"])
     second_mismatch = device_offset(mismatch_coefficients("nmos"), second["w_um"], second["l_um"], second["gm_id"])
-    a1_dc = first_stage_gain(pair["gm"], pmos_gds(pair), g_load, r_cm)
+    a1_dc = first_stage_gain(pair["gm"], pair["gds"], g_load, r_cm)
     offset = 3 * offset_sigma(pair_mismatch, load_mismatch, load["gm"], pair["gm"], second_mismatch, a1_dc)
 
     # common mode
@@ -675,20 +778,24 @@ def predict(design, corner, pmos_gain_cap=True):
         "second": second["vds"] - second["vdsat"],
         "second_load": second_load["vds"] - second_load["vdsat"],
     }
-    first_gain = a1_dc
+    first_gain = first_stage_gain(pair["gm"], pmos_gds(pair), g_load, r_cm)
     second_gain = second_stage_gain(second["gm"], second["gds"], pmos_gds(second_load))
     figures = {
-        "beta_10k": beta_10k, "beta_crossover": beta, "cin_10k_pf": cin_10k / pf, "cin_crossover_pf": cin_c / pf,
+        "beta_10k": beta_10k, "beta_crossover": beta, "beta_phase_deg": beta_phase, "cin_10k_pf": cin_10k / pf,
+        "cin_crossover_pf": cin_c / pf,
         "a1_10k": a1_10k, "a1_crossover": a1_c, "c1_pf": c1 / pf, "cl_pf": cl / pf,
         "gm1_ms": pair["gm"] * 1e3, "gm2_ms": second["gm"] * 1e3,
-        "gbw_mhz": gbw(pair["gm"], cc + second["cgd"]) / 1e6, "crossover_mhz": f_c / 1e6,
+        "gbw_mhz": loaded_gbw(pair["gm"], second["gm"], g1, g2, c1, cl, cc + second["cgd"], rz) / 1e6,
+        "gbw_ideal_mhz": gbw(pair["gm"], cc + second["cgd"]) / 1e6, "crossover_mhz": f_c / 1e6,
         "phase_margin_deg": margin, "p2_mhz": second_pole(second["gm"], cc + second["cgd"], c1, cl) / 1e6,
+        "p2_phase_mhz": phase_crossing(model) / 1e6,
         "zero_mhz": zero(second["gm"], cc, rz) / 1e6, "p3_mhz": third_pole(rz, c1, cc + second["cgd"], cl) / 1e6,
-        "dc_gain_db": 20 * math.log10(model.dc_gain()), "first_gain_db": 20 * math.log10(first_gain),
+        "dc_gain_db": 20 * math.log10(first_gain * second_gain), "dc_gain_table_db": 20 * math.log10(model.dc_gain()),
+        "first_gain_db": 20 * math.log10(first_gain),
         "second_gain_db": 20 * math.log10(second_gain),
         "slew_v_per_ns": slew * 1e-9, "slew_ns": slewing / unit, "settle_ns": settle / unit,
         "swing_vpp": swing(supply["vdd"], supply["vcmo"], second["vdsat"], second_load["vdsat"]),
-        "supply_ma": supply_current(op["tail"], op["second"], supply["reference_ua"] * 1e-6, supply["branches"]) * 1e3,
+        "supply_ma": supply_current(op["tail"], op["second"], op["branches"]) * 1e3,
         "noise_ktc_uv": noise_ktc * 1e6, "noise_ota_uv": noise_ota * 1e6, "noise_uv": total_noise(noise_ktc, noise_ota) * 1e6,
         "offset_3sigma_mv": offset * 1e3,
         "cm_damping": cm["damping"], "cm_frequency_mhz": cm["frequency"] / 1e6, "cm_settle_ns": cm_settle / unit,
@@ -701,6 +808,44 @@ def predict(design, corner, pmos_gain_cap=True):
         **{f"v_{name}": value for name, value in op["nodes"].items()},
     }
     return figures
+
+
+# DESIGN PROCEDURE
+KIT_NAMES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+DEVICE_OF = {"pair": "pmos", "tail": "pmos", "tail_diode": "pmos", "bias_mirror": "pmos", "second_load": "pmos",
+             "cascode": "nmos", "load": "nmos", "second": "nmos", "cascode_bias": "nmos", "reference": "nmos",
+             "reference_mirror": "nmos"}
+
+
+def drawn_passives(case, reference="tt_27"):
+    """Square side of each cap_cmim and length of each resistor that give the case's typical values."""
+    compensation = case["compensation"]
+    table = passives.corner(reference)
+    result = {"cc": cmim_side(compensation["cc_pf"] * 1e-12, table)}
+    if compensation["damping_pf"] > 0:
+        result["damping"] = cmim_side(compensation["damping_pf"] * 1e-12, table)
+    result["rz"] = (compensation["rz_width_um"], table.length("rppd", compensation["rz_ohm"], compensation["rz_width_um"]))
+    result["cm_resistor"] = (compensation["cm_resistor_width_um"],
+                             table.length("rhigh", compensation["cm_resistor_mohm"] * 1e6,
+                                          compensation["cm_resistor_width_um"]))
+    return result
+
+
+def template_data(design):
+    """What the miller_ota netlist template takes: every device with its kit name, and the drawn passives."""
+    data = {"block": "miller_ota"}
+    for group, device in design["devices"].items():
+        data[group] = {"device": KIT_NAMES[DEVICE_OF[group]], **device}
+    drawn = drawn_passives(design["case"])
+    data["cc"] = {"w_um": drawn["cc"], "l_um": drawn["cc"]}
+    data["damping"] = {"w_um": drawn["damping"], "l_um": drawn["damping"]} if "damping" in drawn else None
+    data["rz"] = {"w_um": drawn["rz"][0], "l_um": drawn["rz"][1]}
+    data["cm_resistor"] = {"w_um": drawn["cm_resistor"][0], "l_um": drawn["cm_resistor"][1]}
+    return data
+
+
+def render(design, source):
+    return netlist.render_data(template_data(design), source)
 
 
 # ROWS
@@ -753,34 +898,78 @@ def misses(figures, bounds, phase_ns=None):
 
 # COMMAND
 SHOWN = ("beta_10k", "beta_crossover", "a1_10k", "a1_crossover", "c1_pf", "cl_pf", "gbw_mhz", "crossover_mhz",
-         "phase_margin_deg", "p2_mhz", "zero_mhz", "p3_mhz", "dc_gain_db", "slew_ns", "settle_ns", "swing_vpp",
+         "phase_margin_deg", "p2_mhz", "p2_phase_mhz", "zero_mhz", "p3_mhz", "dc_gain_db", "dc_gain_table_db",
+         "slew_ns", "settle_ns", "swing_vpp",
          "supply_ma", "noise_uv", "offset_3sigma_mv", "cm_damping", "cm_settle_ns", "cmfb_gain_db",
          "cmfb_unity_mhz", "tail_ua", "second_ua", "headroom_least_mv", "v_first_output", "v_x")
 
 
+def _devices(design):
+    lines = []
+    for group, device in design["devices"].items():
+        lines.append(f"  {group:17s} {KIT_NAMES[DEVICE_OF[group]]:13s} {device['w_um']:8.3f} um in "
+                     f"{device['fingers']:3d} fingers, L = {device['l_um']:g} um")
+    return lines
+
+
+def design_report(design, corner):
+    """Every width, current and bias voltage of a sized design at one corner, and its predicted figures."""
+    op = operating_point(design, corner)
+    figures = predict(design, corner)
+    drawn = drawn_passives(design["case"])
+    lines = [f"devices, sized at {design['case']['corner']}:"] + _devices(design)
+    lines.append(f"  Cc: cap_cmim {drawn['cc']:.3f} um square; Rz: rppd {drawn['rz'][0]:g} by {drawn['rz'][1]:.3f} um; "
+                 f"averaging: rhigh {drawn['cm_resistor'][0]:g} by {drawn['cm_resistor'][1]:.1f} um"
+                 + (f", damping cap_cmim {drawn['damping']:.3f} um square" if "damping" in drawn else ""))
+    lines.append(f"currents at {corner}:")
+    lines.append(f"  tail {op['tail'] * 1e6:.2f} uA, second stage {op['second'] * 1e6:.2f} uA a side, "
+                 f"bias branches {op['branches'][0] * 1e6:.2f} and {op['branches'][1] * 1e6:.2f} uA, "
+                 f"supply {figures['supply_ma']:.4f} mA")
+    lines.append(f"bias voltages at {corner}:")
+    lines.append("  " + ", ".join(f"{name} {value:.4f} V" for name, value in op["nodes"].items()))
+    lines.append(f"predicted at {corner}:")
+    lines += [f"  {name:20s} {figures[name]:.4g}" for name in SHOWN]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m siegm.equations",
-                                     description="Predict the figures of a miller_ota case at the table corners.")
+                                     description="Size a miller_ota case and predict its figures at the table corners.")
     commands = parser.add_subparsers(dest="command", required=True)
     predict_parser = commands.add_parser("predict", help="size a case at its corner and predict it at every corner")
     predict_parser.add_argument("case", help="OTA case file (TOML)")
     predict_parser.add_argument("--corners", nargs="+", default=list(tables.CORNERS), help="default: all nine")
+    design_parser = commands.add_parser("design", help="size a case, print its devices, currents, bias voltages and "
+                                                       "figures at one corner, and render its netlist")
+    design_parser.add_argument("case", help="OTA case file (TOML)")
+    design_parser.add_argument("--corner", help="corner of the figures (default: the case's own)")
+    design_parser.add_argument("-o", "--output", help="netlist to write (default: none)")
     args = parser.parse_args(argv)
+    corners = args.corners if args.command == "predict" else [args.corner] if args.corner else []
     try:
-        unknown = [corner for corner in args.corners if corner not in tables.CORNERS]
+        unknown = [corner for corner in corners if corner not in tables.CORNERS]
         if unknown:
             raise EquationError(f"unknown corner {', '.join(unknown)}; expected some of {', '.join(tables.CORNERS)}")
         case = cases.read_ota(args.case)
         design = size(case)
-        results = {corner: predict(design, corner) for corner in args.corners}
-        bounds = limits()
+        if args.command == "design":
+            text = design_report(design, args.corner or case["corner"])
+            netlist_text = render(design, Path(args.case).as_posix())
+        else:
+            results = {corner: predict(design, corner) for corner in args.corners}
+            bounds = limits()
     except (cases.CaseError, EquationError, lookup.TableLookupError, passives.PassiveError) as err:
         print(f"siegm.equations: {err}", file=sys.stderr)
         return 1
 
+    if args.command == "design":
+        print(text)
+        if args.output:
+            Path(args.output).write_text(netlist_text)
+            print(f"netlist: {args.output}")
+        return 0
     print(f"{args.case}: sized at {case['corner']}")
-    for group, device in design["devices"].items():
-        print(f"  {group:13s} {device['w_um']:8.3f} um in {device['fingers']:3d} fingers, L = {device['l_um']:g} um")
+    print("\n".join(_devices(design)))
     print()
     print(f"{'figure':20s}" + "".join(f"{corner:>10s}" for corner in args.corners))
     for name in SHOWN:

@@ -6,7 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from siegm import lookup, tables
+import jinja2
+
+from siegm import cases, equations, lookup, passives, tables
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # BIAS PROOF
 L_UM = 0.5
@@ -227,15 +231,213 @@ def report(rows):
     return "\n".join(lines), not failed
 
 
+# GBW PROOF
+GBW_CASE = ROOT / "tests" / "cases" / "ota" / "study.toml"
+GBW_CORNERS = ("tt_27", "ss_85", "ff_m40")
+GBW_JUDGED = ("tt_27",)
+GBW_LIMITS = {"gbw": 0.15, "crossover": 0.15, "beta_10k": 0.10, "beta_crossover": 0.10}
+CM_TOLERANCE = 0.02          # input common mode against vcmi (design review, finding 1)
+GBW_FREQUENCY = 1e7          # well above the first pole and below the second
+AC_SWEEP = {"points": 50, "start": 1e3, "stop": 1e10}
+PRINTED = {"gbw": ("GBW", "MHz", 1e-6), "crossover": ("crossover", "MHz", 1e-6), "beta_10k": ("beta 10 kHz", "", 1.0),
+           "beta_crossover": ("beta crossover", "", 1.0), "dc_gain": ("DC gain", "dB", 1.0),
+           "phase_margin": ("phase margin", "deg", 1.0), "second_pole": ("second pole", "MHz", 1e-6)}
+
+
+def _templates():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def gbw_bench(design, corner, netlist_path, shift=None):
+    """The AC deck of the rendered OTA in the integration-phase network at one corner."""
+    case = design["case"]
+    supply, network = case["supply"], case["network"]
+    process, temp = tables.CORNERS[corner]
+    reference = passives.corner("tt_27")
+    side = lambda capacitance: equations.cmim_side(capacitance * 1e-12, reference)
+    second_load = design["devices"]["second_load"]
+    finger = second_load["w_um"] / second_load["fingers"]
+    # the replica carries one finger's share of the second stage at the case's corner
+    design_point = equations.operating_point(design, case["corner"])
+    return _templates().get_template("miller_ota_gbw.sp.j2").render(
+        corner=corner, process=process, passive=passives.PASSIVE[process], temp=temp, netlist=Path(netlist_path).resolve(),
+        vdd=supply["vdd"], vcmo=supply["vcmo"], vcmi=supply["vcmi"], reference=f"{supply['reference_ua']:g}u",
+        ci=side(network["ci_pf"]), cs=side(network["cs_pf"]), load=side(network["load_pf"]),
+        sense=side(network["sense_pf"]), switch_ohm=network["switch_ohm"],
+        shift=f"{supply['vcmo'] - supply['vcmi'] if shift is None else shift:g}",
+        replica=f"sg13_lv_pmos w={finger:.4g}u l={second_load['l_um']:g}u ng=1 m=1",
+        replica_current=f"{design_point['second'] / second_load['fingers']:.6g}", cm_tolerance=CM_TOLERANCE,
+        um=lambda value: f"{value:.4g}u", **AC_SWEEP)
+
+
+def read_ac(path, names=("v(fbp)", "i(vprobep)", "v(inn)")):
+    """Frequency and the complex vectors of a wrdata file with one frequency column."""
+    if not path.is_file():
+        raise ProofError(f"{path.name} missing")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    expected = ["frequency"] + [name for name in names for _ in range(2)]
+    if header != expected:
+        raise ProofError(f"{path.name}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as err:
+        raise ProofError(f"{path.name}: {err}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        raise ProofError(f"{path.name}: expected rows of {len(expected)} finite numbers")
+    vectors = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
+    return data[:, 0], vectors
+
+
+def _log_crossing(frequency, values, level):
+    """Frequency where values first fall through a level, by interpolation over log frequency."""
+    below = np.flatnonzero((values[:-1] >= level) & (values[1:] < level))
+    if below.size == 0 or values[0] < level:
+        raise ProofError(f"no crossing of {level:g} between {frequency[0]:g} and {frequency[-1]:g} Hz")
+    index = below[0]
+    fraction = (values[index] - level) / (values[index] - values[index + 1])
+    return math.exp(math.log(frequency[index]) + fraction * math.log(frequency[index + 1] / frequency[index]))
+
+
+def _at(frequency, values, point):
+    """A complex vector at one frequency, by interpolation over log frequency."""
+    if not frequency[0] <= point <= frequency[-1]:
+        raise ProofError(f"{point:g} Hz is outside the sweep")
+    logs = np.log(frequency)
+    return np.interp(math.log(point), logs, values.real) + 1j * np.interp(math.log(point), logs, values.imag)
+
+
+def tian(voltage, current):
+    """Loop gain and beta from the voltage-injection and current-injection runs of the probe.
+
+    With V(x) - V(y) = Vi across the probe and Ii into x, the loop is V(y) = G V(x) - Zy I and
+    I + Ii = V(x) / Zx. The first run gives Vx1 = 1/D and I1 = Vx1/Zx, the second Vx2 = Zy/D, with
+    D = 1 - G + Zy/Zx, so T = -G Zx / (Zx + Zy) = -1 + Vx1 / (Vx1^2 + I1 Vx2)."""
+    vx1, vx2 = voltage["v(fbp)"], current["v(fbp)"]
+    # ngspice counts a source's current from its plus node through it, so the
+    # current from the OTA output into the network is the negative of it
+    i1 = -voltage["i(vprobep)"]
+    return -1 + vx1 / (vx1 ** 2 + i1 * vx2), voltage["v(inn)"] / vx1
+
+
+def loop_figures(frequency, voltage, current):
+    """Loop gain by the two runs of the Tian probe, beta from the same first run, and the figures of both."""
+    loop, beta = tian(voltage, current)
+    gain = loop / beta
+    magnitude = np.abs(loop)
+    crossover = _log_crossing(frequency, magnitude, 1.0)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    margin = 180 + float(np.interp(math.log(crossover), np.log(frequency), phase))
+    gain_phase = np.degrees(np.unwrap(np.angle(gain)))
+    return {"gbw": abs(_at(frequency, gain, GBW_FREQUENCY)) * GBW_FREQUENCY, "crossover": crossover,
+            "beta_10k": abs(_at(frequency, beta, 1e4)), "beta_crossover": abs(_at(frequency, beta, crossover)),
+            "dc_gain": 20 * math.log10(abs(_at(frequency, gain, 1e4))), "phase_margin": margin,
+            "second_pole": _log_crossing(frequency, gain_phase, -135.0)}
+
+
+def gbw_predicted(figures):
+    return {"gbw": figures["gbw_mhz"] * 1e6, "crossover": figures["crossover_mhz"] * 1e6,
+            "beta_10k": figures["beta_10k"], "beta_crossover": figures["beta_crossover"],
+            "dc_gain": figures["dc_gain_table_db"], "phase_margin": figures["phase_margin_deg"],
+            "second_pole": figures["p2_phase_mhz"] * 1e6}
+
+
+def gbw_errors(predicted, simulated):
+    """Relative errors, except the DC gain and phase margin, which are differences in dB and degrees."""
+    result = {}
+    for figure in PRINTED:
+        if figure not in predicted or figure not in simulated:
+            raise ProofError(f"no {figure} to compare")
+        guess, truth = predicted[figure], simulated[figure]
+        if not (math.isfinite(guess) and math.isfinite(truth)):
+            raise ProofError(f"{figure} is not a finite number")
+        if figure in ("dc_gain", "phase_margin"):
+            result[figure] = guess - truth
+        else:
+            if truth == 0:
+                raise ProofError(f"simulated {figure} is zero")
+            result[figure] = guess / truth - 1
+    return result
+
+
+def gbw_misses(error):
+    return [figure for figure, limit in GBW_LIMITS.items() if not abs(error[figure]) <= limit]
+
+
+def gbw_simulate(design, corner, netlist_path, folder, shift=None):
+    text = run(gbw_bench(design, corner, netlist_path, shift), folder)
+    printed_values = printed(text, ("vcm_in", "vcm_out", "runs"))
+    vcmi = design["case"]["supply"]["vcmi"]
+    if abs(printed_values["vcm_in"] - vcmi) > CM_TOLERANCE:
+        raise ProofError(f"{corner}: input common mode {printed_values['vcm_in']:.4f} V is more than "
+                         f"{CM_TOLERANCE * 1e3:g} mV from vcmi")
+    frequency, voltage = read_ac(folder / "voltage.txt")
+    other, current = read_ac(folder / "current.txt")
+    if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=1e-9):
+        raise ProofError(f"{corner}: the two probe runs have different frequencies")
+    return {**loop_figures(frequency, voltage, current), "vcm_in": printed_values["vcm_in"],
+            "vcm_out": printed_values["vcm_out"]}
+
+
+def gbw(case_path=GBW_CASE, corners=GBW_CORNERS, judged=GBW_JUDGED, scratch=None):
+    case = cases.read_ota(case_path)
+    design = equations.size(case)
+    rows = []
+    with tempfile.TemporaryDirectory(prefix="siegm-gbw-") as temporary:
+        work = Path(scratch or temporary)
+        work.mkdir(parents=True, exist_ok=True)
+        netlist_path = work / "miller_ota.spice"
+        netlist_path.write_text(equations.render(design, Path(case_path).as_posix()))
+        for corner in corners:
+            predicted = gbw_predicted(equations.predict(design, corner))
+            simulated = gbw_simulate(design, corner, netlist_path, work / corner)
+            error = gbw_errors(predicted, simulated)
+            rows.append({"corner": corner, "predicted": predicted, "simulated": simulated, "error": error,
+                         "misses": gbw_misses(error), "judged": corner in judged})
+    return rows
+
+
+def gbw_report(rows, case_path=GBW_CASE):
+    lines = [f"gbw proof: {Path(case_path).as_posix()} in the integration-phase network; limits GBW and crossover "
+             f"{GBW_LIMITS['gbw']:.0%}, both betas {GBW_LIMITS['beta_10k']:.0%}; judged at {', '.join(GBW_JUDGED)}",
+             f"{'corner':<7} {'figure':<16} {'predicted':>10} {'simulated':>10} {'error':>9}"]
+    for row in rows:
+        lines.append(f"{row['corner']:<7} {'input/output CM':<16} {'':>10} "
+                     f"{row['simulated']['vcm_in']:.3f}/{row['simulated']['vcm_out']:.3f} V")
+        for figure, (label, unit, scale) in PRINTED.items():
+            error = row["error"][figure]
+            shown = {"dc_gain": f"{error:+.2f} dB", "phase_margin": f"{error:+.1f} deg"}.get(figure, f"{error:+.1%}")
+            flag = ("  MISS" if row["judged"] else "  over") if figure in row["misses"] else ""
+            name = f"{label} ({unit})" if unit else label
+            lines.append(f"{row['corner']:<7} {name:<16} {row['predicted'][figure] * scale:>10.4g} "
+                         f"{row['simulated'][figure] * scale:>10.4g} {shown:>9}{flag}")
+    failed = [row for row in rows if row["judged"] and row["misses"]]
+    if failed:
+        names = "; ".join(f"{row['corner']}: {', '.join(row['misses'])}" for row in failed)
+        lines.append(f"gbw proof: FAIL ({names})")
+    elif not any(row["judged"] for row in rows):
+        lines.append("gbw proof: FAIL (no judged corner ran)")
+        return "\n".join(lines), False
+    else:
+        lines.append(f"gbw proof: PASS ({sum(row['judged'] for row in rows)} judged, {len(rows)} corners)")
+    return "\n".join(lines), not failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m siegm.proof", description="Proofs of the sizing tool against ngspice.")
-    parser.add_argument("proof", choices=("bias",))
-    parser.add_argument("--tables", help="folder of the table files (default: build/tables)")
+    parser.add_argument("proof", choices=("bias", "gbw"))
+    parser.add_argument("--tables", help="folder of the table files for the bias proof (default: build/tables)")
+    parser.add_argument("--case", default=str(GBW_CASE), help="OTA case file of the GBW proof (default: the study's)")
     args = parser.parse_args(argv)
     try:
-        text, passed = report(bias(args.tables))
-    except (ProofError, lookup.TableLookupError, tables.TableError) as err:
-        print(f"bias proof: could not run: {err}", file=sys.stderr)
+        if args.proof == "bias":
+            text, passed = report(bias(args.tables))
+        else:
+            text, passed = gbw_report(gbw(args.case), args.case)
+    except (ProofError, lookup.TableLookupError, tables.TableError, cases.CaseError, equations.EquationError,
+            passives.PassiveError) as err:
+        print(f"{args.proof} proof: could not run: {err}", file=sys.stderr)
         return 2
     print(text)
     return 0 if passed else 1

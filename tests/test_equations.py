@@ -451,7 +451,6 @@ def _study_data():
     ("compensation", "cc_pf", 1e-6, 0.0, "must be above zero"),
     ("network", "load_pf", 0.0, -1e-6, "must be at least zero"),
     ("network", "refresh_pf", 1e-6, 0.0, "must be above zero"),
-    ("supply", "branches", 2, 2.5, "whole number"),
 ])
 def test_case_values_just_past_each_bound(section, key, good, bad, message):
     data = _study_data()
@@ -500,3 +499,25 @@ def test_cmfb_loop_by_hand():
     assert loop["unity"] == pytest.approx(159.15e6, rel=1e-4)
     assert loop["tau"] == pytest.approx(1e-9, rel=1e-9)
     assert equations.cmfb_divider(0.1e-12, 0.1e-12) == pytest.approx(0.5)
+
+
+def test_loaded_gbw_hand_check():
+    """gm1 = 0.6 mS, gm2 = 3 mS, g1 = 15 uS, g2 = 150 uS, C1 = Cc = 0.25 pF, CL = 1 pF, Rz = 870 ohm:
+    a1 = 0.25p (3.165m) + 15u 1p + 150u 0.25p + 15u 150u 870 0.25p = 8.4424e-16, GBW = 1.8e-6 / (2 pi a1)
+    = 339.3 MHz, 11 % below gm1 / (2 pi Cc) = 382.0 MHz because gm2/g2 is only 20. The exact model gives
+    |A| f at 10 MHz within 0.1 % of it."""
+    assert equations.loaded_gbw(0.6e-3, 3e-3, 1.5e-5, 1.5e-4, 0.25e-12, 1e-12, 0.25e-12, 870.0) == \
+        pytest.approx(339.3e6, rel=1e-3)
+    model = equations.TwoStage(**MILLER, rz=870.0)
+    assert abs(model.response(1e7)[0]) * 1e7 == pytest.approx(339.3e6, rel=2e-3)
+
+
+def test_transcapacitance_of_the_pair_adds_lag():
+    """A drain current of gm1 - s cdg1 lags by atan(w cdg1 / gm1): 5.6 degrees at 100 MHz for 93 fF at 0.6 mS."""
+    plain = equations.TwoStage(**MILLER, rz=870.0)
+    lagging = equations.TwoStage(**MILLER, rz=870.0, cdg1=93e-15)
+    extra = math.degrees(np.angle(plain.response(1e8)[0]) - np.angle(lagging.response(1e8)[0]))
+    assert extra == pytest.approx(math.degrees(math.atan(2 * math.pi * 1e8 * 93e-15 / 0.6e-3)), rel=1e-6)
+    gain, _, denominator = lagging.polynomials(1e-9)
+    assert abs(gain(0.2j * math.pi) / denominator(0.2j * math.pi) - lagging.response(1e8)[0]) < 1e-9 * abs(
+        lagging.response(1e8)[0])

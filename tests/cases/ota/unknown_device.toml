@@ -7,7 +7,6 @@ vdd = 1.2
 vcmi = 0.35
 vcmo = 0.6
 reference_ua = 10.0
-branches = 2              # PMOS reference diode and cascode bias, each at the reference current
 
 [network]                 # per side, typical values
 cs_pf = 0.4
@@ -22,6 +21,7 @@ phase_ns = 12.0
 step_v = 0.5              # differential output step
 osr = 64
 tolerance = 0.001
+switch_ohm = 200.0        # phase-2 switch in series with Cs
 
 [compensation]
 cc_pf = 0.225
@@ -68,3 +68,8 @@ l_um = 0.5
 [cascode_bias]
 device = "sg13_lv_nmos"
 l_um = 2.0
+
+[reference]               # ibias diode and its mirror into the tail's diode
+device = "sg13_lv_nmos"
+gm_id = 8.0
+l_um = 1.0
