@@ -56,11 +56,13 @@ device tables over finger width, L, VGS, VDS, VSB and the nine corners, the
 table of the kit's passives at their paired corners, the lookup, the bias
 proof with its planted fault table_swap, and the design equations of
 miller_ota with their hand checks. The equations size an OTA case at one
-corner and predict it at all nine. Nothing of them has been compared with a
-simulation of the OTA yet, which is the GBW proof of the next step.
+corner and predict it at all nine, and the design procedure renders the
+OTA's netlist from kit devices. The GBW proof compares the predictions with
+an ngspice AC run of that netlist in the integration-phase network.
 
-Nothing else is built yet. This includes the miller_ota and sc_integrator
-netlists, the optimiser and the other proofs, the behavioural loop, the
+Nothing else is built yet. This includes the sc_integrator netlist, the
+miller_ota design file and its benches, the optimiser and the noise-sweep
+proof, the behavioural loop, the
 layouts of the integrator and all views. The sc_integrator configuration
 exists and prints each of its rows as pending. Where the findings table says
 "step N", it names the step of the siegm architecture, section Order of work,
@@ -246,10 +248,10 @@ Findings
        refresh capacitors join the outputs in phase 1.
      - tests/test_equations.py: the Miller pole, zero and third pole by
        hand and against the exact two-node model, C1 and CL with the device
-       capacitances. step 3: the GBW proof, the predicted GBW and second
-       pole against ngspice within 15 % (not built yet). step 7: the
-       settling row at every corner.
-     - open (GBW proof and settling row not built yet)
+       capacitances. The GBW proof (make proof-gbw, in CI): the GBW within
+       1 % and the second pole 6 % low against ngspice at tt 27 C, ss 85 C
+       and ff -40 C. step 7: the settling row at every corner.
+     - covered (GBW proof), open (settling row not built yet)
    * - 11
      - The table grid cannot serve switches, loads with body effect or
        corners.
@@ -818,8 +820,9 @@ the drain junction kept in its three parts.
        fingers) gives 3.1 % less current than the 5 finger version.
      - The tool sizes with fingers of at most 5 um. The design files carry
        the finger count, and the tool must write it when it sizes a block.
-     - step 4 (input_pair resized by the tool) and step 5 (miller_ota): the
-       rendered finger counts. Not covered yet.
+     - The OTA design procedure renders its netlist with the tool's finger
+       counts (no finger wider than 5 um). step 4 (input_pair resized by the
+       tool) and step 5 (design/miller_ota.toml). Not covered yet.
      - open
    * - F-4
      - The drain junction of one-finger devices is about 1.8 times too high
@@ -848,10 +851,13 @@ the drain junction kept in its three parts.
      - Mirror outputs keep the finger width of their reference, and the
        finger count sets the ratio. The 5 um rule applies to the reference
        alone.
-     - The equations size the tail's diode at the tail's finger width and
-       set the ratio by finger counts (tests/test_equations.py). The other
-       mirrors follow in the OTA design procedure of step 3.
-     - open for the other mirrors
+     - The design procedure gives the tail and its diode one finger width and
+       sets the ratio by finger counts (31 to 5 for the study's 64 uA), and
+       the two bias mirrors are 1 to 1 twins (tests/test_equations.py). The
+       second stage mirrors the bottom loads at another finger width (4.64
+       against 1.83 um for the study). The equations solve its current at
+       every corner, but the rule is not held there.
+     - open for the second stage
    * - F-6
      - The interpolation test left out the case that failed.
      - low
@@ -902,9 +908,11 @@ and the last column names what covers each row.
        230 ohm. The step took 11.1 ns at ss -40 C (simulated).
      - Rz is a rppd poly resistor of about 870 ohm.
      - The equations take Rz as rppd at its paired resistor corner (787 to
-       956 ohm over the corners). step 3: the GBW proof. steps 6 and 7: the
-       phase margin and settling rows at every corner.
-     - open (proof and rows not built yet)
+       956 ohm over the corners), and the rendered netlist draws it as rppd.
+       The GBW proof runs that netlist (phase margin within 1.7 degrees of
+       the prediction). steps 6 and 7: the phase margin and settling rows at
+       every corner.
+     - covered (GBW proof), open (rows not built yet)
    * - S2
      - The DC gain at ff 85 C falls below the architecture's budget.
      - high
@@ -912,12 +920,13 @@ and the last column names what covers each row.
        cascode at 0.16 V of Vds against 0.22 V of vdsat (simulated).
      - vcmi at 0.35 V and 2 MOhm rhigh gave 53.6 dB, 53.0 dB with PMOS
        gm/gds held at 50.
-     - The equations predict 55.05 dB at ff 85 C and 58.42 dB at ss -40 C for
+     - The equations predict 54.94 dB at ff 85 C and 58.42 dB at ss -40 C for
        the study's point with the PMOS gm/gds held at 50, against 53.0 and
        58.1 dB simulated. ss -40 C agrees within 1 dB (tests/test_equations.py),
-       and ff 85 C lies 2.05 dB apart, a listed miss, because the study's
-       cascode bias is not known. step 3: the GBW proof's DC gain. step 6:
-       the dc_gain row.
+       and ff 85 C lies 1.9 dB apart, a listed miss, because the study's
+       cascode bias is not known. The GBW proof prints the DC gain with the
+       tables' conductances within 0.3 dB of ngspice. step 6: the dc_gain
+       row.
      - open (row not built yet)
    * - S3
      - beta is 0.38 to 0.42, not 0.57.
@@ -925,16 +934,17 @@ and the last column names what covers each row.
      - The L = 0.5 um pair with its Miller Cgd loads the summing node
        (simulated at 10 kHz).
      - Cin from the lookup, never a constant.
-     - tests/test_equations.py: Cin doubles with the pair's width. The
-       equations give 0.25 to 0.30 at 10 kHz for the study's point, a listed
-       miss (row EQ-4). step 3: beta in the GBW proof.
-     - open, listed miss
+     - tests/test_equations.py: Cin doubles with the pair's width. The GBW
+       proof: beta at 10 kHz within 2 % of ngspice (0.228 predicted, 0.230
+       simulated at tt 27 C). The study's 0.38 to 0.42 stays a listed miss
+       (row EQ-4).
+     - covered (GBW proof), listed miss against the study
    * - S4
      - The current budget was 1.5 mA.
      - info
      - Every row held at 0.87 to 0.99 mA (simulated).
      - The optimiser starts from the study's point with a goal near 1 mA.
-     - The equations predict 0.880 to 0.958 mA over the nine corners
+     - The equations predict 0.865 to 0.981 mA over the nine corners
        (tests/test_equations.py). step 5: the optimiser.
      - open (optimiser not built yet)
    * - R3-1
@@ -947,10 +957,11 @@ and the last column names what covers each row.
        Rz are sized against it.
      - tests/test_equations.py: C1 drops by exactly the damping capacitor
        when it is left out. With it, the equations give C1 of 0.25 to
-       0.27 pF, 56.2 to 62.1 degrees and 10.6 ns at ss 85 C for the study's
-       sizes (row EQ-2). step 3: the GBW proof's second pole. step 5: the
-       optimiser.
-     - open (optimiser not built yet)
+       0.27 pF, 47.7 to 54.2 degrees and up to 12.9 ns at ss 85 C for the
+       study's sizes (row EQ-2). The GBW proof runs the netlist with the
+       damping capacitors (second pole 6 % low, phase margin 1.7 degrees
+       low). step 5: the optimiser.
+     - covered (GBW proof), open (optimiser not built yet)
    * - R3-2
      - The 10 kHz beta was used at the crossover.
      - medium
@@ -959,9 +970,10 @@ and the last column names what covers each row.
      - The 10 kHz beta serves A = T/beta alone, and the crossover, phase
        margin, settling and noise use beta at the crossover.
      - tests/test_equations.py: the equations find beta at the crossover by
-       iteration (0.51 to 0.54 for the study's point) and a first-stage gain
-       there of 0.80 to 0.84. step 3: the GBW proof compares both betas.
-     - open (proof not built yet)
+       iteration (0.51 to 0.55 for the study's point) and a first-stage gain
+       there of 0.82 to 0.85. The GBW proof: beta at the crossover 2.1 to
+       2.4 % low and the crossover 2.3 to 2.6 % low against ngspice.
+     - covered
    * - R3-3
      - Neither the study nor the optimiser had passive corners.
      - medium
@@ -980,8 +992,8 @@ and the last column names what covers each row.
      - The OTA's sampled noise is 16 to 19 uVrms in band at the study's
        point (estimate).
      - The OTA term is in the budget and the optimiser's noise goal.
-     - tests/test_equations.py: the formula worked out in the test (17.34 uVrms) and 16.1 to
-       20.8 uVrms for the study's point. step 6: the noise bench.
+     - tests/test_equations.py: the formula worked out in the test (17.34 uVrms) and 16.3 to
+       21.1 uVrms for the study's point. step 6: the noise bench.
      - open (bench not built yet)
    * - R3-5
      - The small first-stage loads set the offset.
@@ -1030,17 +1042,18 @@ simulation.
      - The study's sizes miss the phase margin and settling rows once the
        damping capacitors and passive corners count.
      - high
-     - 56.2 degrees at ff 85 C and 10.6 ns at ss 85 C, as R3-1 and R3-3
-       estimated.
+     - 47.7 degrees at ff 85 C and 12.9 ns at ss 85 C, worse than R3-1 and
+       R3-3 estimated, once the pair's drain transcapacitance counts. The GBW
+       proof simulates 51.9 to 52.8 degrees at tt 27 C, ss 85 C and ff -40 C.
      - Resize gm2, Cc and Rz against the loaded C1 at the paired corners.
      - step 5: the optimiser.
      - open
    * - EQ-3
      - The cascode leaves saturation at 85 C.
      - high
-     - VDS 0.150 V against 0.223 V of vdsat at ff 85 C (-72 mV) and -37 mV at
-       tt 85 C, with the bottom-load drain at 0.29 V at tt 27 C. The gain
-       still reads 55.05 dB in the equations.
+     - VDS about 0.15 V against 0.23 V of vdsat at ff 85 C (-78 mV) and -37 mV
+       at tt 85 C, with the bottom-load drain at 0.29 V at tt 27 C. The gain
+       still reads 54.94 dB in the equations.
      - A headroom constraint on every device at every corner in the
        optimiser, with the bias of the cascode as a variable.
      - The figure headroom_least_mv of the equations. step 5: the
@@ -1049,12 +1062,16 @@ simulation.
    * - EQ-4
      - beta at 10 kHz is predicted well below the study's.
      - medium
-     - 0.25 to 0.30 against 0.38 to 0.42, because the equations put the
-       first-stage gain at 36 to 46 at 10 kHz against the architecture's 12 to 30.
-     - None yet. The GBW proof measures beta at 10 kHz on the tool's own
-       netlist and settles which is right.
-     - tests/test_equations.py, strict xfail. step 3: the GBW proof.
-     - open, listed miss
+     - 0.20 to 0.27 against 0.38 to 0.42, because the first-stage gain is 44 to
+       65 at 10 kHz against the architecture's 12 to 30. The GBW proof
+       simulates 0.206 to 0.267 on the tool's netlist, within 2 % of the
+       equations, so the study's figure came from a circuit with a lower
+       first-stage gain.
+     - None needed in the equations. A lower beta at 10 kHz serves only
+       A = T/beta, so the loop bench must measure it, as planned.
+     - tests/test_equations.py, strict xfail against the study. The GBW
+       proof.
+     - open, listed miss against the study
    * - EQ-5
      - The architecture's offset budget reads the kit's mismatch coefficient as the
        difference of a pair.
@@ -1098,7 +1115,7 @@ interpolates over VSB between its grid values instead (next section).
        fell by 2.5 dB at ff 85 C, 2.4 dB at ss 85 C and 2.2 dB at tt 85 C
        (simulated).
      - The pair's n-well stays at vdd, and the lookup interpolates over VSB.
-     - The equations give 55.05 dB at ff 85 C for the study's case with the
+     - The equations give 54.94 dB at ff 85 C for the study's case with the
        well at vdd. step 6: the dc_gain row.
      - fixed (change dropped)
    * - G-2

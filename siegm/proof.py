@@ -399,7 +399,9 @@ def gbw(case_path=GBW_CASE, corners=GBW_CORNERS, judged=GBW_JUDGED, scratch=None
 
 
 def gbw_report(rows, case_path=GBW_CASE):
-    lines = [f"gbw proof: {Path(case_path).as_posix()} in the integration-phase network; limits GBW and crossover "
+    path = Path(case_path).resolve()
+    shown = path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
+    lines = [f"gbw proof: {shown} in the integration-phase network; limits GBW and crossover "
              f"{GBW_LIMITS['gbw']:.0%}, both betas {GBW_LIMITS['beta_10k']:.0%}; judged at {', '.join(GBW_JUDGED)}",
              f"{'corner':<7} {'figure':<16} {'predicted':>10} {'simulated':>10} {'error':>9}"]
     for row in rows:

@@ -1,6 +1,6 @@
 # Sizing tool
 
-The sizing tool works from tables of sg13_lv_nmos and sg13_lv_pmos that ngspice characterises on this machine. A designer picks a length and a gm/ID for each device, and the tables give its width, bias voltages, small-signal figures, capacitances and noise at each corner. This note covers the tables of the devices and the passives, the lookup, the bias proof and the design equations of miller_ota. The GBW proof, the optimiser and the capacitance matching will build on them.
+The sizing tool works from tables of sg13_lv_nmos and sg13_lv_pmos that ngspice characterises on this machine. A designer picks a length and a gm/ID for each device, and the tables give its width, bias voltages, small-signal figures, capacitances and noise at each corner. This note covers the tables of the devices and the passives, the lookup, the bias proof, and the design equations of miller_ota with its design procedure and GBW proof. The optimiser and the capacitance matching will build on them.
 
 ## Tables
 
@@ -215,9 +215,10 @@ siegm.equations holds the design relations of miller_ota in its integration-phas
 
 ```
 python3 -m siegm.equations predict tests/cases/ota/study.toml [--corners tt_27 ss_85 ...]
+python3 -m siegm.equations design tests/cases/ota/study.toml [--corner ss_85] [-o build/miller_ota.spice]
 ```
 
-sizes the OTA of a case file at the case's own corner and then predicts every figure at the nine corners, with the worst corner of each specification row. A case file that is missing, not TOML, lacks a key, holds a value that is not a number or is out of range, or names an unknown device or device group stops the command with one line that names the file, the section and the key.
+`predict` sizes the OTA of a case file at the case's own corner and then predicts every figure at the nine corners, with the worst corner of each specification row. `design` is the design procedure: it prints every width, finger count, current and bias voltage of the sized OTA and its predicted figures at one corner, and renders its netlist from siegm/templates/miller_ota.spice.j2. The netlist holds kit devices alone (sg13_lv_nmos, sg13_lv_pmos, rhigh, rppd and cap_cmim), which `netlist.ideal_elements` checks. A case file that is missing, not TOML, lacks a key, holds a value that is not a number or is out of range, or names an unknown device or device group stops the command with one line that names the file, the section and the key.
 
 ### OTA cases
 
@@ -225,48 +226,59 @@ A case file (tests/cases/ota/*.toml) holds the integration-phase network, the co
 
 | section | keys |
 |---|---|
-| supply | vdd, vcmi, vcmo, reference_ua (the 10 uA ibias), branches (bias branches from vdd at the reference current) |
-| network | cs_pf, ci_pf, load_pf (next stage's Cs), sense_pf and refresh_pf (CMFB), wiring_input_pf, wiring_first_pf, wiring_output_pf, phase_ns, step_v (differential), osr, tolerance |
+| supply | vdd, vcmi, vcmo, reference_ua (the 10 uA ibias) |
+| network | cs_pf, ci_pf, load_pf (next stage's Cs), sense_pf and refresh_pf (CMFB), wiring_input_pf, wiring_first_pf, wiring_output_pf, phase_ns, step_v (differential), osr, tolerance, switch_ohm (phase-2 switch in series with Cs) |
 | compensation | cc_pf, rz_ohm and rz_width_um (rppd), cm_resistor_mohm and cm_resistor_width_um (rhigh), damping_pf |
 | currents | tail_ua, second_ua (each side) |
 | pair, tail, second, second_load | device, gm_id, l_um |
 | cascode | device, gm_id, l_um, x_v (the bottom-load drain at the case's corner) |
 | load, cascode_bias | device, l_um |
+| reference | device, gm_id, l_um (the ibias diode and its mirror) |
 
 Capacitor and resistor values are typical values at 27 C. The tool draws each as a cap_cmim square or a resistor of the given width that has the value at tt 27 C, and reads the drawn part at every other corner.
 
 ### Sizing and bias
 
-The load and the cascode bias take no gm/ID, because their gates are set elsewhere. The averaging resistors carry no DC current, so the gates of the bottom loads sit at the first-stage output, which is also the gate of the second stage. The second stage is therefore sized first from its gm/ID at VDS = vcmo, and its VGS fixes the first-stage output. The pair is sized at VSD = vcmi + VSG - V1, the cascode at its gm/ID with its source at x_v, and the bottom load at the shared VGS with its drain at x_v. The cascode bias is a diode at the reference current, and its width gives x_v plus the cascode's VGS. The tail's diode carries the reference current at the tail's own finger width, and the finger counts set the ratio (design review, F-5). Every body sits at its rail. The pair's n-well is at vdd, so its VSB is vdd minus its source, and the cascodes sit in the substrate at VSB = X. Tying each body to its source was reviewed and rejected (design review, G-1 to G-6), because the pair then loses its body effect and with it about 2.5 dB of gain at 85 C.
+The load and the cascode bias take no gm/ID, because their gates are set elsewhere. The averaging resistors carry no DC current, so the gates of the bottom loads sit at the first-stage output, which is also the gate of the second stage. The second stage is therefore sized first from its gm/ID at VDS = vcmo, and its VGS fixes the first-stage output. The pair is sized at VSD = vcmi + VSG - V1, the cascode at its gm/ID with its source at x_v, and the bottom load at the shared VGS with its drain at x_v. ibias enters an NMOS diode, whose twin pulls the reference out of the tail's PMOS diode, and a twin of that diode feeds the cascode bias, an NMOS diode whose width gives x_v plus the cascode's VGS at the current it receives. The tail and its diode share one finger width and the finger counts set the ratio (design review, F-5). The diode takes the fewest fingers (up to 10) for which the ratio lands within 0.5 % of the case's tail current, each finger at the current density of the tail's gm/ID, and the ratio counts the current that the ibias mirror delivers at its own VDS. For the study's 64 uA this gives a diode of 5 fingers and a tail of 31, where the tail's own 5 um fingers would have given 62.5 or 67.6 uA. Every body sits at its rail. The pair's n-well is at vdd, so its VSB is vdd minus its source, and the cascodes sit in the substrate at VSB = X. Tying each body to its source was reviewed and rejected (design review, G-1 to G-6), because the pair then loses its body effect and with it about 2.5 dB of gain at 85 C.
 
-At every other corner the drawn sizes are kept and the bias is solved again. Both diodes take the reference current, the tail current follows from its mirror at the tail's VSD, and the first stage is iterated until the node X, the pair's VSD and the tail's VSD settle. The second stage then carries the current of the bottom loads' mirror at VDS = vcmo, which is why it draws more than its width ratio (siegm architecture, section Current). Its PMOS loads take whatever VSG carries that current, as the output CMFB makes them.
+At every other corner the drawn sizes are kept and the bias is solved again. Each bias branch carries what its mirror gives at its own VDS, the tail current follows from its mirror at the tail's VSD, and the first stage is iterated until the node X, the pair's VSD and the tail's VSD settle. The second stage then carries the current of the bottom loads' mirror at VDS = vcmo, which is why it draws more than its width ratio (siegm architecture, section Current). Its PMOS loads take whatever VSG carries that current, as the output CMFB makes them.
 
 ### Relations
 
 | relation | function | source |
 |---|---|---|
 | beta = Ci / (Ci + Cs + Cin + Cp) | feedback_factor | integrator gain Cs/Ci of the reference thesis, section 5.4.2, equations 5-32 to 5-35 |
+| complex beta at a frequency, with Cs through the phase-2 switch and Cgd (1 - A1) with A1 complex | feedback_factor_ac | same |
 | Cin = Cgs + Cgb + Cgd abs(1 - A1), with A1 the signed first-stage gain at the frequency in question | input_capacitance, miller_multiplier | Miller effect, "Analysis and Design of Analog Integrated Circuits" |
 | A = T / beta | probe_gain | design review, finding 5 |
 | CL = Cs,next + Ci (1 - beta) + Csense + drains + wiring | output_load | siegm architecture, Budgets |
 | C1 = second-stage gate + pair and cascode drains + wiring + damping capacitor + half the rhigh body | first_stage_node | design review, R3-1 |
 | A1 = gm1 / (gds1 + gcascode + 1/Rcm), A2 = gm2 / (gds2 + gds,load) | first_stage_gain, cascode_conductance, second_stage_gain | "Analysis and Design of Analog Integrated Circuits" |
 | GBW = gm1 / (2 pi Cc) | gbw | same |
+| loaded GBW = gm1 gm2 / (2 pi (Cc (g1 + g2 + gm2) + g1 CL + g2 C1 + g1 g2 Rz Cc)) | loaded_gbw | the s term of the two-node denominator |
 | p2 = gm2 Cc / (2 pi (C1 CL + Cc (C1 + CL))) | second_pole | same |
 | z = 1 / (2 pi Cc (1/gm2 - Rz)), positive in the right half-plane | zero | same |
 | p3 = (1/C1 + 1/Cc + 1/CL) / (2 pi Rz) | third_pole | same |
-| exact two-node response A(s), A1(s) with Cc in series with Rz and Cgd2 across the second stage | TwoStage | nodal analysis |
+| exact two-node response A(s), A1(s) with Cc in series with Rz, Cgd2 across the second stage, and each drain current gm - s cdg | TwoStage | nodal analysis |
 | crossover and phase margin of beta A(s), with beta taken at the crossover by iteration | crossover | design review, R3-2 |
 | step: slewing at min(Itail / Cc, I2 / (CL + C1)) down to slew / (2 pi fc), then the linear response to the tolerance | step_settling, ClosedLoop | "Analog Integrated Circuit Design" (Johns and Martin), slew rate and settling |
 | swing = 4 min(vcmo - vdsat,n, vdd - vcmo - vdsat,p) differential | swing | |
-| supply = Itail + 2 I2 + branches Iref | supply_current | |
+| supply = Itail + 2 I2 + the two bias branches | supply_current | |
 | kT/C: sqrt(kT/C); in band sqrt(4kT / Cs / OSR) | ktc, ktc_in_band | noise folding of the reference thesis, section 3.2.2, equations 3-42 to 3-48; design review, finding 9 |
 | OTA sampled noise: sqrt(8kT (gamma1 + gamma,load gm,load/gm1) / gm1 x (pi/2) fc / OSR) | ota_noise_in_band | "Understanding Delta-Sigma Data Converters", noise of switched-capacitor integrators; design review, R3-4 |
 | offset: each device sqrt((Avt)^2/(W L) + ((Abeta^2/(W L) + (dW/W)^2 + (dL/L)^2) / (gm/ID)^2)), pair and loads twice, loads through gm,load/gm1, second stage through A1 | device_offset, offset_sigma, mismatch_coefficients | "Matching Properties of MOS Transistors" (Pelgrom et al.); coefficients from the kit's mismatch file |
 | first-stage common-mode loop: outputs through Rcm with Cd across it onto the load gates | first_stage_cm_loop, cm_disturbance_settling | second review, case 1 |
 | output CMFB: divider Csense / (Csense + Cgg,load), loop gain k gm,load / G2, unity-gain frequency k gm,load / (2 pi CL), refresh left Csense / (Csense + Crefresh) per cycle | cmfb_divider, cmfb_loop, cmfb_refresh | "Analog Integrated Circuit Design" (Johns and Martin), switched-capacitor CMFB |
 
-The crossover, phase margin and step come from the exact two-node response, not from the pole and zero approximations, because p2 and p3 lie less than ten times apart (seven to nine times for the study's OTA), where the closed forms are off by 10 to 30 %. The closed forms are reported beside it. Cc in the GBW, p2 and the slew rate includes the second stage's Cgd, which sits across the second stage beside it. The PMOS gm/gds is capped at 50 in every gain, as the budget takes it (siegm architecture, section Gain).
+The crossover, phase margin and step come from the exact two-node response, not from the pole and zero approximations, because p2 and p3 lie less than ten times apart (seven to nine times for the study's OTA), where the closed forms are off by 10 to 30 %. The closed forms are reported beside it. Cc in the GBW, p2 and the slew rate includes the second stage's Cgd, which sits across the second stage beside it.
+
+Three parts of the model came from the GBW proof's first run, which missed beta at 10 kHz by 20 % and the phase margin by 6.6 degrees:
+
+- Each drain current is gm - s cdg, with cdg the drain transcapacitance of the tables. The pair's cdg of about 90 fF at 0.6 mS lags its current by 5.6 degrees at 100 MHz, which the plain gm left out.
+- beta is complex. Its phase at the crossover (about +2 degrees, from the Miller term's conductance and the switch) counts in the phase margin.
+- The PMOS gm/gds cap of 50 applies to the gain rows alone (dc_gain_db and the stage gains), as the budget takes it (siegm architecture, section Gain). The dynamics and beta use the tables' own conductances, because the cap lowered the first-stage gain at 10 kHz from 63 to 45 and raised beta there by a fifth. dc_gain_table_db gives the gain with the tables' conductances.
+
+The GBW is the loaded form. gm1 / (2 pi Cc) reads 12 % high for the study's OTA, because its second stage has a gain of only about 18 and the Miller multiplication of Cc falls short by (1 + C1/Cc) / A2.
 
 The settling is counted per side for half the differential step (0.25 V of a 0.5 V step), and the tolerance is a fraction of the step. The final value is the one the finite loop gain gives, as the step bench takes it. The linear part is the step response of beta A(s) closed around unity, from the poles and residues of the closed loop, and the settling time is the last time the error crosses the tolerance, found on a 4001-point grid and then by bisection.
 
@@ -289,34 +301,83 @@ Each check is a test in tests/test_equations.py with its numbers worked out in t
 | offset of the study's loads, 1.86 um by 0.5 um | 4.044 mV per device, 11.5 mV at 3 sigma through 0.67 | same |
 | the second review's common-mode loop, 500 kOhm into 70 fF | damping 0.114 | 0.114 |
 | CMFB refresh with equal capacitors to 0.1 % | 10 cycles | 10 cycles |
+| CMFB loop of 2 mS, divider 0.5, 0.1 mS and 1 pF | gain 10, 159.15 MHz, 1 ns | same |
+| loaded GBW of the example above, with g1 = 15 uS and g2 = 150 uS | 339.3 MHz (11 % below gm1 / (2 pi Cc)) | 339.3 MHz, and the exact model within 0.1 % |
+| lag of a 93 fF drain transcapacitance at 0.6 mS and 100 MHz | atan(0.097) = 5.6 degrees | same |
+| crossover and phase margin against the loop written from its own poles and zero | | within 0.5 degrees |
 
 The kit draws its threshold mismatch for each device (3.9 mV um over sqrt(W L) for the NMOS, 2.2 mV um for the PMOS), so a pair differs by sqrt(2) times that. The architecture's offset budget took 3.9 mV um as the difference of a pair, and its 8 mV for the study's loads is 11.5 mV by the kit (design review, EQ-5).
 
 ### The study's OTA
 
-The tool sizes the study's case back to the study's devices within 2 %: the pair 80.06 um in 17 fingers (79 um in the study), the second stage 18.58 um (18.55), its PMOS loads 73.89 um (73.9), the cascode 3.73 um (3.66) and the bottom load 1.83 um (1.86). The cascode bias comes out at 0.42 um by 2 um (0.5 by 2 in the study), because the case's x_v of 0.29 V sets it. Predicted at the nine corners with `python3 -m siegm.equations predict tests/cases/ota/study.toml` at commit e59b841:
+The tool sizes the study's case back to the study's devices within 2 %: the pair 80.06 um in 17 fingers (79 um in the study), the second stage 18.58 um (18.55), its PMOS loads 73.89 um (73.9), the cascode 3.73 um (3.66) and the bottom load 1.83 um (1.86). The cascode bias comes out at 0.44 um by 2 um (0.5 by 2 in the study), because the case's x_v of 0.29 V sets it, and the tail at 44.24 um in 31 fingers of 1.43 um beside a diode of 5 such fingers. Predicted at the nine corners with `python3 -m siegm.equations predict tests/cases/ota/study.toml` at commit 7fbdecc:
 
 | figure | tt -40 | tt 27 | tt 85 | ss -40 | ss 27 | ss 85 | ff -40 | ff 27 | ff 85 |
 |---|---|---|---|---|---|---|---|---|---|
-| beta at 10 kHz | 0.265 | 0.272 | 0.288 | 0.283 | 0.289 | 0.298 | 0.247 | 0.256 | 0.283 |
-| beta at the crossover | 0.524 | 0.529 | 0.532 | 0.537 | 0.541 | 0.544 | 0.510 | 0.515 | 0.518 |
-| C1 (pF) | 0.260 | 0.259 | 0.259 | 0.269 | 0.267 | 0.267 | 0.252 | 0.250 | 0.251 |
-| CL (pF) | 0.976 | 0.972 | 0.970 | 1.053 | 1.050 | 1.047 | 0.898 | 0.895 | 0.893 |
-| GBW (MHz) | 496 | 419 | 370 | 450 | 379 | 334 | 552 | 469 | 414 |
-| crossover (MHz) | 198 | 165 | 143 | 186 | 154 | 133 | 212 | 177 | 154 |
-| phase margin (deg) | 61.1 | 59.1 | 57.2 | 62.1 | 60.1 | 58.2 | 59.9 | 58.0 | 56.2 |
-| p2 (MHz) | 249 | 204 | 171 | 233 | 192 | 161 | 266 | 217 | 182 |
-| zero (MHz) | -1196 | -1329 | -1499 | -968 | -1061 | -1178 | -1517 | -1716 | -1978 |
-| p3 (MHz) | 1680 | 1679 | 1668 | 1443 | 1441 | 1433 | 1982 | 1982 | 1969 |
-| DC gain (dB) | 58.42 | 57.56 | 56.05 | 58.42 | 57.64 | 56.59 | 58.35 | 57.33 | 55.05 |
-| settling (ns) | 5.90 | 7.05 | 10.18 | 6.26 | 7.52 | 10.60 | 5.51 | 8.01 | 9.65 |
-| swing (Vpp) | 1.55 | 1.44 | 1.31 | 1.55 | 1.43 | 1.30 | 1.55 | 1.45 | 1.32 |
-| supply (mA) | 0.958 | 0.913 | 0.880 | 0.958 | 0.913 | 0.880 | 0.958 | 0.912 | 0.881 |
-| noise (uVrms) | 27.9 | 31.6 | 34.4 | 26.8 | 30.3 | 33.0 | 29.2 | 33.0 | 35.9 |
-| offset, 3 sigma (mV) | 7.17 | 7.28 | 7.21 | 7.07 | 7.22 | 7.18 | 7.24 | 7.31 | 7.21 |
-| first-stage CM damping | 2.96 | 2.62 | 2.36 | 3.45 | 3.04 | 2.73 | 2.46 | 2.19 | 1.99 |
-| first-stage CM to 1 % (ns) | 854 | 735 | 643 | 1139 | 979 | 857 | 597 | 514 | 450 |
-| CMFB loop gain (dB) | 11.9 | 11.9 | 11.9 | 12.8 | 12.7 | 12.6 | 11.0 | 11.1 | 11.1 |
-| least VDS - vdsat (mV) | 38 | 55 | -37 | 54 | 75 | 2 | 25 | 18 | -72 |
+| beta at 10 kHz | 0.220 | 0.228 | 0.257 | 0.240 | 0.248 | 0.269 | 0.202 | 0.213 | 0.255 |
+| beta at the crossover | 0.527 | 0.531 | 0.534 | 0.540 | 0.544 | 0.546 | 0.512 | 0.517 | 0.520 |
+| C1 (pF) | 0.260 | 0.259 | 0.259 | 0.269 | 0.267 | 0.267 | 0.252 | 0.251 | 0.252 |
+| CL (pF) | 0.974 | 0.971 | 0.968 | 1.050 | 1.047 | 1.045 | 0.897 | 0.893 | 0.891 |
+| GBW (MHz) | 441 | 370 | 323 | 395 | 330 | 288 | 499 | 419 | 365 |
+| crossover (MHz) | 204 | 169 | 146 | 188 | 155 | 134 | 223 | 185 | 160 |
+| phase margin (deg) | 52.4 | 50.9 | 49.5 | 54.2 | 52.8 | 51.3 | 50.2 | 48.8 | 47.7 |
+| p2 (MHz) | 250 | 205 | 172 | 231 | 190 | 160 | 269 | 220 | 184 |
+| zero (MHz) | -1195 | -1329 | -1499 | -973 | -1068 | -1187 | -1507 | -1702 | -1957 |
+| p3 (MHz) | 1680 | 1679 | 1669 | 1444 | 1442 | 1434 | 1982 | 1982 | 1968 |
+| DC gain, PMOS gm/gds held at 50 (dB) | 58.42 | 57.56 | 56.06 | 58.42 | 57.64 | 56.64 | 58.36 | 57.31 | 54.94 |
+| DC gain, tables (dB) | 62.09 | 61.09 | 58.68 | 61.91 | 60.95 | 59.02 | 62.12 | 60.91 | 57.49 |
+| settling (ns) | 7.30 | 10.32 | 12.46 | 7.83 | 9.54 | 12.89 | 7.94 | 9.88 | 11.70 |
+| swing (Vpp) | 1.55 | 1.44 | 1.31 | 1.55 | 1.43 | 1.31 | 1.55 | 1.44 | 1.31 |
+| supply (mA) | 0.960 | 0.913 | 0.881 | 0.939 | 0.896 | 0.865 | 0.981 | 0.931 | 0.899 |
+| noise (uVrms) | 28.0 | 31.7 | 34.5 | 26.9 | 30.5 | 33.2 | 29.3 | 33.2 | 36.1 |
+| offset, 3 sigma (mV) | 7.17 | 7.28 | 7.20 | 7.07 | 7.23 | 7.19 | 7.23 | 7.30 | 7.20 |
+| first-stage CM damping | 2.96 | 2.62 | 2.36 | 3.43 | 3.02 | 2.71 | 2.48 | 2.20 | 2.00 |
+| first-stage CM to 1 % (ns) | 854 | 735 | 643 | 1139 | 979 | 857 | 597 | 513 | 450 |
+| CMFB loop gain (dB) | 12.6 | 12.5 | 12.5 | 13.5 | 13.3 | 13.3 | 11.7 | 11.7 | 11.7 |
+| least VDS - vdsat (mV) | 39 | 55 | -37 | 50 | 70 | 9 | 30 | 13 | -78 |
 
-Against the study's simulation (which had no damping capacitors, typical passives and an ideal common-mode loop), the equations give 55.05 dB at ff 85 C against the study's 53.0 dB (both with the PMOS gm/gds held at 50), 58.42 against 58.1 dB at ss -40 C, and 0.880 to 0.958 mA against 0.87 to 0.99 mA. The 2 dB at ff 85 C is a listed miss, because the study's cascode bias is not known. With the damping capacitors left out of the case, at the study's five corners, they give 61 to 68 degrees of phase margin against the study's 69 to 75, a crossover of 143 to 225 MHz against 114 to 159 MHz and settling of 4.3 to 7.9 ns against 6.3 to 8.3 ns. The equations are compared with ngspice on their own netlist by the GBW proof, which is not built yet, so every figure here is a prediction. The design review lists what the predictions show (EQ-1 to EQ-5): the study's sizes miss the phase margin and settling rows once the damping capacitors and passive corners count, the cascode leaves saturation at 85 C, the damped common-mode loop has a slow tail, and beta at 10 kHz is predicted at 0.25 to 0.30 against the study's 0.38 to 0.42, a listed miss until the GBW proof settles it.
+Against the study's simulation (which had no damping capacitors, typical passives and an ideal common-mode loop), the equations give 54.94 dB at ff 85 C against the study's 53.0 dB (both with the PMOS gm/gds held at 50), 58.42 against 58.1 dB at ss -40 C, and 0.865 to 0.981 mA against 0.87 to 0.99 mA. The 1.9 dB at ff 85 C is a listed miss, because the study's cascode bias is not known. With its damping capacitors, kit capacitors at their corners and the currents its mirrors give, the study's OTA reaches only 47.7 to 54.2 degrees of phase margin and settles in up to 12.9 ns at ss 85 C, and the GBW proof below agrees with that within 1.6 degrees at its three corners. The design review lists what the predictions show (EQ-1 to EQ-5): the study's sizes miss the phase margin and settling rows, the cascode leaves saturation at 85 C, the damped common-mode loop has a slow tail, and beta at 10 kHz is 0.20 to 0.27 where the study measured 0.38 to 0.42.
+
+## GBW proof
+
+`make proof-gbw` runs `python3 -m siegm.proof gbw`, and CI runs it with every build. The study's case is sized by the design procedure, its netlist rendered, and an ngspice AC run places it in the integration-phase network (kit cap_cmim for Cs, Ci, the next stage's Cs and the CMFB sense capacitor, a 200 ohm phase-2 switch). Each input is held at vcmi by a 1 GH inductor and a 0.25 V level shift from the opposite output, and cmfb follows the unity-gain CMFB law around a diode replica of one finger of the PMOS load. The deck stops with an error when the input common mode is more than 20 mV from vcmi (design review, finding 1). A differential Tian probe at both outputs gives the loop gain T from a voltage-injection and a current-injection run, and beta from the first run as V(inn) / V(fbp), so A = T / beta.
+
+| figure | from the simulation | judged |
+|---|---|---|
+| GBW | abs(A) f at 10 MHz | within 15 % |
+| crossover | abs(T) = 1 | within 15 % |
+| beta at 10 kHz and at the crossover | abs(V(inn) / V(fbp)) | within 10 % |
+| DC gain | abs(A) at 10 kHz | printed |
+| phase margin | 180 + the phase of T at the crossover | printed |
+| second pole | the phase of A at -135 degrees | printed |
+
+The proof is judged at tt 27 C and printed at ss 85 C and ff -40 C. The probe's sign convention is held by tests/test_gbw.py against an amplifier of known loop gain in ngspice. From the run at commit 7fbdecc:
+
+| corner | figure | predicted | simulated | error |
+|---|---|---|---|---|
+| tt 27 | input and output common mode | | 0.350 and 0.600 V | |
+| tt 27 | GBW (MHz) | 369.8 | 366.5 | +0.9 % |
+| tt 27 | crossover (MHz) | 169.2 | 173.3 | -2.4 % |
+| tt 27 | beta 10 kHz | 0.2282 | 0.2299 | -0.7 % |
+| tt 27 | beta crossover | 0.5313 | 0.5434 | -2.2 % |
+| tt 27 | DC gain (dB) | 61.09 | 61.05 | +0.04 dB |
+| tt 27 | phase margin (deg) | 50.9 | 52.52 | -1.6 deg |
+| tt 27 | second pole (MHz) | 188.5 | 201 | -6.2 % |
+| ss 85 | input and output common mode | | 0.358 and 0.608 V | |
+| ss 85 | GBW (MHz) | 287.7 | 285.5 | +0.8 % |
+| ss 85 | crossover (MHz) | 134.1 | 137.2 | -2.3 % |
+| ss 85 | beta 10 kHz | 0.2693 | 0.2673 | +0.7 % |
+| ss 85 | beta crossover | 0.5462 | 0.5579 | -2.1 % |
+| ss 85 | DC gain (dB) | 59.02 | 59.27 | -0.25 dB |
+| ss 85 | phase margin (deg) | 51.26 | 52.78 | -1.5 deg |
+| ss 85 | second pole (MHz) | 152.1 | 161.7 | -5.9 % |
+| ff -40 | input and output common mode | | 0.341 and 0.591 V | |
+| ff -40 | GBW (MHz) | 499.4 | 494.6 | +1.0 % |
+| ff -40 | crossover (MHz) | 222.5 | 228.4 | -2.6 % |
+| ff -40 | beta 10 kHz | 0.2017 | 0.2059 | -2.0 % |
+| ff -40 | beta crossover | 0.5119 | 0.5244 | -2.4 % |
+| ff -40 | DC gain (dB) | 62.12 | 61.85 | +0.26 dB |
+| ff -40 | phase margin (deg) | 50.16 | 51.86 | -1.7 deg |
+| ff -40 | second pole (MHz) | 240.6 | 257 | -6.4 % |
+
+The GBW, crossover and both betas agree within 3 % at all three corners. The phase margin is predicted 1.5 to 1.7 degrees low and the second pole 6 % low, and the DC gain with the tables' conductances within 0.3 dB. The first run of the proof, before the three changes to the model above, read beta at 10 kHz 20 % high, the GBW 14 % high and the phase margin 6.6 degrees high at tt 27 C.
