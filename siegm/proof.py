@@ -148,22 +148,28 @@ def simulate(device, corner, w_um, count, vgs_predicted, folder, vds=VDS, vsb=0.
     return {"w": width, "vgs": biased["vgs"], "gm": biased["gm"], "gds": biased["gds"], "gmb": biased["gmb"], "ft": ft}
 
 
-def errors(predicted, simulated):
-    """Error of each figure: relative, except VGS in volts. A figure missing on either side is an error."""
+def compare(predicted, simulated, figures, differences=()):
+    """Error of each figure, relative except those named in differences, which are predicted minus simulated.
+    A figure missing on either side, one that is not finite, or a simulated zero is an error."""
     result = {}
-    for figure in LIMITS:
+    for figure in figures:
         if figure not in predicted or figure not in simulated:
             raise ProofError(f"no {figure} to compare")
         guess, truth = predicted[figure], simulated[figure]
         if not (math.isfinite(guess) and math.isfinite(truth)):
             raise ProofError(f"{figure} is not a finite number")
-        if figure == "vgs":
+        if figure in differences:
             result[figure] = guess - truth
         else:
             if truth == 0:
                 raise ProofError(f"simulated {figure} is zero")
             result[figure] = guess / truth - 1
     return result
+
+
+def errors(predicted, simulated):
+    """Error of each bias figure: relative, except VGS in volts."""
+    return compare(predicted, simulated, LIMITS, ("vgs",))
 
 
 def misses(error):
@@ -345,20 +351,7 @@ def gbw_predicted(figures):
 
 def gbw_errors(predicted, simulated):
     """Relative errors, except the DC gain and phase margin, which are differences in dB and degrees."""
-    result = {}
-    for figure in PRINTED:
-        if figure not in predicted or figure not in simulated:
-            raise ProofError(f"no {figure} to compare")
-        guess, truth = predicted[figure], simulated[figure]
-        if not (math.isfinite(guess) and math.isfinite(truth)):
-            raise ProofError(f"{figure} is not a finite number")
-        if figure in ("dc_gain", "phase_margin"):
-            result[figure] = guess - truth
-        else:
-            if truth == 0:
-                raise ProofError(f"simulated {figure} is zero")
-            result[figure] = guess / truth - 1
-    return result
+    return compare(predicted, simulated, PRINTED, ("dc_gain", "phase_margin"))
 
 
 def gbw_misses(error):
