@@ -11,9 +11,9 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 BLOCKS := input_pair
 DESIGNS := $(BLOCKS:%=design/%.toml)
 
-.PHONY: all install tables proof-bias proof-gbw plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
+.PHONY: all install tables proof-bias proof-gbw proof-noise plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
 
-all: install tables netlists layout proof-bias proof-gbw signoff
+all: install tables netlists layout proof-bias proof-gbw proof-noise signoff
 
 # INSTALL
 install: build/.installed
@@ -42,6 +42,9 @@ proof-bias: tables
 
 proof-gbw: tables
 	$(PYTHON) -m siegm.proof gbw
+
+proof-noise: tables
+	$(PYTHON) -m siegm.proof noise --jobs $(JOBS)
 
 plots: tables
 	$(PYTHON) -m pip install -q -e ".[plots]"

@@ -8,7 +8,9 @@ import numpy as np
 
 import jinja2
 
-from siegm import cases, equations, lookup, passives, tables
+from concurrent.futures import ThreadPoolExecutor
+
+from siegm import capmatch, cases, design, equations, lookup, netlist, passives, study, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -419,19 +421,105 @@ def gbw_report(rows, case_path=GBW_CASE):
     return "\n".join(lines), not failed
 
 
+# NOISE-SWEEP PROOF
+NOISE_CASES = (ROOT / "tests" / "cases" / "sensors" / "thesis.toml", ROOT / "tests" / "cases" / "sensors" / "array_2018.toml")
+NOISE_CORNER = "tt_27"
+NOISE_STEPS = 4              # widths on each side of the tool's
+NOISE_EXTENSIONS = 3         # times the sweep may grow when its least noise lies at an end
+
+
+def noise_deck(data, sensor, corner, label):
+    """The sensor-noise deck of input_pair at one corner, the cell rendered from the design data."""
+    frequency = sensor["modulation"]
+    return _templates().get_template("input_pair_sensor_noise.sp.j2").render(
+        label=label, header=study.header(corner, data["bias"]["vdd"]), cell=netlist.render_data(data, "proof"),
+        vdd=data["bias"]["vdd"], input_cm=data["bias"]["input_cm"], ibias=f"{data['bias']['ibias_ua']:g}u",
+        sense=f"{2 * sensor['sense']:.6g}", parasitic=f"{sensor['parasitic']:.6g}", low=f"{frequency * 0.999:.6g}",
+        high=f"{frequency * 1.001:.6g}")
+
+
+def sweep_noise(data, sensor, widths, corner, folder, jobs):
+    """Simulated sensor-referred noise (V/rtHz) at each pair width, one ngspice run and one thread each."""
+    def one(index):
+        changed = capmatch.with_pair_width(data, widths[index])
+        label = f"{Path(sensor['path']).stem} W={widths[index]:.4g}u"
+        text = run(noise_deck(changed, sensor, corner, label), folder / f"w{index}")
+        return printed(text, ("sensor_nv",))["sensor_nv"] * 1e-9
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(one, range(len(widths))))
+
+
+def noise_proof(case_path, data, corner=NOISE_CORNER, jobs=2, scratch=None):
+    """The tool's W_opt for a sensor case, and the simulated noise at widths in steps of 15 % around it."""
+    sensor = capmatch.read_sensor(case_path)
+    result = capmatch.match(data, sensor, corner)
+    steps = list(range(-NOISE_STEPS, NOISE_STEPS + 1))
+    noise = {}
+    with tempfile.TemporaryDirectory(prefix="siegm-noise-") as temporary:
+        work = Path(scratch or temporary) / Path(case_path).stem
+        for _ in range(NOISE_EXTENSIONS + 1):
+            todo = [step for step in steps if step not in noise]
+            widths = [result["w_opt"] * capmatch.STEP ** step for step in todo]
+            for step, value in zip(todo, sweep_noise(data, sensor, widths, corner, work / f"round{len(noise)}", jobs)):
+                noise[step] = value
+            ordered = sorted(noise)
+            best = ordered[capmatch.least([noise[step] for step in ordered])]
+            if best == ordered[0]:
+                steps = list(range(ordered[0] - NOISE_STEPS, ordered[0]))
+            elif best == ordered[-1]:
+                steps = list(range(ordered[-1] + 1, ordered[-1] + NOISE_STEPS + 1))
+            else:
+                break
+        else:
+            raise ProofError(f"{Path(case_path).name}: the least simulated noise stays at an end of the sweep")
+    return {"case": case_path, "sensor": sensor, "result": result, "noise": noise, "best": best}
+
+
+def noise_report(rows, corner=NOISE_CORNER):
+    lines = [f"noise proof: input_pair at {corner}, pair width in steps of {capmatch.STEP - 1:.0%}; "
+             f"W_opt of siegm.capmatch must lie within one step of the least simulated sensor-referred noise"]
+    failed = []
+    for row in rows:
+        result, noise, best = row["result"], row["noise"], row["best"]
+        name = Path(row["case"]).name
+        lines.append(f"{name}: W_opt {result['w_opt']:.2f} um, eta {result['eta']:.3f}, predicted "
+                     f"{result['noise'] * 1e9:.3f} nV/rtHz")
+        for step in sorted(noise):
+            width = result["w_opt"] * capmatch.STEP ** step
+            flag = "  least" if step == best else ""
+            lines.append(f"  {step:+d} step {width:9.2f} um  {noise[step] * 1e9:8.3f} nV/rtHz{flag}")
+        error = noise[0] / result["noise"] - 1 if 0 in noise else math.nan
+        lines.append(f"  least at {result['w_opt'] * capmatch.STEP ** best:.2f} um, {best:+d} steps from W_opt; "
+                     f"simulated noise at W_opt {error:+.1%} from the prediction")
+        if abs(best) > 1:
+            failed.append(f"{name}: {best:+d} steps")
+    if not rows:
+        lines.append("noise proof: FAIL (no case ran)")
+        return "\n".join(lines), False
+    lines.append(f"noise proof: FAIL ({'; '.join(failed)})" if failed else f"noise proof: PASS ({len(rows)} cases)")
+    return "\n".join(lines), not failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m siegm.proof", description="Proofs of the sizing tool against ngspice.")
-    parser.add_argument("proof", choices=("bias", "gbw"))
+    parser.add_argument("proof", choices=("bias", "gbw", "noise"))
     parser.add_argument("--tables", help="folder of the table files for the bias proof (default: build/tables)")
     parser.add_argument("--case", default=str(GBW_CASE), help="OTA case file of the GBW proof (default: the study's)")
+    parser.add_argument("--sensors", nargs="+", default=[str(path) for path in NOISE_CASES],
+                        help="sensor cases of the noise proof (default: the thesis sensor and the 2018 array)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in the noise proof (default: 2)")
     args = parser.parse_args(argv)
     try:
         if args.proof == "bias":
             text, passed = report(bias(args.tables))
-        else:
+        elif args.proof == "gbw":
             text, passed = gbw_report(gbw(args.case), args.case)
+        else:
+            data = design.load(capmatch.DESIGN)
+            text, passed = noise_report([noise_proof(path, data, jobs=args.jobs) for path in args.sensors])
     except (ProofError, lookup.TableLookupError, tables.TableError, cases.CaseError, equations.EquationError,
-            passives.PassiveError) as err:
+            passives.PassiveError, capmatch.CapmatchError, design.DesignError, study.StudyError) as err:
         print(f"{args.proof} proof: could not run: {err}", file=sys.stderr)
         return 2
     print(text)

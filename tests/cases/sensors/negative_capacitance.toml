@@ -1,0 +1,7 @@
+# The thesis sensor with a negative parasitic capacitance.
+kind = "sensor"
+source = "reference thesis, section 3.1.3"
+cells = 1
+sense = "20 fF"         # each side of the half-bridge
+parasitic = "-100 fF"
+modulation = "1 MHz"
