@@ -58,11 +58,12 @@ proof with its planted fault table_swap, and the design equations of
 miller_ota with their hand checks. The equations size an OTA case at one
 corner and predict it at all nine, and the design procedure renders the
 OTA's netlist from kit devices. The GBW proof compares the predictions with
-an ngspice AC run of that netlist in the integration-phase network.
+an ngspice AC run of that netlist in the integration-phase network. The
+capacitance-matching tool gives the noise-optimal input_pair width for a
+sensor case, and the noise-sweep proof compares it with ngspice.
 
 Nothing else is built yet. This includes the sc_integrator netlist, the
-miller_ota design file and its benches, the optimiser and the noise-sweep
-proof, the behavioural loop, the
+miller_ota design file and its benches, the optimiser, the behavioural loop, the
 layouts of the integrator and all views. The sc_integrator configuration
 exists and prints each of its rows as pending. Where the findings table says
 "step N", it names the step of the siegm architecture, section Order of work,
@@ -178,10 +179,14 @@ Findings
        W_opt, and cin_ratio can pass 1.0.
      - The tool uses Cgs + Cgb + (1 + Av) Cgd plus wiring. The thesis form is
        kept as a closed-form check.
-     - The capacitance_match row at nine corners, which runs now. step 4: the
-       noise-sweep proof for both case files.
-     - covered (capacitance_match row), open (not built yet) for the
-       noise-sweep proof
+     - The capacitance_match row at nine corners. The noise-sweep proof
+       (make proof-noise, in CI) showed the fix wrong for the noise: the
+       Miller part divides the sensor's signal and the pair's noise alike,
+       and the pin form put the optimum 6 steps (thesis sensor) and 5 steps
+       (2018 array) below the simulated one. The tool now takes the gate's
+       own capacitance for the noise and reports the pin form beside it
+       (rows K-1 to K-7), tests/test_capmatch.py.
+     - covered (capacitance_match row and noise-sweep proof), fix replaced
    * - 5
      - dc_gain is read as loop gain.
      - medium
@@ -1283,3 +1288,111 @@ ID falling with VSB and rising with VGS at 61 VSB values.
 The reviewer did not check multi-finger devices at off-grid VSB, off-grid VGS
 together with off-grid VSB, ft, cgs, cgd and cdg, noise against .noise runs,
 or temperatures between corners.
+
+Review of the noise-optimal width
+---------------------------------
+
+The noise-sweep proof put the least sensor-referred noise of input_pair
+about 2.4 times wider than the tool's pin form predicted, for both sensor
+cases. The tool was changed to take the gate's own capacitance,
+Cgs + Cgb + Cgd, in the sensor's divider, because the Miller part divides
+the signal and the noise alike. That changed the sizing rule of the
+architecture and the fix of finding 4, so it went to a fresh reviewer who
+saw only the specification, the reference thesis and the changed plan. The
+reviewer worked the half circuit in closed form, checked it against an ideal
+ngspice half circuit to five digits, and swept the signed-off input_pair at
+five corners in its own runs. It found the least noise for the thesis sensor
+at 97.5 um at tt 27 C (85 to 110 um over the five corners) against 98.4 um
+by the new rule and 42.0 um by the pin form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - K-1
+     - The noise optimum breaks the capacitance_match row, which still
+       counts the Miller part.
+     - high
+     - At the noise optimum the pin carries 1.95 to 2.40 times 140 fF at
+       every corner. The pin reaches 140 fF at 45.7 um at tt 27 C and
+       43.3 um at ff -40 C (simulated), where the noise is 0.53 to 0.97 dB
+       above each corner's least. The reference thesis writes equation 3-26
+       without the Miller part.
+     - The row is the specification's and stays. The tool reports the
+       widest pair within the row, and input_pair keeps 34 um, inside it.
+     - The input_pair note (tool at 14.4 fF of wiring: 38.8 um at
+       ff -40 C), the capacitance_match row.
+     - open, the row bounds the width
+   * - K-2
+     - The stage after the pair brings the Miller part back.
+     - medium
+     - Its noise is referred to the sensor through the signal gain, which
+       carries the full pin capacitance (reference thesis, equation 3-21).
+       With 10 nV/rtHz at the pair's output the optimum moves from 97.5 to
+       58.3 um, and with 20 nV/rtHz to 37.1 um (calculated from simulated
+       tables).
+     - Add the next stage's noise, referred through the pin form, when the
+       next stage exists. The front end's next stage is not part of this
+       release.
+     - Not covered.
+     - open
+   * - K-3
+     - For the 2018 array the gain row binds before the capacitance row.
+     - medium
+     - At 240.6 um the gain is 5.46 V/V at ss -40 C and 5.01 V/V at
+       ff -40 C against 5.0 (simulated). ss -40 C reaches 5.0 near 133 um.
+     - Name the rows that bound the width for each sensor case. The
+       project builds input_pair for the thesis sensor alone.
+     - Not covered. The array case serves the noise-sweep proof only.
+     - open
+   * - K-4
+     - The gates-held noise leaves out the pair's gate-current noise.
+     - low
+     - 22 % of the noise power at ff -40 C, where the prediction reads 7.7 %
+       low (simulated).
+     - Add the gate-current term, referred through 2Cs.
+     - The noise-sweep proof runs at tt 27 C only.
+     - open
+   * - K-5
+     - One step of 15 % is a weak bar, because the minimum is flat.
+     - low
+     - The noise stays within 0.7 % of its least from 78.6 to 119.6 um
+       (simulated).
+     - Also compare the noise at the predicted width with the least.
+     - The proof prints the simulated noise at W_opt against the
+       prediction (2.9 % and 0.7 %) and the least of the sweep.
+     - noted
+   * - K-6
+     - The operating-point gate capacitances of the kit leave out the
+       overlaps.
+     - low
+     - At 104 um: cgg 41.4 fF, cgsol 45.2 fF, cgdol 43.4 fF, 130.0 fF in all,
+       which the AC measurement matches (simulated).
+     - None needed: the tables keep cgsol and cgdol and add them.
+     - tests/test_capmatch.py (the pin at 34 um within 2 % of the design
+       note's 104.3 fF).
+     - not a fault of the tool
+   * - K-7
+     - A noisy bias network for the sense nodes flattens the optimum.
+     - low
+     - With the 2018 design's 10 MOhm bias resistors their noise dominates:
+       39.1 nV/rtHz at 240.6 um against 40.4 nV/rtHz at 45 um (simulated).
+     - Put the bias network into the sensor case when one matters.
+     - Not covered. The proof biases through inductors.
+     - open
+
+The reviewer found sound: a literal half-bridge and a single-ended drive give
+the same optimum as the differential drive, the 2018 figures match only as
+per-cell values times 28, the noise row does not move with the width choice
+(8.92 nV/rtHz at worst at 34 um, ss 85 C), the pair's flicker noise is 46 %
+of the noise power at 104 um and 66 % at 34 um at tt 27 C, and the bandwidth
+stays at 186 MHz or more for every width and corner run. It did not check the
+extracted netlist, the tt -40, tt 85, ss 27 and ff 27 corners, the supply,
+mismatch, other lengths or currents, the tool's code or the area.

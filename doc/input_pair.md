@@ -48,18 +48,23 @@ The capacitance that the sensor sees at one pin is Cgs + Cgb + (1 + Av) Cgd = 32
 
 ### Width by capacitance matching
 
-The width of the pair was swept in 15 % steps at tt and 27 C with every other size fixed, and the sensor-referred noise was formed from the testbench figures as vn (2Cs + Cp + Cin) / (2Cs) with the reference sensor (Cs = 20 fF, Cp = 100 fF):
+The pair is 34 um wide. The capacitance-matching tool puts the noise optimum for the reference sensor (Cs = 20 fF, Cp = 100 fF, 1 MHz) far wider, but that width breaks the capacitance_match row, so the row sets the width:
 
-    python3 -m siegm.study design/input_pair.toml --corners tt_27 --sort sensor_nv_tt \
-        --set pair.w_um=22.35,25.7,29.56,34.0,39.1,44.96,51.7
+    python3 -m siegm.capmatch tests/cases/sensors/thesis.toml --wiring-ff 14.4
+    python3 -m siegm.capmatch tests/cases/sensors/thesis.toml --wiring-ff 14.4 --corner ff_m40
 
-| W (um) | 25.7 | 29.56 | 34.0 | 39.1 | 44.96 | 51.7 |
-|---|---|---|---|---|---|---|
-| vn (nV/rtHz) | 8.87 | 8.28 | 7.73 | 7.23 | 6.76 | 6.33 |
-| cin_ratio | 0.559 | 0.645 | 0.745 | 0.860 | 0.993 | 1.147 |
-| sensor-referred (nV/rtHz) | 48.37 | 47.66 | 47.22 | 47.04 | 47.16 | 47.57 |
+The wiring estimate of 14.4 fF is what extraction adds to each pin: the signed-off cin_ratio at tt 27 C is 0.848 extracted against 0.745 on the schematic, 0.103 of 140 fF. At commit 25f09cc the tool gives:
 
-On the schematic the minimum lies at 39.1 um (eta = 0.86). Extraction adds about 0.10 to cin_ratio (see Sign-off), which moves the optimum one step lower, and 39.1 um would put cin_ratio near 0.99 at ff -40 C. We take 34 um, at a cost of 0.4 % in sensor-referred noise on the schematic. Equation 3-26 written with the capacitance at the pin (3.07 fF per um) gives W_opt = 0.86 x 140 fF / 3.07 fF/um = 39 um, the simulated minimum. The pair at 0.2 um long sees about 2 % more sensor-referred noise than the earlier 0.18 um pair (47.2 against 46.2 nV/rtHz).
+| figure | tt 27 C | ff -40 C |
+|---|---|---|
+| W_opt, least sensor-referred noise | 102.3 um | 105.4 um |
+| eta at the gate, (Cgs + Cgb + Cgd + wiring) / (2Cs + Cp) | 1.008 | 1.102 |
+| eta at the pin at W_opt, with (1 + Av) Cgd | 2.342 | 2.577 |
+| widest pair with the pin at 1.0 of 2Cs + Cp | 41.1 um | 38.8 um |
+
+At W_opt the pin would carry more than twice 2Cs + Cp, against the row's 1.0. The widest pair the row allows at its worst corner is 38.8 um, and the signed-off 34 um reads 0.875 there after extraction, so we keep 34 um. On the schematic the noise-sweep proof reads 18.6 nV/rtHz per vsig at 34.8 um against 16.1 at the optimum, so holding the row costs about 1.2 dB of sensor-referred noise. The noise row, which holds the gates, does not move with this choice.
+
+The earlier sweep in this note multiplied the noise of the gates-held testbench by the pin capacitance and put the optimum at 39.1 um (eta 0.86 at the pin). That counts the Miller part twice: with the gates fed through the sensor's capacitances, the output feeds back through Cgd and divides the signal and the pair's noise alike, so the pin's (1 + Av) Cgd drops out of the signal-to-noise ratio (sizing tool note, section Capacitance matching, and design review, rows K-1 to K-7).
 
 ### Loads, bleed and body tie
 

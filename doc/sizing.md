@@ -1,6 +1,6 @@
 # Sizing tool
 
-The sizing tool works from tables of sg13_lv_nmos and sg13_lv_pmos that ngspice characterises on this machine. A designer picks a length and a gm/ID for each device, and the tables give its width, bias voltages, small-signal figures, capacitances and noise at each corner. This note covers the tables of the devices and the passives, the lookup, the bias proof, and the design equations of miller_ota with its design procedure and GBW proof. The optimiser and the capacitance matching will build on them.
+The sizing tool works from tables of sg13_lv_nmos and sg13_lv_pmos that ngspice characterises on this machine. A designer picks a length and a gm/ID for each device, and the tables give its width, bias voltages, small-signal figures, capacitances and noise at each corner. This note covers the tables of the devices and the passives, the lookup, the bias proof, the design equations of miller_ota with its design procedure and GBW proof, and the capacitance matching of input_pair with its noise-sweep proof. The optimiser will build on them.
 
 ## Tables
 
@@ -381,3 +381,63 @@ The proof is judged at tt 27 C and printed at ss 85 C and ff -40 C. The probe's 
 | ff -40 | second pole (MHz) | 240.6 | 257 | -6.4 % |
 
 The GBW, crossover and both betas agree within 3 % at all three corners. The phase margin is predicted 1.5 to 1.7 degrees low and the second pole 6 % low, and the DC gain with the tables' conductances within 0.3 dB. The first run of the proof, before the three changes to the model above, read beta at 10 kHz 20 % high, the GBW 14 % high and the phase margin 6.6 degrees high at tt 27 C.
+
+## Capacitance matching
+
+siegm.capmatch finds the width of the input_pair pair that gives the least sensor-referred noise for a sensor case, with every other size of design/input_pair.toml fixed (reference thesis, section 3.1.3, equations 3-18 and 3-22).
+
+```
+python3 -m siegm.capmatch tests/cases/sensors/thesis.toml [--wiring-ff 14.4] [--corner ff_m40] [--l-um 0.2] [--current-ua 150]
+```
+
+The tool biases the whole block from the tables at each width: the tail and bleed mirrors from ibias, the pair at its drain current and a tail node of the input common mode minus its VGS, and each load at the pair current less the bleed. The input noise with the gates held is that of both pair devices (thermal and flicker) and of the loads and bleed devices through 1/gm1, as the noise row's testbench reads it. The bleed is drawn with 12 um fingers, wider than the tables, so the tool looks it up in fingers of 5 um or less (design review, F-3).
+
+| sensor case | document | 2Cs + Cp | modulation |
+|---|---|---|---|
+| tests/cases/sensors/thesis.toml | reference thesis, section 3.1.3 | 2 x 20 + 100 fF = 140 fF | 1 MHz |
+| tests/cases/sensors/array_2018.toml | 2018 dissertation, sections 2.3.2 (Table 2.2) and 2.5, one input of the half array | 28 x (2 x 3.43 + 13.22) fF = 562.2 fF | 625 kHz |
+
+Each value carries its unit (aF to nF, Hz to GHz). A case that lacks a key, holds a value that is not a number and a unit, a value that is not above zero or an unknown unit fails with one line that names the file and the key.
+
+### Which capacitance sets the noise
+
+The sensor's signal reaches each gate through the divider 2Cs / (2Cs + Cp + Cgs + Cgb + Cgd + wiring). With the gates fed only through capacitances, the output feeds back to each gate through Cgd. That feedback divides the sensor's signal and the pair's own drain noise by the same factor, 1 + Av Cgd over the gate node's capacitance, so the sensor-referred noise is the gates-held input noise times (2Cs + Cp + Cgs + Cgb + Cgd + wiring) / 2Cs, whatever the gain. The pin shows a signal Cgs + Cgb + (1 + Av) Cgd, which the capacitance_match row measures, but that Miller part does not set the noise.
+
+The architecture and design review finding 4 had put the pin capacitance into the noise. The noise-sweep proof below showed that form 5 to 6 steps of 15 % below the simulated optimum, and the earlier sweep of the input_pair note, which multiplied the noise of the gates-held testbench by the pin capacitance, counted the Miller part twice and put the optimum at 39 um. A fresh review reproduced the cancellation in closed form and in its own runs (design review, rows K-1 to K-7). The tool now minimises with the gate's own capacitance and prints the pin form beside it.
+
+For each case the tool prints W_opt, eta at the gate ((Cgs + Cgb + Cgd + wiring) / (2Cs + Cp)), W by equation 3-26 written with that capacitance, the thesis form of 3-26 with Cgs + Cgd alone at the same eta, the bounds of equations 3-23, 3-33 and 3-36, where W_opt lies against them, the loaded gain, eta at the pin, the optimum the pin form would give, and the widest pair whose pin capacitance stays within the capacitance_match row. The bounds take (Cgs + Cgd) / W of the tables at the bias in place of 2/3 Cox L + 2 Cox Lov, and 3-36 then equals 3-23.
+
+At tt 27 C, at commit 25f09cc:
+
+| figure | thesis sensor | thesis sensor, 14.4 fF wiring | 2018 array half |
+|---|---|---|---|
+| W_opt | 96.50 um | 102.33 um | 239.99 um |
+| sensor-referred noise, predicted | 15.68 nV/rtHz | 16.54 nV/rtHz | 8.55 nV/rtHz |
+| eta at the gate | 0.861 | 1.008 | 0.478 |
+| W by 3-26 at the gate, thesis form | 96.50, 107.02 um | 102.33, 126.63 um | 239.99, 273.12 um |
+| thermal bound 3-33, flicker bound 3-23 | 41.42, 124.25 um | 41.86, 125.58 um | 190.59, 571.77 um |
+| loaded gain, eta at the pin | 4.332, 2.113 | 4.365, 2.342 | 4.759, 1.317 |
+| optimum of the pin form | 40.00 um | 43.83 um | 122.03 um |
+| widest pair in the capacitance row | 45.68 um | 41.10 um (38.80 um at ff -40 C) | 182.66 um |
+
+Every W_opt lies between its thermal and flicker bounds, and the thesis sensor at 1 MHz sits near the flicker bound, where equation 3-24 puts eta at 1. Every W_opt also breaks the capacitance_match row at the pin, so for input_pair the row bounds the width (input_pair note, section Width by capacitance matching).
+
+### Noise-sweep proof
+
+`make proof-noise` runs `python3 -m siegm.proof noise --jobs 2`, and CI runs it with every build. For each sensor case the tool's W_opt is found, and ngspice runs input_pair at widths in geometric 15 % steps around it, four on each side, with every other size of the design file fixed. Each input sits behind 2Cs from a differential drive of +-vsig and Cp to ground, biased at the input common mode through a 1 GH inductor, and .noise refers the output noise to vsig at the case's modulation frequency (siegm/templates/input_pair_sensor_noise.sp.j2). The tool's figure is referred the same way, (2Cs + Cp + Cgate) / 4Cs. When the least noise lies at an end, the sweep grows by four steps on that side, three times at most, and then the proof fails. The proof fails when the least simulated noise lies more than one step from W_opt. One thread runs each ngspice run, and `--jobs` runs that many at once.
+
+From the run at commit 25f09cc (tt 27 C):
+
+| step from W_opt | thesis sensor W | simulated | 2018 array W | simulated |
+|---|---|---|---|---|
+| -4 | 55.18 um | 16.915 nV/rtHz | 137.22 um | 9.141 nV/rtHz |
+| -3 | 63.45 um | 16.585 | 157.80 um | 8.922 |
+| -2 | 72.97 um | 16.341 | 181.47 um | 8.759 |
+| -1 | 83.92 um | 16.189 | 208.69 um | 8.657 |
+| 0 | 96.50 um | 16.131 (least) | 239.99 um | 8.613 (least) |
+| +1 | 110.98 um | 16.171 | 275.99 um | 8.628 |
+| +2 | 127.62 um | 16.318 | 317.39 um | 8.704 |
+| +3 | 146.77 um | 16.578 | 365.00 um | 8.843 |
+| +4 | 168.78 um | 16.960 | 419.75 um | 9.050 |
+
+Both least noises lie at W_opt, and the predicted noise there is 2.9 % (thesis) and 0.7 % (array) below the simulated. The minimum is flat: the thesis sensor stays within 0.4 % of its least noise from 84 to 111 um. The proof does not cover the gate-current noise of the pair, which the review found at 22 % of the noise power at ff -40 C (K-4), nor a noisy bias network for the sense nodes (K-7).
