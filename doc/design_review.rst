@@ -826,8 +826,11 @@ the drain junction kept in its three parts.
      - The tool sizes with fingers of at most 5 um. The design files carry
        the finger count, and the tool must write it when it sizes a block.
      - The OTA design procedure renders its netlist with the tool's finger
-       counts (no finger wider than 5 um). step 4 (input_pair resized by the
-       tool) and step 5 (design/miller_ota.toml). Not covered yet.
+       counts (no finger wider than 5 um). The capacitance-matching tool looks
+       the input_pair bleed up in fingers of 5 um or less and says so, but
+       input_pair kept its width and its bleed of 2 fingers of 12 um, because
+       the capacitance row bounds the pair (row K-1). step 5
+       (design/miller_ota.toml). Not covered yet.
      - open
    * - F-4
      - The drain junction of one-finger devices is about 1.8 times too high
