@@ -96,14 +96,8 @@ def tabled(data):
     return changed, redrawn
 
 
-def _diode(device, current, group, vsb=0.0, start=0.6):
-    vgs = start
-    for _ in range(100):
-        new = device.vgs_for_current(current, group["w_um"], group["fingers"], group["l_um"], vgs, vsb)
-        if abs(new - vgs) < 1e-7:
-            return new
-        vgs = new
-    raise CapmatchError("a diode of the bias did not settle")
+def _diode_of(device, current, group, start=0.6):
+    return device.diode(current, group["w_um"], group["fingers"], group["l_um"], start=start)
 
 
 def _current(device, group, vgs, vds, vsb=0.0):
@@ -116,11 +110,11 @@ def bias_point(data, corner="tt_27", current=None):
     nmos, pmos = lookup.device("nmos", corner), lookup.device("pmos", corner)
     data, redrawn = tabled(data)
     vdd, vcm, reference = data["bias"]["vdd"], data["bias"]["input_cm"], data["bias"]["ibias_ua"] * 1e-6
-    mirror_gate = _diode(nmos, reference, data["mirror"])
+    mirror_gate = _diode_of(nmos, reference, data["mirror"])
     bleed_gate = 0.7
     for _ in range(100):
         bleed_reference = _current(nmos, data["bleed_bias"], mirror_gate, vdd - bleed_gate)
-        new = _diode(pmos, bleed_reference, data["bleed_mirror"])
+        new = _diode_of(pmos, bleed_reference, data["bleed_mirror"])
         if abs(new - bleed_gate) < 1e-7:
             break
         bleed_gate = new
@@ -134,7 +128,7 @@ def bias_point(data, corner="tt_27", current=None):
         load_current = half - bleed
         if not load_current > 0:
             raise CapmatchError(f"{corner}: the bleed takes {bleed * 1e6:.1f} uA of a pair current of {half * 1e6:.1f} uA")
-        load_vgs = _diode(nmos, load_current, data["load"], start=load_vgs)
+        load_vgs = _diode_of(nmos, load_current, data["load"], start=load_vgs)
         new_output = vdd - load_vgs
         pair_vgs = nmos.vgs_for_current(half, data["pair"]["w_um"], data["pair"]["fingers"], data["pair"]["l_um"],
                                         new_output - tail_node, tail_node)

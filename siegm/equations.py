@@ -474,17 +474,6 @@ def _width_at(device, current, vgs, l_um, vds, vsb=0.0):
     raise EquationError(f"{device.device}: more than 10000 fingers")
 
 
-def _diode(device, current, w_um, count, l_um, vsb=0.0):
-    """VGS of a diode-connected device, whose VDS equals its VGS."""
-    vgs = 0.6
-    for _ in range(100):
-        new = device.vgs_for_current(current, w_um, count, l_um, vgs, vsb)
-        if abs(new - vgs) < 1e-7:
-            return new
-        vgs = new
-    raise EquationError(f"{device.device} diode at {current * 1e6:.3g} uA did not settle")
-
-
 def _drawn(point):
     return {"w_um": point["w_um"], "fingers": int(point["fingers"]), "l_um": point["l_um"]}
 
@@ -561,7 +550,7 @@ def size(case):
             finger = delivered / pmos.look("id_w", length, tail["vgs"], tail["vgs"], 0.0, finger) / count
             if not lookup.WMIN <= finger <= lookup.MAX_FINGER_UM:
                 break
-            new = _diode(pmos, delivered, count * finger, count, length)
+            new = pmos.diode(delivered, count * finger, count, length)
             if abs(new - diode_vgs) < 1e-7:
                 break
             diode_vgs = new
@@ -619,13 +608,13 @@ def operating_point(design, corner):
         return device.look("id_w", l_um, vgs, vds, 0.0, w_um / count) * w_um
 
     # the bias branches, each at the current its mirror gives at its own VDS
-    ibias_gate = _diode(nmos, reference, *arguments("reference"))
+    ibias_gate = nmos.diode(reference, *arguments("reference"))
     tail_gate, cascode_gate = 0.6, 0.6
     for _ in range(100):
         tail_reference = current(nmos, "reference_mirror", ibias_gate, vdd - tail_gate)
-        new_tail_gate = _diode(pmos, tail_reference, *arguments("tail_diode"))
+        new_tail_gate = pmos.diode(tail_reference, *arguments("tail_diode"))
         bias_reference = current(pmos, "bias_mirror", new_tail_gate, vdd - cascode_gate)
-        new_cascode_gate = _diode(nmos, bias_reference, *arguments("cascode_bias"))
+        new_cascode_gate = nmos.diode(bias_reference, *arguments("cascode_bias"))
         moved = max(abs(new_tail_gate - tail_gate), abs(new_cascode_gate - cascode_gate))
         tail_gate, cascode_gate = new_tail_gate, new_cascode_gate
         if moved < 1e-7:

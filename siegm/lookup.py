@@ -365,6 +365,16 @@ class Device:
             fraction = (target - low) / (high - low)
         return float(self.vgs_axis[step] + fraction * (self.vgs_axis[step + 1] - self.vgs_axis[step]))
 
+    def diode(self, current, w_um, count, l_um, vsb=0.0, start=0.6):
+        """VGS of a diode-connected device, whose VDS equals its VGS."""
+        vgs = start
+        for _ in range(100):
+            new = self.vgs_for_current(current, w_um, count, l_um, vgs, vsb)
+            if abs(new - vgs) < 1e-7:
+                return new
+            vgs = new
+        raise TableLookupError(f"{self.device} diode of {w_um:.4g} um at {current * 1e6:.4g} uA did not settle")
+
     def bias(self, current, w_um, count, l_um, vds, vsb=0.0):
         """Every figure of a drawn device at a drain current, with its VGS, gm, gds and total capacitances."""
         vgs = self.vgs_for_current(current, w_um, count, l_um, vds, vsb)

@@ -291,3 +291,9 @@ def test_drain_capacitance_of_one_finger_is_the_table_total(nmos):
     one = nmos.drain_capacitance(0.5, 0.6, 0.6, 0.0, 5.0, 1)
     assert one == pytest.approx(nmos.look("cdd_w", 0.5, 0.6, 0.6) * 5.0, rel=1e-3)
     assert nmos.drain_capacitance(0.5, 0.6, 0.6, 0.0, 10.0, 2) < 2 * one
+
+
+def test_a_diode_sits_where_its_vgs_is_its_vds(nmos):
+    vgs = nmos.diode(10e-6, 4.0, 1, 1.0)
+    assert nmos.vgs_for_current(10e-6, 4.0, 1, 1.0, vgs) == pytest.approx(vgs, abs=1e-6)
+    assert nmos.look("id_w", 1.0, vgs, vgs, 0.0, 4.0) * 4.0 == pytest.approx(10e-6, rel=1e-4)
