@@ -8,21 +8,23 @@ CI must end within 60 minutes on a two-core machine. We time each stage of `.ci/
     taskset -c 0,1 python3 -m pytest -q
     taskset -c 0,1 make proof-bias
     taskset -c 0,1 make proof-gbw
+    taskset -c 0,1 make proof-noise
     taskset -c 0,1 make signoff-input_pair
     taskset -c 0,1 make signoff-sc_integrator
 
 | stage | budget | measured |
 |---|---|---|
 | install | 3 min | 11.0 s (timed at commit fda74fb, not again) |
-| tables, netlists, layouts | 4 min | 580.4 s (device tables 578.4 s, passive table 0.3 s, netlists and layout 1.7 s timed at commit 94fb119) |
-| pytest | 5 min | 155.6 s |
-| bias proof (24 points, two ngspice runs each) | in the reserve | 24.8 s |
-| GBW proof (three corners, one ngspice run each) | in the reserve | 17.5 s |
-| signoff input_pair (drc, lvs, pex, four testbenches at nine corners, the gain also at 1.08 V and 1.32 V, 40 mismatch samples, one fault) | 6 min | 123 s (sum of the check times) |
-| signoff sc_integrator (no bench built yet, every row pending, the table_swap fault) | 30 min | 50 s (the fault check) |
-| total | 48 min, 12 min reserve | 925 s (the whole run) |
+| tables, netlists, layouts | 4 min | 586.2 s (device tables 584.2 s, passive table 0.3 s, netlists and layout 1.7 s timed at commit 94fb119) |
+| pytest | 5 min | 168.2 s |
+| bias proof (24 points, two ngspice runs each) | in the reserve | 24.8 s (at commit 36fc4ba) |
+| GBW proof (three corners, one ngspice run each) | in the reserve | 17.5 s (at commit 36fc4ba) |
+| noise-sweep proof (two sensor cases, nine widths each, two runs at once) | in the reserve | 98.0 s |
+| signoff input_pair (drc, lvs, pex, four testbenches at nine corners, the gain also at 1.08 V and 1.32 V, 40 mismatch samples, one fault) | 6 min | 121 s (sum of the check times) |
+| signoff sc_integrator (no bench built yet, every row pending, the table_swap fault) | 30 min | 53 s (the fault check) |
+| total | 48 min, 12 min reserve | 1056 s (the whole run) |
 
-A whole `bash .ci/run` under `taskset -c 0,1` in a fresh clone with an empty HOME took 15 min 25 s of wall-clock time and at most 0.79 GB of memory (`/usr/bin/time -v`), at commit 36fc4ba. The table build and the pytest time are the figures that `siegm.tables` and pytest printed in that run, the two proofs were timed in the same clone after it, and the sign-off lines are the check times that signoff printed. The install and the netlists and layouts were not timed again. The same run at commit 52e923a took 12 min 28 s with the tables at 483.6 s; the tables did not change between the two, and we have not found why they took 95 s longer the second time. At commit 94fb119, before the VDS grid grew from 15 to 19 points, the whole run took 9 min 50 s and 0.43 GB.
+A whole `bash .ci/run` under `taskset -c 0,1` in a fresh clone with an empty HOME took 17 min 36 s of wall-clock time and at most 0.80 GB of memory (`/usr/bin/time -v`), at commit 4875197. The table build and the pytest time are the figures that `siegm.tables` and pytest printed in that run, the noise-sweep proof was timed in the same clone after it, and the sign-off lines are the check times that signoff printed. The bias and GBW proofs were timed the same way at commit 36fc4ba, when that run took 15 min 25 s. The install and the netlists and layouts were not timed again. The same run at commit 52e923a took 12 min 28 s with the tables at 483.6 s; the tables did not change between the two, and we have not found why they took 95 s longer the second time. At commit 94fb119, before the VDS grid grew from 15 to 19 points, the whole run took 9 min 50 s and 0.43 GB.
 
 The tables take twice their share of the second line or more. Each of the 540 decks sweeps seven devices (six finger widths and one pair of fingers) over 19 drain voltages and costs about 1.8 to 2.1 s of one core. The four drain voltages added through the knee from triode to saturation (design review, H-3) cost about 100 s. The reserve holds the excess. If the integrator's sign-off needs it back, the decks can write binary raw files, which would save about a fifth.
 
