@@ -337,10 +337,10 @@ def placement(width, limits):
     if limits["3-33"] <= width <= limits["3-23"]:
         return "between the thermal bound (3-33) and the flicker bound (3-23)"
     if width < limits["3-33"]:
-        return ("below the thermal bound (3-33): the loads and bleed devices add thermal noise that falls with gm1, "
-                "or the wiring is negative")
-    return ("above the flicker bound (3-23): Cgb and the wiring lower the thesis form's capacitance per width "
-            "against the tables' Cgs + Cgd, or the flicker noise falls slower than 1/W")
+        return ("below the thermal bound (3-33): the pair's noise falls more slowly with W than the long-channel "
+                "law behind 3-33, as it does when the pair nears weak inversion")
+    return ("above the flicker bound (3-23): the wiring adds to 2Cs + Cp, or the noise of the loads and bleed "
+            "devices, referred through 1/gm1, keeps falling with W after the flicker law of 3-23 has stopped")
 
 
 def report(result, sensor, corner):

@@ -127,7 +127,7 @@ def test_ac_file_is_read(tmp_path):
 ])
 def test_garbled_ac_files_are_errors(tmp_path, text, message):
     (tmp_path / "a.txt").write_text(text)
-    with pytest.raises(proof.ProofError):
+    with pytest.raises(proof.ProofError, match=message):
         proof.read_ac(tmp_path / "a.txt")
 
 
