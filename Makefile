@@ -11,9 +11,9 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 BLOCKS := input_pair
 DESIGNS := $(BLOCKS:%=design/%.toml)
 
-.PHONY: all install tables proof-bias proof-gbw proof-noise plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
+.PHONY: all install tables proof-bias proof-gbw proof-noise proof-settling plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
 
-all: install tables netlists layout proof-bias proof-gbw proof-noise signoff
+all: install tables netlists layout proof-bias proof-gbw proof-noise proof-settling signoff
 
 # INSTALL
 install: build/.installed
@@ -45,6 +45,9 @@ proof-gbw: tables
 
 proof-noise: tables
 	$(PYTHON) -m siegm.proof noise --jobs $(JOBS)
+
+proof-settling: tables
+	$(PYTHON) -m siegm.proof settling --jobs $(JOBS)
 
 plots: tables
 	$(PYTHON) -m pip install -q -e ".[plots]"

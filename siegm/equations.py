@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from siegm import cases, lookup, netlist, passives, tables
+from siegm import cases, lookup, netlist, passives, settling, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sc_integrator.limits.toml"
@@ -142,9 +142,10 @@ def third_pole(rz, c1, cc, cl):
 
 
 def slew_rate(i_tail, cc, i_second, cl, c1):
-    """Output slew rate of one side, min(Itail / Cc, I2 / (CL + C1)), in V/s."""
+    """Output slew rate of one side, min(Itail / (2 Cc), I2 / (CL + C1)), in V/s. With the pair steered the
+    tail current leaves one side and enters the other, so each side's Cc gets half of it."""
     _positive(i_tail=i_tail, cc=cc, i_second=i_second, cl=cl)
-    return min(i_tail / cc, i_second / (cl + c1))
+    return min(i_tail / (2 * cc), i_second / (cl + c1))
 
 
 def swing(vdd, vcm, vdsat_low, vdsat_high):
@@ -290,16 +291,28 @@ def single_pole(tau):
     return poly([1.0]), poly([0.0, tau / 1e-9])
 
 
-def step_settling(loop, step, slew, crossover_hz, tolerance, horizon):
-    """Slewing and linear settling of a step of one output to a fraction of it; returns (total, slewing) in s.
+def closed_loop_poles(model, ci, cs, cin_fixed, cgd, cp, r_switch=0.0, time_unit=1e-9):
+    """Poles in rad/s of the two-node model closed through the complex feedback factor beta(s), whose Miller
+    part cgd (1 - A1(s)) and phase-2 switch follow s. With beta = Ci (1 + s R Cs) D / Db and A = Na / D the
+    loop is beta A = Ci (1 + s R Cs) Na / Db, so the poles are the roots of Db + Ci (1 + s R Cs) Na."""
+    _positive(ci=ci, cs=cs)
+    if min(cin_fixed, cgd, cp, r_switch) < 0:
+        raise EquationError("a negative capacitance or resistance on the summing node")
+    poly = np.polynomial.Polynomial
+    gain, first, denominator = model.polynomials(time_unit)
+    switch = poly([1.0, r_switch * cs / time_unit])
+    beta_denominator = (ci + cin_fixed + cp) * switch * denominator + cs * denominator + cgd * (denominator - first) * switch
+    return (beta_denominator + ci * switch * gain).roots() / time_unit
 
-    The output slews at the slew rate until its error falls to slew / (2 pi f_c), where the linear
-    response would ask for no more than the slew rate, and then settles linearly from that error."""
-    _positive(step=step, slew=slew, crossover_hz=crossover_hz)
-    linear_range = slew / (2 * math.pi * crossover_hz)
-    slewing = max(0.0, (step - linear_range) / slew)
-    start = min(step, linear_range)
-    return slewing + loop.settling(start, tolerance * step, horizon), slewing
+
+def dominant(poles):
+    """The complex pole of least magnitude with a positive imaginary part, or the real pole of least magnitude."""
+    poles = np.asarray(poles)
+    if poles.size == 0:
+        raise EquationError("no poles")
+    complex_ones = poles[poles.imag > 1e-6 * np.abs(poles)]
+    chosen = complex_ones if complex_ones.size else poles
+    return complex(chosen[np.argmin(np.abs(chosen))])
 
 
 def settles(settle_time, phase):
@@ -732,13 +745,29 @@ def predict(design, corner, pmos_gain_cap=True):
     beta_10k, cin_10k, a1_10k = beta_at(model, TEN_KHZ)
     beta_10k, beta_phase, beta = abs(beta_10k), math.degrees(np.angle(beta)), abs(beta)
 
-    # step
+    # step, followed in time through both halves with the pair and the second
+    # stage on their large-signal curves
     unit = 1e-9
-    gain, _, denominator = model.polynomials(unit)
-    loop = ClosedLoop(beta * gain, denominator, unit)
     slew = slew_rate(op["tail"], cc + second["cgd"], op["second"], cl, c1)
-    step = network["step_v"] / 2
-    settle, slewing = step_settling(loop, step, slew, f_c, network["tolerance"], 20 * network["phase_ns"] * unit)
+    # Each source junction of the pair is taken as its drain's, cdd less cgd.
+    try:
+        integrator = settling.Network(
+            cs=cs, ci=ci, r_switch=network["switch_ohm"], c_input=wiring_input, cgs1=pair["cgs"], cgb1=pair["cgb"],
+            cgd1=pair["cgd"], cdg1=pair["cdg"], gm1=pair["gm"], gds1=pair["gds"], body=pair["gmb_gm"],
+            c_tail=2 * (pair["cdd"] - pair["cgd"]) + points["tail"]["cdd"], g_tail=points["tail"]["gds"],
+            g_load=g_load, gm_load=load["gm"], c1=c1 - c_damping, r_cm=r_cm, c_damping=c_damping,
+            c_middle=2 * load["cgg"] + r_cm_body, rz=rz, cc=cc, cgd2=second["cgd"], cdg2=second["cdg"],
+            gm2=second["gm"], g2=g2, c_output=cs_next + drains + network["wiring_output_pf"] * pf, c_sense=c_sense,
+            gm_cmfb=second_load["gm"], tail=op["tail"], second_current=op["second"],
+            pair_curve=settling.pair_curve(lookup.device("pmos", corner), pair, supply["vdd"] - op["nodes"]["source"]),
+            second_curve=settling.stage_curve(lookup.device("nmos", corner), second))
+        sample = network["step_v"] * network["ci_pf"] / network["cs_pf"]
+        response = integrator.step(sample, network["tolerance"])
+        nodal = dominant(integrator.poles())
+    except settling.SettlingError as err:
+        raise EquationError(f"{corner}: {err}") from None
+    closed = dominant(closed_loop_poles(model, ci, cs, pair["cgs"] + pair["cgb"], pair["cgd"], wiring_input,
+                                        network["switch_ohm"]))
 
     # noise
     noise_ktc = ktc_in_band(cs, temp_k, network["osr"])
@@ -782,7 +811,10 @@ def predict(design, corner, pmos_gain_cap=True):
         "dc_gain_db": 20 * math.log10(first_gain * second_gain), "dc_gain_table_db": 20 * math.log10(model.dc_gain()),
         "first_gain_db": 20 * math.log10(first_gain),
         "second_gain_db": 20 * math.log10(second_gain),
-        "slew_v_per_ns": slew * 1e-9, "slew_ns": slewing / unit, "settle_ns": settle / unit,
+        "slew_v_per_ns": slew * 1e-9, "steered_ns": response["steered"] / unit, "settle_ns": response["settle"] / unit,
+        "wrong_way_mv": 1e3 * response["wrong_way"],
+        "pole_real_mhz": nodal.real / 2e6 / math.pi, "pole_imag_mhz": nodal.imag / 2e6 / math.pi,
+        "pole_beta_real_mhz": closed.real / 2e6 / math.pi, "pole_beta_imag_mhz": closed.imag / 2e6 / math.pi,
         "swing_vpp": swing(supply["vdd"], supply["vcmo"], second["vdsat"], second_load["vdsat"]),
         "supply_ma": supply_current(op["tail"], op["second"], op["branches"]) * 1e3,
         "noise_ktc_uv": noise_ktc * 1e6, "noise_ota_uv": noise_ota * 1e6, "noise_uv": total_noise(noise_ktc, noise_ota) * 1e6,
@@ -888,7 +920,8 @@ def misses(figures, bounds, phase_ns=None):
 # COMMAND
 SHOWN = ("beta_10k", "beta_crossover", "a1_10k", "a1_crossover", "c1_pf", "cl_pf", "gbw_mhz", "crossover_mhz",
          "phase_margin_deg", "p2_mhz", "p2_phase_mhz", "zero_mhz", "p3_mhz", "dc_gain_db", "dc_gain_table_db",
-         "slew_ns", "settle_ns", "swing_vpp",
+         "pole_real_mhz", "pole_imag_mhz", "slew_v_per_ns", "steered_ns", "wrong_way_mv",
+         "settle_ns", "swing_vpp",
          "supply_ma", "noise_uv", "offset_3sigma_mv", "cm_damping", "cm_settle_ns", "cmfb_gain_db",
          "cmfb_unity_mhz", "tail_ua", "second_ua", "headroom_least_mv", "v_first_output", "v_x")
 

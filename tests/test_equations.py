@@ -145,15 +145,6 @@ def test_cmfb_refresh_halves_the_error_each_cycle():
 
 
 # SETTLING
-def test_slewing_then_linear_settling():
-    """A 0.25 V step at 0.1 V/ns into a single pole of 1 ns: the linear range is 0.1 V/ns * 1 ns = 0.1 V, so
-    the output slews 1.5 ns and then settles from 0.1 V to 0.25 mV, 1 ns ln(400) = 5.991 ns, 7.491 ns in all."""
-    loop = equations.ClosedLoop(*equations.single_pole(1e-9))
-    total, slewing = equations.step_settling(loop, 0.25, 0.1e9, 1 / (2 * math.pi * 1e-9), 1e-3, 50e-9)
-    assert slewing == pytest.approx(1.5e-9, rel=1e-6)
-    assert total == pytest.approx(1.5e-9 + 1e-9 * math.log(400), rel=1e-6)
-
-
 def test_a_phase_that_misses_by_a_hair(predicted):
     settle = predicted["tt_27"]["settle_ns"]
     assert equations.settles(settle, settle * (1 + 1e-6))
