@@ -524,11 +524,16 @@ def settling_run(design, corner, netlist_path, step, folder, timestep_ns=TIMESTE
     return {**figures, "vcm_in": values["vcm_in"], "vcm_out": values["vcm_out"]}
 
 
-def settling_check(design, corner, step, simulated, halved):
-    """Stops the proof when the bench loses charge or depends on its time step."""
+def expected_change(design, corner, step):
+    """Output change that charge conservation gives: Cs/Ci of the kit capacitors at the corner times the sample."""
     network = design["case"]["network"]
     ratio = equations.capacitor(network["cs_pf"] * 1e-12, corner) / equations.capacitor(network["ci_pf"] * 1e-12, corner)
-    expected = ratio * step * network["ci_pf"] / network["cs_pf"]
+    return ratio * step * network["ci_pf"] / network["cs_pf"]
+
+
+def settling_check(design, corner, step, simulated, halved):
+    """Stops the proof when the bench loses charge or depends on its time step."""
+    expected = expected_change(design, corner, step)
     if abs(simulated["change"] / expected - 1) > CONSERVATION:
         raise ProofError(f"{corner} {step:g} V step: the output moved {simulated['change'] * 1e3:.4g} mV against "
                          f"{expected * 1e3:.4g} mV from Cs/Ci, past {CONSERVATION:.0%}; the bench loses charge")
@@ -577,6 +582,7 @@ def settling(case_paths=SETTLING_CASES, corners=SETTLING_CORNERS, steps=STEPS, j
         key = (Path(case_path).name, corner, name)
         rows.append({"case": case_path, "corner": corner, "step": name, "volts": step, "predicted": predicted,
                      "simulated": simulated, "halved": halved, "error": error,
+                     "charge": simulated["change"] / expected_change(design, corner, step) - 1,
                      "miss": not abs(error) <= SETTLING_LIMIT, "listed": SETTLING_MISSES.get(key)})
     return rows
 
@@ -586,7 +592,7 @@ def settling_report(rows):
              f"integration phase; limit {SETTLING_LIMIT:.0%} at every corner and step; the bench holds charge within "
              f"{CONSERVATION:.0%} and its time at half the step within {TIMESTEP_AGREEMENT:.0%}",
              f"{'case':<14} {'corner':<7} {'step':>6} {'predicted':>9} {'simulated':>9} {'error':>7} "
-             f"{'steered (ns)':>13} {'wrong way (mV)':>15} {'half step':>9}"]
+             f"{'steered (ns)':>13} {'wrong way (mV)':>15} {'half step':>9} {'charge':>7}"]
     for row in rows:
         flag = ""
         if row["miss"]:
@@ -596,7 +602,7 @@ def settling_report(rows):
                      f"{predicted['settle']:>7.3f}ns {simulated['settle']:>7.3f}ns {row['error']:>+7.1%} "
                      f"{predicted['steered']:>6.2f}/{simulated['steered']:<6.2f} "
                      f"{predicted['wrong_way'] * 1e3:>7.1f}/{simulated['wrong_way'] * 1e3:<7.1f} "
-                     f"{row['halved']['settle']:>7.3f}ns{flag}")
+                     f"{row['halved']['settle']:>7.3f}ns {row['charge']:>+7.2%}{flag}")
     if not rows:
         lines.append("settling proof: FAIL (no run)")
         return "\n".join(lines), False

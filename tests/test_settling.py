@@ -185,6 +185,7 @@ def figures(change=0.5 * 0.995, settle=9.0):
 def test_charge_and_time_step_checks_just_past_their_limits(design, sign):
     ratio = equations.capacitor(0.4e-12, "tt_27") / equations.capacitor(0.8e-12, "tt_27")
     expected = ratio * 0.5 * 2
+    assert proof.expected_change(design, "tt_27", 0.5) == pytest.approx(expected, rel=1e-12)
     inside = figures(change=expected * (1 + sign * (proof.CONSERVATION - 1e-4)))
     proof.settling_check(design, "tt_27", 0.5, inside, figures(settle=9.0 * (1 + sign * 0.0199)))
     with pytest.raises(proof.ProofError, match="loses charge"):
@@ -197,7 +198,7 @@ def test_charge_and_time_step_checks_just_past_their_limits(design, sign):
 def settling_row(error, listed=None):
     predicted = {"settle": 9.0 * (1 + error), "steered": 1.5, "wrong_way": 0.19}
     return {"case": STUDY, "corner": "tt_27", "step": "large", "volts": 0.5, "predicted": predicted,
-            "simulated": figures(settle=9.0), "halved": figures(settle=9.0), "error": error,
+            "simulated": figures(settle=9.0), "halved": figures(settle=9.0), "error": error, "charge": -0.005,
             "miss": not abs(error) <= proof.SETTLING_LIMIT, "listed": listed}
 
 
