@@ -1399,3 +1399,80 @@ of the noise power at 104 um and 66 % at 34 um at tt 27 C, and the bandwidth
 stays at 186 MHz or more for every width and corner run. It did not check the
 extracted netlist, the tt -40, tt 85, ss 27 and ff 27 corners, the supply,
 mismatch, other lengths or currents, the tool's code or the area.
+
+Settling against a transient
+----------------------------
+
+A transient of the study's OTA in the integration phase showed that the
+settling prediction was right by a cancellation of two errors (shared review
+of the sizing tool, T1 and T2). The settling model now follows both halves of
+the network in time, and the settling proof holds it against ngspice at five
+corners for a 0.5 V and a 5 mV step (the sizing tool note, sections Settling
+and Settling proof). The rows ST-1 to ST-3 were found while the model was
+mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 24 20 18 12
+
+   * - No.
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - T1
+     - The slew rate was twice too high.
+     - high
+     - Each side's output moved at 0.13 to 0.18 V/ns while the pair was
+       steered, against 0.24 to 0.32 V/ns from the formula (simulated, five
+       corners).
+     - Each side's Cc gets half the tail current, and the slewing is part
+       of the network in time.
+     - tests/test_settling.py (0.1373 V/ns for the study at tt 27 C), the
+       settling proof.
+     - fixed
+   * - T2
+     - The linear settling read 16 to 20 % slow, and the jump through Ci was
+       not counted.
+     - high
+     - The 5 mV step of the study settled in 8.79 ns at tt 27 C against
+       10.32 ns predicted (simulated).
+     - The nodal network of both halves, in which beta's phase, its change
+       with frequency and the jump through Ci follow from the capacitances.
+     - The settling proof (5 mV steps within 2.7 %), the test of the
+       closed-loop poles with beta(s) against the network at tt 27 C, the
+       hand check of the jump.
+     - fixed
+   * - ST-1
+     - The pair's common source carries charge when the pair steers.
+     - medium
+     - The conducting device drew 125 uA from a 64 uA tail for about 0.1 ns
+       while the common source fell 100 mV. Without that node the model
+       stayed steered 0.3 ns longer and settled 6 % late at tt 27 C
+       (simulated).
+     - The common source is a node of the network, with the pair's Cgs to
+       it.
+     - The settling proof, steered time printed beside each run.
+     - fixed
+   * - ST-2
+     - A half circuit misses a second stage that runs out of current.
+     - high
+     - With 150 uA a side the rising side's NMOS fell to 8 uA and the CMFB
+       law lifted both loads. A half circuit with the odd part of the second
+       stage's curve read the search case up to 25 % off (simulated).
+     - Both halves with the testbench's CMFB law.
+     - The settling proof on tests/cases/ota/search.toml.
+     - fixed
+   * - ST-3
+     - The last exit of the band jumps by half a period near the band's
+       edge.
+     - medium
+     - The search case at ff 85 C: a trough at 0.40 mV in the transient and
+       0.58 mV in the model against a 0.50 mV band, 6.83 ns simulated and
+       8.28 ns predicted (+21 %), from an error of 0.03 % of the step.
+     - None in the model. The optimiser must keep a margin to its settling
+       target larger than such a jump, or judge the ring's peaks as well.
+     - Listed miss of the settling proof.
+     - open

@@ -261,7 +261,9 @@ At every other corner the drawn sizes are kept and the bias is solved again. Eac
 | p3 = (1/C1 + 1/Cc + 1/CL) / (2 pi Rz) | third_pole | same |
 | exact two-node response A(s), A1(s) with Cc in series with Rz, Cgd2 across the second stage, and each drain current gm - s cdg | TwoStage | nodal analysis |
 | crossover and phase margin of beta A(s), with beta taken at the crossover by iteration | crossover | design review, R3-2 |
-| step: slewing at min(Itail / Cc, I2 / (CL + C1)) down to slew / (2 pi fc), then the linear response to the tolerance | step_settling, ClosedLoop | "Analog Integrated Circuit Design" (Johns and Martin), slew rate and settling |
+| slew rate of one side, min(Itail / (2 Cc), I2 / (CL + C1)) | slew_rate | "Analog Integrated Circuit Design" (Johns and Martin), slew rate; design review, T1 |
+| step: both halves of the integration phase followed in time, with the pair and the second stage on their large-signal curves (see Settling) | settling.Network | nodal analysis; design review, T1 and T2 |
+| closed-loop poles of the two-node model through beta(s), whose Miller part and switch follow s | closed_loop_poles | design review, T2 |
 | swing = 4 min(vcmo - vdsat,n, vdd - vcmo - vdsat,p) differential | swing | |
 | supply = Itail + 2 I2 + the two bias branches | supply_current | |
 | kT/C: sqrt(kT/C); in band sqrt(4kT / Cs / OSR) | ktc, ktc_in_band | noise folding of the reference thesis, section 3.2.2, equations 3-42 to 3-48; design review, finding 9 |
@@ -280,13 +282,32 @@ Three parts of the model came from the GBW proof's first run, which missed beta 
 
 The GBW is the loaded form. gm1 / (2 pi Cc) reads 12 % high for the study's OTA, because its second stage has a gain of only about 18 and the Miller multiplication of Cc falls short by (1 + C1/Cc) / A2.
 
-The settling is counted per side for half the differential step (0.25 V of a 0.5 V step), and the tolerance is a fraction of the step. The final value is the one the finite loop gain gives, as the step bench takes it. The linear part is the step response of beta A(s) closed around unity, from the poles and residues of the closed loop, and the settling time is the last time the error crosses the tolerance, found on a 4001-point grid and then by bisection.
-
 The first-stage common-mode loop is a second-order loop. For a common-mode current into the first-stage outputs, the outputs see C1 without the damping capacitor, plus Cc times (1 + gm2 / (k gm,load)) because the second stage drives Cc against the CMFB. Its characteristic polynomial is (g + s C1) (1/R + s (Cd + Cm)) + s Cm (1/R + s Cd) + gm,load (1/R + s Cd), with Cm the load gate and the rhigh body at the middle node.
+
+### Settling
+
+The settling time comes from siegm.settling, which follows the integration phase in time. The network holds both halves of the testbench that the settling proof simulates:
+
+- the input plates of Cs behind the phase-2 switch, and the summing nodes with Cs, Ci and their wiring;
+- each pair device as its gm, gds, gmb and capacitances, with Cgs to the pair's common source and the drain current gm v - cdg dv/dt, and the tail as a conductance on the common source;
+- the first-stage outputs with the cascoded loads, the averaging resistors and damping capacitors onto the load gates, and the Rz and Cc branch;
+- the second stage with its Cgd and cdg, the outputs with the next stage's Cs, the drains and the wiring, and the CMFB sense capacitors and PMOS loads under the testbench's unity-gain CMFB law.
+
+The pair devices and the second stage follow their large-signal curves: each device's current against its gate drive at its bias VDS and VSB, read from the tables and scaled along the drive so that its slope at the bias is the device's gm. The network is stepped with its exact matrix exponential, the nonlinear currents taken as the mean of their values at both ends of a step, in 5 ps steps until the pair has stayed within 1 % of balance for 1 ns and in 50 ps steps after that. The plates drop the sample over a 50 ps edge. The final value is the mean of the last 5 ns of a 61 ns run and the settling time the last exit of the 0.1 % band after the edge, as the transient bench takes them. Besides the settling time, predict prints the time the pair is steered past 90 %, the wrong-way move of the output through Ci, the slew rate of one side and the dominant closed-loop pole of the network.
+
+Each part of the network is there because a transient of the study's OTA showed it:
+
+- With the pair steered each side's Cc gets half the tail current, so the slew rate is Itail / (2 (Cc + Cgd2)). The former formula gave the whole tail current to each side (design review, T1).
+- The plates' step reaches the output through Ci before the loop acts. The output first moves 180 to 210 mV the wrong way, about 40 % of the step.
+- The pair's Miller capacitance and the switch make beta complex and frequency dependent. The network's closed-loop pair at tt 27 C is -118.7 +- 199.5j MHz. The two-node model closed through beta(s) gives -117.9 +- 202.5j MHz, and closed through the magnitude of beta at the crossover it gave -110.3 +- 203j MHz, whose decay is 7 % slow (design review, T2).
+- The common source falls about 100 mV while the conducting device follows its gate, and the charge of that node flows through the pair. At tt 27 C the conducting device drew 125 uA from a 64 uA tail for about 0.1 ns. Without this node the model stayed steered 0.3 ns longer and settled 6 % late.
+- The two halves do not mirror each other. When the second stage carries little current the rising side's NMOS almost turns off (8 uA of 150 uA for the search case at tt 27 C), and the CMFB law lifts both PMOS loads. A half circuit with the odd part of the second stage's curve missed the search case by up to 25 %.
+
+We also tried each pair device's Cgs as a nonlinear capacitor that falls away as the device turns off. It brought the study's case within 1 %, but the search case moved out to 4.7 % and the wrong-way move read 4 to 10 % high, so it was not kept.
 
 ### Hand checks
 
-Each check is a test in tests/test_equations.py with its numbers worked out in the docstring.
+Each check is a test in tests/test_equations.py or tests/test_settling.py with its numbers worked out in the docstring.
 
 | check | expected | tool |
 |---|---|---|
@@ -294,7 +315,9 @@ Each check is a test in tests/test_equations.py with its numbers worked out in t
 | 4kT/Cs/OSR at 0.4 pF, 27 C, OSR 64 | 25.45 uVrms | 25.45 uVrms |
 | OTA sampled noise at gm1 = 0.61 mS, gm,load/gm1 = 0.67, fc = 135 MHz | 17.34 uVrms | 17.34 uVrms |
 | single-pole settling to 0.1 % with tau = 1 ns | 6.9078 ns | 6.9078 ns |
-| slewing 1.5 ns at 0.1 V/ns, then ln(400) tau | 7.491 ns | 7.491 ns |
+| slew rate of one side of the study's OTA at tt 27 C, 64.17 uA / (2 x 0.2337 pF) | 0.1373 V/ns | 0.1373 V/ns |
+| wrong-way move through Ci of a 1 V sample, Cs 0.4, Ci 0.8, Cin 0.2 and 0.6 pF on each output, no device capacitances | -0.24242 V | -0.24242 V |
+| settling of a first-order trace with tau = 1 ns, as the settling proof reads a transient | 6.9078 ns | within 2 ps |
 | beta of Ci 0.8, Cs 0.4, Cin 0.15 and 0.05 pF of wiring | 0.5714 | 0.5714 |
 | p2, z with and without Rz, p3, GBW of gm2 = 3 mS, Cc = C1 = 0.25 pF, CL = 1 pF, Rz = 870 ohm | 212.2, -1186.2, +1909.9, 1646, 382.0 MHz | within 0.1 % |
 | the same against the exact two-node model | zero exact, p2 238.3 (Rz = 0) and 280.7 MHz, p3 1398.8 MHz | p2 within 12 % and 32 %, p3 within 18 % |
@@ -310,7 +333,7 @@ The kit draws its threshold mismatch for each device (3.9 mV um over sqrt(W L) f
 
 ### The study's OTA
 
-The tool sizes the study's case back to the study's devices within 2 %: the pair 80.06 um in 17 fingers (79 um in the study), the second stage 18.58 um (18.55), its PMOS loads 73.89 um (73.9), the cascode 3.73 um (3.66) and the bottom load 1.83 um (1.86). The cascode bias comes out at 0.44 um by 2 um (0.5 by 2 in the study), because the case's x_v of 0.29 V sets it, and the tail at 44.24 um in 31 fingers of 1.43 um beside a diode of 5 such fingers. Predicted at the nine corners with `python3 -m siegm.equations predict tests/cases/ota/study.toml` at commit 7fbdecc:
+The tool sizes the study's case back to the study's devices within 2 %: the pair 80.06 um in 17 fingers (79 um in the study), the second stage 18.58 um (18.55), its PMOS loads 73.89 um (73.9), the cascode 3.73 um (3.66) and the bottom load 1.83 um (1.86). The cascode bias comes out at 0.44 um by 2 um (0.5 by 2 in the study), because the case's x_v of 0.29 V sets it, and the tail at 44.24 um in 31 fingers of 1.43 um beside a diode of 5 such fingers. Predicted at the nine corners with `python3 -m siegm.equations predict tests/cases/ota/study.toml` at commit 7fbdecc, and the settling and steered rows at commit 3b7a4bc with the model of the Settling section (the other rows did not move):
 
 | figure | tt -40 | tt 27 | tt 85 | ss -40 | ss 27 | ss 85 | ff -40 | ff 27 | ff 85 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -326,7 +349,8 @@ The tool sizes the study's case back to the study's devices within 2 %: the pair
 | p3 (MHz) | 1680 | 1679 | 1669 | 1444 | 1442 | 1434 | 1982 | 1982 | 1968 |
 | DC gain, PMOS gm/gds held at 50 (dB) | 58.42 | 57.56 | 56.06 | 58.42 | 57.64 | 56.64 | 58.36 | 57.31 | 54.94 |
 | DC gain, tables (dB) | 62.09 | 61.09 | 58.68 | 61.91 | 60.95 | 59.02 | 62.12 | 60.91 | 57.49 |
-| settling (ns) | 7.30 | 10.32 | 12.46 | 7.83 | 9.54 | 12.89 | 7.94 | 9.88 | 11.70 |
+| settling (ns) | 6.61 | 9.54 | 11.20 | 7.34 | 10.05 | 12.04 | 7.34 | 8.88 | 10.34 |
+| pair steered past 90 % (ns) | 1.52 | 1.50 | 1.53 | 1.77 | 1.69 | 1.71 | 1.34 | 1.34 | 1.37 |
 | swing (Vpp) | 1.55 | 1.44 | 1.31 | 1.55 | 1.43 | 1.31 | 1.55 | 1.44 | 1.31 |
 | supply (mA) | 0.960 | 0.913 | 0.881 | 0.939 | 0.896 | 0.865 | 0.981 | 0.931 | 0.899 |
 | noise (uVrms) | 28.0 | 31.7 | 34.5 | 26.9 | 30.5 | 33.2 | 29.3 | 33.2 | 36.1 |
@@ -336,7 +360,7 @@ The tool sizes the study's case back to the study's devices within 2 %: the pair
 | CMFB loop gain (dB) | 12.6 | 12.5 | 12.5 | 13.5 | 13.3 | 13.3 | 11.7 | 11.7 | 11.7 |
 | least VDS - vdsat (mV) | 39 | 55 | -37 | 50 | 70 | 9 | 30 | 13 | -78 |
 
-Against the study's simulation (which had no damping capacitors, typical passives and an ideal common-mode loop), the equations give 54.94 dB at ff 85 C against the study's 53.0 dB (both with the PMOS gm/gds held at 50), 58.42 against 58.1 dB at ss -40 C, and 0.865 to 0.981 mA against 0.87 to 0.99 mA. The 1.9 dB at ff 85 C is a listed miss, because the study's cascode bias is not known. With its damping capacitors, kit capacitors at their corners and the currents its mirrors give, the study's OTA reaches only 47.7 to 54.2 degrees of phase margin and settles in up to 12.9 ns at ss 85 C, and the GBW proof below agrees with that within 1.6 degrees at its three corners. The design review lists what the predictions show (EQ-1 to EQ-5): the study's sizes miss the phase margin and settling rows, the cascode leaves saturation at 85 C, the damped common-mode loop has a slow tail, and beta at 10 kHz is 0.20 to 0.27 where the study measured 0.38 to 0.42.
+Against the study's simulation (which had no damping capacitors, typical passives and an ideal common-mode loop), the equations give 54.94 dB at ff 85 C against the study's 53.0 dB (both with the PMOS gm/gds held at 50), 58.42 against 58.1 dB at ss -40 C, and 0.865 to 0.981 mA against 0.87 to 0.99 mA. The 1.9 dB at ff 85 C is a listed miss, because the study's cascode bias is not known. With its damping capacitors, kit capacitors at their corners and the currents its mirrors give, the study's OTA reaches only 47.7 to 54.2 degrees of phase margin and settles in up to 12.0 ns at ss 85 C. The GBW proof below agrees with the phase margin within 1.7 degrees at its three corners, and the settling proof with the settling within 2.5 % at five corners. The design review lists what the predictions show (EQ-1 to EQ-5): the study's sizes miss the phase margin and settling rows, the cascode leaves saturation at 85 C, the damped common-mode loop has a slow tail, and beta at 10 kHz is 0.20 to 0.27 where the study measured 0.38 to 0.42.
 
 ## GBW proof
 
@@ -381,6 +405,43 @@ The proof is judged at tt 27 C and printed at ss 85 C and ff -40 C. The probe's 
 | ff -40 | second pole (MHz) | 240.6 | 257 | -6.4 % |
 
 The GBW, crossover and both betas agree within 3 % at all three corners. The phase margin is predicted 1.5 to 1.7 degrees low and the second pole 6 % low, and the DC gain with the tables' conductances within 0.3 dB. The first run of the proof, before the three changes to the model above, read beta at 10 kHz 20 % high, the GBW 14 % high and the phase margin 6.6 degrees high at tt 27 C.
+
+## Settling proof
+
+`make proof-settling` runs `python3 -m siegm.proof settling --jobs N`, and CI runs it with every build. Each OTA case is sized by the design procedure and its netlist rendered, and an ngspice transient places it in the integration phase: kit cap_cmim for Cs, Ci, the next stage's Cs and the CMFB sense capacitors at the paired passive corner, the wiring capacitors that the equations count (on each summing node, first-stage output and output), a 200 ohm switch on the input plate of each Cs, and cmfb under the unity-gain CMFB law around the replica. A switch through the 0.25 V level shifts holds the inputs at vcmi for the operating point and opens at 0.5 ns, because the inductors of the AC benches would stall a transient. The deck stops when the input common mode is more than 20 mV from vcmi. Cs holds a differential sample of the step times Ci/Cs, and at 1 ns its plates return to vcmo over 50 ps. The 0.5 V step and a 5 mV step run at tt 27 C, ss 85 C, ss -40 C, ff -40 C and ff 85 C, each at 10 ps steps and again at 5 ps, one thread per ngspice run.
+
+Before a run is judged, the bench is checked. The output's final change must lie within 1 % of Cs/Ci (kit capacitors at the corner) times the sample, and the run at half the time step within 2 % of the settling time; either miss stops the proof. The settling time is the last exit of the 0.1 % band around the mean of the last 5 ns of the 61 ns run, after the edge. The proof fails when a prediction misses the transient by more than 10 % for either step at any corner. A run that still misses once the model has been mended as far as it can be explained is printed as a listed miss with its reason and figures, and does not fail the proof. The steered time and the wrong-way move are printed beside each run.
+
+The cases are the study's (tests/cases/ota/study.toml) and a point of the hand-guided search (tests/cases/ota/search.toml: tail 160 uA, 150 uA a side, Cc 0.58 pF, Rz 2.2 kohm, pair and second stage at L = 0.35 um and gm/ID 15 and 8.5). From the run at commit fc25acf:
+
+| case | corner | step | predicted (ns) | simulated (ns) | error | steered, predicted and simulated (ns) | wrong way, predicted and simulated (mV) |
+|---|---|---|---|---|---|---|---|
+| study | tt 27 | 0.5 V | 9.541 | 9.739 | -2.0 % | 1.50, 1.66 | 189.8, 202.9 |
+| study | tt 27 | 5 mV | 8.783 | 8.813 | -0.3 % | | |
+| study | ss 85 | 0.5 V | 12.045 | 12.221 | -1.4 % | 1.71, 1.86 | 199.3, 210.6 |
+| study | ss 85 | 5 mV | 11.153 | 11.166 | -0.1 % | | |
+| study | ss -40 | 0.5 V | 7.339 | 7.410 | -1.0 % | 1.77, 1.85 | 194.1, 209.6 |
+| study | ss -40 | 5 mV | 7.696 | 7.698 | 0.0 % | | |
+| study | ff -40 | 0.5 V | 7.336 | 7.525 | -2.5 % | 1.34, 1.46 | 178.9, 194.1 |
+| study | ff -40 | 5 mV | 6.671 | 6.682 | -0.2 % | | |
+| study | ff 85 | 0.5 V | 10.340 | 10.564 | -2.1 % | 1.37, 1.51 | 182.5, 194.4 |
+| study | ff 85 | 5 mV | 11.505 | 11.591 | -0.7 % | | |
+| search | tt 27 | 0.5 V | 5.522 | 5.538 | -0.3 % | 1.41, 1.28 | 216.2, 229.6 |
+| search | tt 27 | 5 mV | 5.062 | 5.202 | -2.7 % | | |
+| search | ss 85 | 0.5 V | 7.855 | 8.121 | -3.3 % | 1.56, 1.36 | 227.1, 238.1 |
+| search | ss 85 | 5 mV | 6.561 | 6.505 | +0.9 % | | |
+| search | ss -40 | 0.5 V | 8.810 | 8.752 | +0.7 % | 1.61, 1.45 | 219.3, 235.4 |
+| search | ss -40 | 5 mV | 7.882 | 7.914 | -0.4 % | | |
+| search | ff -40 | 0.5 V | 5.487 | 5.362 | +2.3 % | 1.23, 1.15 | 203.5, 219.5 |
+| search | ff -40 | 5 mV | 4.659 | 4.595 | +1.4 % | | |
+| search | ff 85 | 0.5 V | 8.282 | 6.834 | +21.2 %, listed miss | 1.25, 1.12 | 210.7, 222.0 |
+| search | ff 85 | 5 mV | 7.694 | 7.795 | -1.3 % | | |
+
+Every run's final change lay 0.29 to 0.53 % below Cs/Ci times the sample, as the finite loop gain gives, and the runs at 5 ps steps settled within 1 ps of those at 10 ps. The 5 mV steps agree within 2.7 %, which holds the linear network. The 0.5 V steps of the study agree within 2.5 % and read slightly fast. The model steers the pair 0.08 to 0.16 ns less than the transient on the study and 0.08 to 0.20 ns more on the search case, and its wrong-way move is 5 to 8 % small.
+
+The one miss is the 0.5 V step of the search case at ff 85 C. Its ring has a trough near 8 ns at 0.40 mV in the transient and 0.58 mV in the model, against a band of 0.50 mV, so the transient's last exit comes half a period earlier. The model's error there is 0.17 mV, 0.03 % of the step. A settling time read as the last exit of a band jumps by half a period when a trough or peak crosses the band's edge, and no model avoids that near the edge. The optimiser must therefore keep its margin to the 8.0 ns target larger than such a jump, or judge the peaks of the ring as well as the last exit.
+
+Before this model, the settling of the study's case was predicted 6 to 11 % long against the same transients (a slew rate twice too high and a linear part 16 to 20 % slow, which cancelled in the 0.5 V step), and the 5 mV steps 16 to 20 % long (design review, T1 and T2).
 
 ## Capacitance matching
 
