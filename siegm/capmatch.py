@@ -20,8 +20,12 @@ UNITS = {
 }
 SENSOR_KEYS = {"sense": "capacitance", "parasitic": "capacitance", "modulation": "frequency"}
 WIDTH_UM = (2.0, 2000.0)         # search range of the pair width
+SLOPE_STEP = 0.01                # log width step of the slopes at W_opt
+LAWS = {"3-23": 1.0, "3-33": 0.5}  # input noise as W^-n behind each bound
+FACTORS = ("wiring", "cgb", "capacitance", "noise", "step")
 MAX_FINGER_UM = 5.0
 GOLDEN_STEPS = 18                # narrows a grid step to 2e-4 of a width
+COUNT_STEPS = 10                 # narrows a grid step within a finger count to 3e-3 of a width or finer
 ROW_STEPS = 16                   # bisections of a grid step for the capacitance row
 
 
@@ -78,10 +82,17 @@ def fingers_for(w_um):
     return count + 2 if w_um / count > MAX_FINGER_UM else count
 
 
-def with_pair_width(data, w_um):
+def count_span(count):
+    """Widths that fingers_for draws in count fingers: above the lower end, up to and with the upper end."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+        raise CapmatchError(f"{count!r} fingers is not an even count of 2 or more")
+    return MAX_FINGER_UM * (count - 2), MAX_FINGER_UM * count
+
+
+def with_pair_width(data, w_um, fingers=None):
     changed = copy.deepcopy(data)
     changed["pair"]["w_um"] = float(w_um)
-    changed["pair"]["fingers"] = fingers_for(w_um)
+    changed["pair"]["fingers"] = fingers_for(w_um) if fingers is None else fingers
     return changed
 
 
@@ -214,20 +225,50 @@ def least(values):
 _POINTS = {}
 
 
-def point_at(data, w_um, corner, current=None):
-    """The bias at a pair width, kept for the next call with the same design, corner and current."""
+def point_at(data, w_um, corner, current=None, fingers=None):
+    """The bias at a pair width, in the fingers that fingers_for draws unless a count is given, kept for the next
+    call with the same design, corner, current and count."""
+    # The finger count is part of the key, as a width rounded to a step (20.0 um) and one just past it
+    # (20.0000000001 um) round alike but are drawn in different counts.
+    fingers = fingers_for(w_um) if fingers is None else fingers
     key = (repr(sorted((name, sorted(group.items()) if isinstance(group, dict) else group)
-                       for name, group in data.items())), round(w_um, 9), corner, current)
+                       for name, group in data.items())), round(w_um, 9), fingers, corner, current)
     if key not in _POINTS:
         if len(_POINTS) > 4096:
             _POINTS.clear()
-        _POINTS[key] = bias_point(with_pair_width(data, w_um), corner, current)
+        _POINTS[key] = bias_point(with_pair_width(data, w_um, fingers), corner, current)
     return _POINTS[key]
 
 
-def noise_at(data, w_um, sensor, corner, wiring, current=None, capacitance=None):
-    point = point_at(data, w_um, corner, current)
+def noise_at(data, w_um, sensor, corner, wiring, current=None, capacitance=None, fingers=None):
+    point = point_at(data, w_um, corner, current, fingers)
     return sensor_noise(point, sensor, wiring, capacitance), point
+
+
+def sections(evaluate, low, high, steps=GOLDEN_STEPS):
+    """Golden sections of evaluate over a logarithm from low to high; the logarithm of the least value seen."""
+    # The noise steps where the pair takes two more fingers, and the sections can close on such a step from its
+    # noisier side. The least value evaluated is kept for that reason, not the middle of the last section.
+    golden = (math.sqrt(5) - 1) / 2
+    seen = {}
+
+    def value(logarithm):
+        seen[logarithm] = evaluate(logarithm)
+        return seen[logarithm]
+
+    left, right = high - golden * (high - low), low + golden * (high - low)
+    at_left, at_right = value(left), value(right)
+    for _ in range(steps):
+        if at_left <= at_right:
+            high, right, at_right = right, left, at_left
+            left = high - golden * (high - low)
+            at_left = value(left)
+        else:
+            low, left, at_left = left, right, at_right
+            right = low + golden * (high - low)
+            at_right = value(right)
+    value((low + high) / 2)
+    return min(seen, key=seen.get)
 
 
 def optimum(data, sensor, corner="tt_27", wiring=0.0, current=None, capacitance=None, span=WIDTH_UM, points=19):
@@ -245,23 +286,46 @@ def optimum(data, sensor, corner="tt_27", wiring=0.0, current=None, capacitance=
     index = min(range(len(values)), key=lambda position: values[position])
     if index in (0, len(values) - 1):
         raise CapmatchError(f"the least noise lies at the end of the search, {widths[index]:.4g} um")
-    low, high = math.log(widths[index - 1]), math.log(widths[index + 1])
-    golden = (math.sqrt(5) - 1) / 2
     evaluate = lambda logarithm: noise_at(data, math.exp(logarithm), sensor, corner, wiring, current, capacitance)[0]
-    left, right = high - golden * (high - low), low + golden * (high - low)
-    at_left, at_right = evaluate(left), evaluate(right)
-    for _ in range(GOLDEN_STEPS):
-        if at_left <= at_right:
-            high, right, at_right = right, left, at_left
-            left = high - golden * (high - low)
-            at_left = evaluate(left)
-        else:
-            low, left, at_left = left, right, at_right
-            right = low + golden * (high - low)
-            at_right = evaluate(right)
-    width = math.exp((low + high) / 2)
+    best = min((sections(evaluate, math.log(widths[index - 1]), math.log(widths[index + 1])), math.log(widths[index])),
+               key=evaluate)
+    width = math.exp(best)
     noise, point = noise_at(data, width, sensor, corner, wiring, current, capacitance)
     return width, noise, point
+
+
+def least_in_count(data, sensor, count, corner="tt_27", wiring=0.0, current=None, points=9):
+    """Width and noise of the least sensor-referred noise over the widths drawn in count fingers."""
+    low, high = count_span(count)
+    low, high = max(low * (1 + 1e-6), WIDTH_UM[0]), min(high, WIDTH_UM[1])
+    if not low < high:
+        raise CapmatchError(f"{count} fingers lie outside the search from {WIDTH_UM[0]:g} to {WIDTH_UM[1]:g} um")
+
+    def evaluate(logarithm):
+        try:
+            return noise_at(data, min(math.exp(logarithm), high), sensor, corner, wiring, current, fingers=count)[0]
+        except (CapmatchError, lookup.TableLookupError):
+            return math.inf
+
+    grid = np.linspace(math.log(low), math.log(high), points)
+    values = [evaluate(logarithm) for logarithm in grid]
+    if not any(math.isfinite(value) for value in values):
+        raise CapmatchError(f"no pair of {count} fingers between {low:.4g} and {high:.4g} um can be biased at {corner}")
+    index = min(range(points), key=lambda position: values[position])
+    start, end = grid[max(index - 1, 0)], grid[min(index + 1, points - 1)]
+    best = min((sections(evaluate, start, end, COUNT_STEPS), grid[index]), key=evaluate)
+    return min(math.exp(best), high), evaluate(best)
+
+
+def neighbours(data, sensor, width, corner="tt_27", wiring=0.0, current=None):
+    """The least noise in the finger count below that of W_opt, and in the count above when its step is the nearer
+    one by ratio or there is no count below: a list of (count, width, noise)."""
+    count = fingers_for(width)
+    low, high = count_span(count)
+    counts = [count - 2] if count > 2 else []
+    if count == 2 or high / width < width / low:
+        counts.append(count + 2)
+    return [(other, *least_in_count(data, sensor, other, corner, wiring, current)) for other in counts]
 
 
 def widest_in_row(data, sensor, corner="tt_27", wiring=0.0, current=None, limit=1.0, span=WIDTH_UM):
@@ -311,9 +375,97 @@ def bounds(point, sensor):
     return {"3-23": flicker, "3-33": flicker / 3, "3-36": flicker}
 
 
+# WHY W_OPT CROSSES A BOUND
+def slopes(data, sensor, width, corner="tt_27", current=None):
+    """At a width, in its finger count: n of the gates-held input noise as W^-n, and the gate's own capacitance
+    (Cgs + Cgb + Cgd) per width on average and at the margin, beside Cgs + Cgd per width."""
+    count = fingers_for(width)
+    low, high = width * math.exp(-SLOPE_STEP), width * math.exp(SLOPE_STEP)
+    if high > count_span(count)[1]:
+        low, high = width * math.exp(-2 * SLOPE_STEP), width
+    below, at, above = (point_at(data, value, corner, current, count) for value in (low, width, high))
+    frequency = sensor["modulation"]
+    return {
+        "n": math.log(input_noise(below, frequency) / input_noise(above, frequency)) / math.log(high / low),
+        "average": gate_capacitance(at) / width,
+        "margin": (gate_capacitance(above) - gate_capacitance(below)) / (high - low),
+        "thesis": thesis_capacitance(at) / width,
+        "fingers": count,
+    }
+
+
+def stationary(law, margin, average, node):
+    """Width where the sensor-referred noise is flat, for an input noise falling as W^-law and a node of
+    node + W average that grows by margin per width: law node / (2 margin - law average)."""
+    denominator = 2 * margin - law * average
+    if not (law > 0 and node > 0 and denominator > 0):
+        raise CapmatchError(f"no flat point for W^-{law:.3g} noise, {margin * 1e15:.3g} fF/um at the margin and "
+                            f"{average * 1e15:.3g} fF/um on average")
+    return law * node / denominator
+
+
+def crossing(slope, sensor, width, wiring, bound):
+    """W_opt over a bound as factors that multiply to it, taken one at a time from the bound's own terms: the
+    wiring, Cgb beside Cgs + Cgd, the margin against the average capacitance per width, the noise's slope against
+    the bound's law, and what is left, which is the finger step when W_opt sits at one."""
+    law, node = LAWS[bound], sensor["node"]
+    thesis, average, margin = slope["thesis"], slope["average"], slope["margin"]
+    chain = [stationary(law, thesis, thesis, node), stationary(law, thesis, thesis, node + wiring),
+             stationary(law, average, average, node + wiring), stationary(law, margin, average, node + wiring),
+             stationary(slope["n"], margin, average, node + wiring), width]
+    return dict(zip(FACTORS, (after / before for before, after in zip(chain, chain[1:]))))
+
+
+def causes(factors, slope, wiring, bound, upward):
+    """What moves W_opt past a bound, the strongest first: every factor that moves it that way by more than 1 %,
+    or the strongest one if none does."""
+    margin, average, thesis = (slope[key] * 1e15 for key in ("margin", "average", "thesis"))
+    words = {
+        "wiring": f"the wiring adds {wiring * 1e15:.3g} fF to 2Cs + Cp",
+        "cgb": f"Cgb of {average - thesis:.3f} fF/um sits beside the Cgs + Cgd of the bound",
+        "capacitance": (f"the gate capacitance grows {'more slowly' if upward else 'faster'} than W, "
+                        f"{margin:.3f} fF/um at W_opt against {average:.3f} fF/um on average"),
+        "noise": (f"the input noise falls as W^-{slope['n']:.2f}, {'faster' if upward else 'more slowly'} than the "
+                  f"W^-{LAWS[bound]:g} behind {bound}"),
+        "step": (f"a finger step holds W_opt {'above' if upward else 'below'} the flat point of its "
+                 f"{slope['fingers']}-finger curve"),
+    }
+    strength = {name: math.log(factor) * (1 if upward else -1) for name, factor in factors.items()}
+    moving = sorted((name for name in FACTORS if strength[name] > 0), key=lambda name: -strength[name])
+    if not moving:
+        raise CapmatchError(f"no factor moves W_opt {'above' if upward else 'below'} {bound}")
+    named = [name for name in moving if strength[name] > math.log(1.01)] or moving[:1]
+    return [words[name] for name in named]
+
+
+def placement(width, limits, slope=None, factors=None, wiring=0.0):
+    """Whether W_opt lies between the thermal and flicker bounds, and if not, which it crosses and why. factors
+    holds the crossing factors against each bound."""
+    if limits["3-33"] <= width <= limits["3-23"]:
+        return "between the thermal bound (3-33) and the flicker bound (3-23)"
+    if slope is None or factors is None:
+        raise CapmatchError(f"W_opt of {width:.4g} um crosses a bound, and the slopes to say why are missing")
+    if width < limits["3-33"]:
+        reasons = causes(factors["3-33"], slope, wiring, "3-33", upward=False)
+        return "below the thermal bound (3-33): " + ", and ".join(reasons)
+    reasons = causes(factors["3-23"], slope, wiring, "3-23", upward=True)
+    return "above the flicker bound (3-23): " + ", and ".join(reasons)
+
+
+def explain(data, sensor, width, limits, corner="tt_27", wiring=0.0, current=None):
+    """Where W_opt lies against the bounds and why, with its factors against the bound it crosses, or against
+    3-23 when it lies between them."""
+    slope = slopes(data, sensor, width, corner, current)
+    factors = {bound: crossing(slope, sensor, width, wiring, bound) for bound in LAWS}
+    against = "3-33" if width < limits["3-33"] else "3-23"
+    return {"slope": slope, "against": against, "factors": factors[against],
+            "verdict": placement(width, limits, slope, factors, wiring)}
+
+
 def match(data, sensor, corner="tt_27", wiring=0.0, current=None):
-    """Everything the command prints: W_opt, eta at the gate and at the pin, the forms of 3-26, the bounds,
-    where W_opt lies, the pin form's optimum for comparison, and the widest pair the capacitance row allows."""
+    """Everything the command prints: W_opt with its finger count and the least of the counts beside it, eta at
+    the gate and at the pin, the forms of 3-26, the bounds, where W_opt lies and why, the pin form's optimum for
+    comparison, and the widest pair the capacitance row allows."""
     width, noise, point = optimum(data, sensor, corner, wiring, current)
     gate, pin, thesis = gate_capacitance(point, wiring), pin_capacitance(point, wiring), thesis_capacitance(point)
     eta = gate / sensor["node"]
@@ -327,41 +479,61 @@ def match(data, sensor, corner="tt_27", wiring=0.0, current=None):
         "w_3_26_thesis": width_3_26(eta, sensor["node"], thesis / width),
         "w_pin_form": pin_width, "w_row": widest_in_row(data, sensor, corner, wiring, current),
         **{f"w_{key.replace('-', '_')}": value for key, value in limits.items()},
+        "fingers": fingers_for(width), "neighbours": neighbours(data, sensor, width, corner, wiring, current),
+        **explain(data, sensor, width, limits, corner, wiring, current),
     }
-    result["verdict"] = placement(width, limits)
     return result
-
-
-def placement(width, limits):
-    """Whether W_opt lies between the thermal and flicker bounds, and if not, which it crosses and why."""
-    if limits["3-33"] <= width <= limits["3-23"]:
-        return "between the thermal bound (3-33) and the flicker bound (3-23)"
-    if width < limits["3-33"]:
-        return ("below the thermal bound (3-33): the pair's noise falls more slowly with W than the long-channel "
-                "law behind 3-33, as it does when the pair nears weak inversion")
-    return ("above the flicker bound (3-23): the wiring adds to 2Cs + Cp, or the noise of the loads and bleed "
-            "devices, referred through 1/gm1, keeps falling with W after the flicker law of 3-23 has stopped")
 
 
 def report(result, sensor, corner):
     steps = math.log(result["w_opt"] / result["w_pin_form"]) / math.log(STEP)
+    low, high = count_span(result["fingers"])
+    factors, slope, bound = result["factors"], result["slope"], result["against"]
     lines = [f"{sensor['path']}: {sensor['source']}",
              f"  2Cs + Cp = {sensor['node'] * 1e15:.2f} fF ({sensor['cells']} cells), modulation "
              f"{sensor['modulation'] / 1e6:g} MHz, {corner}, wiring {result['wiring'] * 1e15:g} fF",
-             f"  W_opt                       {result['w_opt']:8.2f} um  ({fingers_for(result['w_opt'])} fingers)",
+             f"  W_opt                       {result['w_opt']:8.2f} um  ({result['fingers']} fingers, drawn so above "
+             f"{low:g} and up to {high:g} um)",
              f"  sensor-referred noise       {result['noise'] * 1e9:8.3f} nV/rtHz at "
-             f"{result['current'] * 1e6:.1f} uA a device, L = {result['l_um']:g} um",
-             f"  eta at the gate             {result['eta']:8.3f}  (Cgs + Cgb + Cgd + wiring over 2Cs + Cp)",
-             f"  W by 3-26 at the gate       {result['w_3_26']:8.2f} um",
-             f"  W by 3-26, thesis form      {result['w_3_26_thesis']:8.2f} um  (Cgs + Cgd alone at the same eta)",
-             f"  flicker bound 3-23          {result['w_3_23']:8.2f} um",
-             f"  thermal bound 3-33          {result['w_3_33']:8.2f} um",
-             f"  velocity saturation 3-36    {result['w_3_36']:8.2f} um  (equal to 3-23 in this form)",
-             f"  W_opt lies {result['verdict']}",
-             f"  loaded gain Av              {result['av']:8.3f}",
-             f"  eta at the pin              {result['eta_pin']:8.3f}  (Cgs + Cgb + (1 + Av) Cgd + wiring)",
-             f"  optimum of the pin form     {result['w_pin_form']:8.2f} um  ({steps:.1f} steps of 15 % below W_opt)",
-             f"  widest pair in the row      {result['w_row']:8.2f} um  (pin capacitance at 1.0 of 2Cs + Cp)"]
+             f"{result['current'] * 1e6:.1f} uA a device, L = {result['l_um']:g} um"]
+
+    # least of the neighbouring finger counts
+    for count, width, noise in result["neighbours"]:
+        change = (noise / result["noise"] - 1) * 100
+        label = f"least in {count} fingers"
+        if abs(change) < 0.005:
+            against = "within 0.01 % of W_opt's"
+        else:
+            against = f"{abs(change):.2f} % {'above' if change > 0 else 'below'} W_opt's"
+        lines.append(f"  {label:28s}{width:8.2f} um  ({noise * 1e9:.3f} nV/rtHz, {against})")
+
+    lines += [
+        f"  eta at the gate             {result['eta']:8.3f}  (Cgs + Cgb + Cgd + wiring over 2Cs + Cp)",
+        f"  W by 3-26 at the gate       {result['w_3_26']:8.2f} um",
+        f"  W by 3-26, thesis form      {result['w_3_26_thesis']:8.2f} um  (Cgs + Cgd alone at the same eta)",
+        f"  flicker bound 3-23          {result['w_3_23']:8.2f} um",
+        f"  thermal bound 3-33          {result['w_3_33']:8.2f} um",
+        f"  velocity saturation 3-36    {result['w_3_36']:8.2f} um  (equal to 3-23 in this form)",
+        f"  W_opt lies {result['verdict']}",
+    ]
+
+    # W_opt against the bound, one factor at a time
+    lines += [
+        f"  W_opt over {bound}             {math.prod(factors.values()):8.3f}  (the product of the five below)",
+        f"    wiring                    {factors['wiring']:8.3f}",
+        f"    Cgb beside Cgs + Cgd      {factors['cgb']:8.3f}",
+        f"    capacitance per width     {factors['capacitance']:8.3f}  ({slope['margin'] * 1e15:.3f} fF/um at the "
+        f"margin, {slope['average'] * 1e15:.3f} on average)",
+        f"    noise slope               {factors['noise']:8.3f}  (W^-{slope['n']:.3f} against W^-{LAWS[bound]:g})",
+        f"    finger step               {factors['step']:8.3f}",
+    ]
+
+    lines += [
+        f"  loaded gain Av              {result['av']:8.3f}",
+        f"  eta at the pin              {result['eta_pin']:8.3f}  (Cgs + Cgb + (1 + Av) Cgd + wiring)",
+        f"  optimum of the pin form     {result['w_pin_form']:8.2f} um  ({steps:.1f} steps of 15 % below W_opt)",
+        f"  widest pair in the row      {result['w_row']:8.2f} um  (pin capacitance at 1.0 of 2Cs + Cp)",
+    ]
     if result["w_opt"] > result["w_row"]:
         lines.append("  W_opt breaks the capacitance_match row at this corner; the row bounds the width")
     if result["redrawn"]:

@@ -16,7 +16,8 @@ def curves(table, l_um):
     return table.vgs_axis[keep], {name: values[keep] for name, values in figures.items()}
 
 
-def plot(device, corner, folder, output):
+def draw(device, corner, folder=None):
+    """The gm/ID, gm/gds and fT panels of one device at one corner, as a matplotlib figure."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -37,6 +38,13 @@ def plot(device, corner, folder, output):
         axis.legend()
     figure.suptitle(f"{tables.DEVICES[device]}, {corner}, one 5 um finger, VDS = {VDS} V, VSB = 0 (siegm.plots)")
     figure.tight_layout()
+    return figure
+
+
+def plot(device, corner, folder, output):
+    import matplotlib.pyplot as plt
+
+    figure = draw(device, corner, folder)
     path = Path(output) / f"{device}_{corner}.png"
     figure.savefig(path, dpi=110)
     plt.close(figure)

@@ -341,17 +341,17 @@ def test_study_gain_and_current_against_its_simulation(predicted):
         assert 0.85 <= figures["supply_ma"] <= 1.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the equations give 55.05 dB at ff 85 C against the study's 53.0 dB "
+@pytest.mark.xfail(strict=True, reason="listed miss: the equations give 54.94 dB at ff 85 C against the study's 53.0 dB "
                                        "with the PMOS gm/gds held at 50; the study's cascode bias is not known, and the "
-                                       "GBW proof will compare the DC gain with ngspice on the tool's own netlist")
+                                       "GBW proof holds the DC gain within 0.3 dB of ngspice on the tool's own netlist")
 def test_study_gain_at_ff_85(predicted):
     assert predicted["ff_85"]["dc_gain_db"] == pytest.approx(53.0, abs=1.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the equations give beta at 10 kHz of 0.25 to 0.30 against the "
-                                       "study's 0.38 to 0.42, because they take a first-stage gain of 36 to 46 at "
-                                       "10 kHz against the 12 to 30 that the architecture quotes; the GBW proof will compare "
-                                       "beta with ngspice on the tool's own netlist")
+@pytest.mark.xfail(strict=True, reason="listed miss: the equations give beta at 10 kHz of 0.20 to 0.27 against the "
+                                       "study's 0.38 to 0.42, because they take a first-stage gain of 44 to 65 at "
+                                       "10 kHz against the 12 to 30 that the architecture quotes; the GBW proof holds "
+                                       "beta at 10 kHz within 2 % of ngspice on the tool's own netlist")
 def test_study_beta_at_10_khz(predicted):
     for figures in predicted.values():
         assert 0.38 <= figures["beta_10k"] <= 0.42

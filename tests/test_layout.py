@@ -114,6 +114,7 @@ def test_other_sizes_build(tmp_path, pair):
     assert set(PORTS) <= port_labels(library)
     check_input_buses(library)
     check_isolated_loads(library)
+    check_supply_bars(library, design.load(other))
 
 
 # INPUTS
@@ -288,6 +289,7 @@ def test_body_on_vss_draws_no_nbulay(tmp_path):
     input_pair.generate(other, devices, tmp_path / "input_pair.gds")
     library = gdstk.read_gds(str(tmp_path / "input_pair.gds"))
     assert set(PORTS) <= port_labels(library)
+    check_supply_bars(library, block)
 
     # the only nBuLay is the one that the ntap1 PCell draws under the bleed devices' well tie
     (top,) = library.top_level()
@@ -314,6 +316,275 @@ def test_bleed_sources_are_mirrored(layout):
     (left_x0, left_y0, left_x1, left_y1), (right_x0, right_y0, right_x1, right_y1) = boxes
     assert (left_y0, left_y1) == pytest.approx((right_y0, right_y1))
     assert (left_x0, left_x1) == pytest.approx((-right_x1, -right_x0))
+
+
+# SUPPLY BARS
+METAL1, VIA1 = (8, 0), (19, 0)
+METAL_NAMES = {METAL1: "Metal1", METAL2: "Metal2"}
+SUPPLY_RULES = {  # net -> kind of shape -> the generator's rule for its width, by name and in nm
+    "vdd": {"bar": ("BAR", input_pair.BAR), "riser": ("WELL_STRAP", input_pair.WELL_STRAP),
+            "ring": ("WELL_RING - 2 * NW_TIE", input_pair.WELL_RING - 2 * input_pair.NW_TIE)},
+    "vss": {"bar": ("BAR", input_pair.BAR), "riser": ("TRUNK", input_pair.TRUNK), "ring": ("RING", input_pair.RING)},
+}
+
+
+def nm_box(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return tuple(round(value * 1000) for value in (x0, y0, x1, y1))
+
+
+def rectangles(cell, layer):
+    """The cell's own shapes on a layer as (x0, y0, x1, y1) in nm. A shape that is not an upright rectangle fails."""
+    boxes = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) != layer:
+            continue
+        box = nm_box(polygon)
+        corners = {(round(x * 1000), round(y * 1000)) for x, y in polygon.points}
+        assert corners == set(itertools.product(box[::2], box[1::2])), f"layer {layer}: {polygon.points.tolist()} is not an upright rectangle"
+        boxes.append(box)
+    return boxes
+
+
+def touch(a, b):
+    """Whether two boxes overlap or share a length of edge."""
+    width, height = min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1])
+    return width >= 0 and height >= 0 and width + height > 0
+
+
+def inside(inner, outer):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+def across(box):
+    return min(box[2] - box[0], box[3] - box[1])
+
+
+def runs_on(box, other):
+    """Whether box carries on from other at other's width, with both edges along its run in line."""
+    if box[2] - box[0] >= box[3] - box[1]:
+        return (box[1], box[3]) == (other[1], other[3])
+    return (box[0], box[2]) == (other[0], other[2])
+
+
+def centred_on_via(box, vias):
+    return box[2] - box[0] == box[3] - box[1] and any(
+        via[0] - box[0] == box[2] - via[2] >= 0 and via[1] - box[1] == box[3] - via[3] >= 0 for via in vias)
+
+
+def um(box):
+    return f"({box[0] / 1000:g}, {box[1] / 1000:g})-({box[2] / 1000:g}, {box[3] / 1000:g}) um"
+
+
+def supply_shapes(top):
+    """The top cell's Metal1 and Metal2 rectangles on vdd and on vss, traced from their labels through Via1."""
+    shapes = [(layer, box) for layer in METAL_NAMES for box in rectangles(top, layer)]
+    group = list(range(len(shapes)))
+
+    def find(index):
+        while group[index] != index:
+            group[index] = group[group[index]]
+            index = group[index]
+        return index
+
+    for a, b in itertools.combinations(range(len(shapes)), 2):
+        if shapes[a][0] == shapes[b][0] and touch(shapes[a][1], shapes[b][1]):
+            group[find(a)] = find(b)
+    for via in rectangles(top, VIA1):
+        holders = [index for index, (_, box) in enumerate(shapes) if inside(via, box)]
+        for a, b in zip(holders, holders[1:]):
+            group[find(a)] = find(b)
+
+    nets = {}
+    for label in top.labels:
+        layer = METAL_LABELS.get((label.layer, label.texttype))
+        if label.text in SUPPLY_RULES and layer:
+            x, y = (round(value * 1000) for value in label.origin)
+            nets[label.text] = {find(index) for index, (on, box) in enumerate(shapes) if on == layer and inside((x, y, x, y), box)}
+            assert nets[label.text], f"the {label.text} label sits on no top-cell metal"
+    assert set(nets) == set(SUPPLY_RULES), f"supplies labelled on metal: {sorted(nets)}"
+    assert not nets["vdd"] & nets["vss"], "vdd and vss are one piece of metal"
+    return {net: [shape for index, shape in enumerate(shapes) if find(index) in roots] for net, roots in nets.items()}
+
+
+def supply_kinds(library):
+    """Each supply rectangle of the top cell as (net, layer, kind, box, rule name, rule in nm)."""
+    (top,) = library.top_level()
+    vias, activ = rectangles(top, VIA1), set(rectangles(top, ACTIV))
+    device_metal = [nm_box(polygon) for reference in top.references for polygon in reference.get_polygons(layer=METAL1[0], datatype=METAL1[1])]
+    found = []
+    for net, shapes in supply_shapes(top).items():
+        rules = SUPPLY_RULES[net]
+        rings = [box for layer, box in shapes if layer == METAL1 and box in activ]
+        for layer, box in shapes:
+            if centred_on_via(box, vias):
+                found.append((net, layer, "landing", box, "BAR", input_pair.BAR))
+            elif box in rings:
+                found.append((net, layer, "ring", box, *rules["ring"]))
+            elif layer == METAL1 and any(touch(box, ring) and runs_on(box, ring) for ring in rings):
+                found.append((net, layer, "ring join", box, *rules["ring"]))
+            elif layer == METAL1 and (shape := next((shape for shape in device_metal if touch(box, shape) and runs_on(box, shape)), None)):
+                found.append((net, layer, "device join", box, "the device's Metal1", across(shape)))
+            elif box[2] - box[0] > box[3] - box[1]:
+                found.append((net, layer, "bar", box, *rules["bar"]))
+            else:
+                found.append((net, layer, "riser", box, *rules["riser"]))
+    return found
+
+
+def check_supply_bars(library, block):
+    """Every supply shape at the width of its rule, and every supply bar, ring and riser that the generator draws."""
+    found = supply_kinds(library)
+    wrong = [f"{net} {METAL_NAMES[layer]} {kind} {um(box)} is {across(box) / 1000:g} um wide, {name} is {value / 1000:g} um"
+             for net, layer, kind, box, name, value in found if across(box) != value]
+    assert not wrong, "\n".join(wrong)
+
+    # vdd bars under the loads' gates and the bleed sources, vss shields over the guard ring and buses from the tail and mirror sources
+    isolated = plan.isolated(block)
+    wanted = {("vdd", METAL1, "bar"): 2, ("vss", METAL2, "bar"): 3 + len(plan.tail_rows(block)),
+              ("vss", METAL1, "ring"): 4, ("vss", METAL1, "ring join"): 1, ("vss", METAL1, "riser"): 1}
+    if isolated:
+        wanted |= {("vdd", METAL1, "ring"): 4, ("vdd", METAL1, "riser"): 1}
+    counted = {}
+    for net, layer, kind, *_ in found:
+        if kind not in ("landing", "device join"):
+            counted[net, layer, kind] = counted.get((net, layer, kind), 0) + 1
+    assert counted == wanted, f"supply shapes {counted}, the generator draws {wanted}"
+
+
+def test_supply_bars_have_their_rule_widths(layout):
+    check_supply_bars(layout, design.load(DESIGN))
+
+
+def check_vias_and_metal2(library):
+    (top,) = library.top_level()
+    bar, via = input_pair.BAR, input_pair.VIA
+    metal = {layer: set(rectangles(top, layer)) for layer in METAL_NAMES}
+    vias = rectangles(top, VIA1)
+    assert vias, "no Via1 in the top cell"
+    for box in vias:
+        assert box[2] - box[0] == box[3] - box[1] == via, f"Via1 {um(box)} is not a {via / 1000:g} um square (VIA)"
+        x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+        landing = (x - bar // 2, y - bar // 2, x + bar // 2, y + bar // 2)
+        for layer, shapes in metal.items():
+            assert landing in shapes, f"Via1 {um(box)} has no {bar / 1000:g} um landing (BAR) on {METAL_NAMES[layer]}"
+    narrow = [um(box) for box in metal[METAL2] if across(box) != bar]
+    assert not narrow, f"Metal2 buses not {bar / 1000:g} um wide (BAR): {narrow}"
+
+
+def test_vias_and_metal2_are_drawn_to_their_rules(layout):
+    check_vias_and_metal2(layout)
+
+
+def test_thin_vdd_bar_fails_the_supply_check(devices, tmp_path):
+    fault = ROOT / "tests" / "faults" / "thin_vdd_bar.patch"
+    assert "deliberate test bug" in "".join(fault.read_text().splitlines()[:3]).lower()
+    if not shutil.which("patch"):
+        pytest.fail("patch is not on PATH; the planted fault can't be applied")
+
+    # the generator with the fault planted, run from a copy of the package
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "siegm", copy / "siegm", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(fault)], cwd=copy, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, f"{fault.name} does not apply:\n{done.stdout}{done.stderr}"
+    output = tmp_path / "input_pair.gds"
+    done = subprocess.run([sys.executable, "-m", "siegm.layout.input_pair", str(DESIGN), str(devices), str(output)],
+                          cwd=copy, env=os.environ | {"PYTHONPATH": str(copy)}, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, f"the generator with {fault.name} failed:\n{done.stderr}"
+
+    with pytest.raises(AssertionError, match=r"vdd Metal1 bar .* is 0\.217 um wide, BAR is 0\.29 um"):
+        check_supply_bars(gdstk.read_gds(str(output)), design.load(DESIGN))
+
+
+@pytest.fixture
+def redrawn(layout, devices):
+    """The layout read again from its GDS, for one test to change."""
+    return gdstk.read_gds(str(devices.parent / "input_pair.gds"))
+
+
+def redraw(library, layers, box, new=None):
+    """Replace the top cell's rectangle box on each of the layers by new, both in nm, or remove it."""
+    (top,) = library.top_level()
+    for layer in layers:
+        (old,) = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == layer and nm_box(polygon) == box]
+        top.remove(old)
+        if new:
+            top.add(gdstk.rectangle((new[0] / 1000, new[1] / 1000), (new[2] / 1000, new[3] / 1000), layer=layer[0], datatype=layer[1]))
+
+
+def first_supply(library, net, layer, kind):
+    return next(box for found_net, found_layer, found_kind, box, *_ in supply_kinds(library) if (found_net, found_layer, found_kind) == (net, layer, kind))
+
+
+@pytest.mark.parametrize("step", [-input_pair.GRID, input_pair.GRID])
+@pytest.mark.parametrize("net, metal, kind", [
+    ("vdd", "Metal1", "bar"), ("vdd", "Metal1", "riser"), ("vdd", "Metal1", "ring"),
+    ("vss", "Metal2", "bar"), ("vss", "Metal1", "riser"), ("vss", "Metal1", "ring"), ("vss", "Metal1", "ring join"),
+])
+def test_supply_shape_one_grid_off_its_rule_fails(redrawn, net, metal, kind, step):
+    layer = {name: layer for layer, name in METAL_NAMES.items()}[metal]
+    box = first_supply(redrawn, net, layer, kind)
+    x0, y0, x1, y1 = box
+    changed = (x0, y0 - step, x1, y1) if x1 - x0 > y1 - y0 else (x0 - step, y0, x1, y1)
+    redraw(redrawn, [layer, ACTIV] if kind == "ring" else [layer], box, changed)
+    with pytest.raises(AssertionError, match=rf"{net} {metal} [a-z ]+ {re.escape(um(changed))} is {across(changed) / 1000:g} um wide"):
+        check_supply_bars(redrawn, design.load(DESIGN))
+
+
+@pytest.mark.parametrize("layer, grow, message", [
+    (VIA1, input_pair.GRID, "is not a 0.19 um square"),
+    (VIA1, -input_pair.GRID, "is not a 0.19 um square"),
+    (METAL1, input_pair.GRID, "has no 0.29 um landing"),
+    (METAL2, -input_pair.GRID, "has no 0.29 um landing"),
+])
+def test_via_one_grid_off_its_rule_fails(redrawn, layer, grow, message):
+    (top,) = redrawn.top_level()
+    via = rectangles(top, VIA1)[0]
+    x, y = (via[0] + via[2]) // 2, (via[1] + via[3]) // 2
+    size = input_pair.VIA if layer == VIA1 else input_pair.BAR
+    box = (x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    redraw(redrawn, [layer], box, (box[0] - grow, box[1] - grow, box[2], box[3]))
+    with pytest.raises(AssertionError, match=re.escape(message)):
+        check_vias_and_metal2(redrawn)
+
+
+def test_metal2_bus_one_grid_thin_fails(redrawn):
+    box = first_supply(redrawn, "vss", METAL2, "bar")
+    redraw(redrawn, [METAL2], box, (box[0], box[1] + input_pair.GRID, box[2], box[3]))
+    with pytest.raises(AssertionError, match=r"Metal2 buses not 0\.29 um wide"):
+        check_vias_and_metal2(redrawn)
+
+
+def test_missing_supply_bar_fails(redrawn):
+    bars = [box for net, layer, kind, box, *_ in supply_kinds(redrawn) if (net, layer, kind) == ("vdd", METAL1, "bar")]
+    redraw(redrawn, [METAL1], max(bars, key=lambda box: box[1]))  # the bleed sources' bar
+    with pytest.raises(AssertionError, match=r"supply shapes .*\('vdd', \(8, 0\), 'bar'\): 1"):
+        check_supply_bars(redrawn, design.load(DESIGN))
+
+
+def test_supply_shape_that_is_no_rectangle_fails(redrawn):
+    x0, y0, x1, y1 = box = first_supply(redrawn, "vdd", METAL1, "bar")
+    redraw(redrawn, [METAL1], box)
+    (top,) = redrawn.top_level()
+    notch = [(x0, y0), (x1, y0), (x1, y1), ((x0 + x1) // 2, y1), ((x0 + x1) // 2, y1 - input_pair.GRID), (x0, y1 - input_pair.GRID)]
+    top.add(gdstk.Polygon([(x / 1000, y / 1000) for x, y in notch], layer=METAL1[0], datatype=METAL1[1]))
+    with pytest.raises(AssertionError, match="is not an upright rectangle"):
+        check_supply_bars(redrawn, design.load(DESIGN))
+
+
+def test_unlabelled_supply_fails(redrawn):
+    (top,) = redrawn.top_level()
+    top.remove(*[label for label in top.labels if label.text == "vss"])
+    with pytest.raises(AssertionError, match=r"supplies labelled on metal: \['vdd'\]"):
+        check_supply_bars(redrawn, design.load(DESIGN))
+
+
+def test_joined_supplies_fail(redrawn):
+    strap, trunk = first_supply(redrawn, "vdd", METAL1, "riser"), first_supply(redrawn, "vss", METAL1, "riser")
+    (top,) = redrawn.top_level()
+    top.add(gdstk.rectangle((strap[0] / 1000, trunk[3] / 1000), (trunk[2] / 1000, strap[1] / 1000), layer=METAL1[0], datatype=METAL1[1]))
+    with pytest.raises(AssertionError, match="vdd and vss are one piece of metal"):
+        check_supply_bars(redrawn, design.load(DESIGN))
 
 
 # PAIR ORDER

@@ -10,7 +10,7 @@ siegm designs the readout blocks of an electromechanical delta-sigma acceleromet
 | input_pair | NMOS differential pair with diode-connected NMOS loads in isolated p-wells, a PMOS current bleed beside each load and a mirrored tail, the capacitance-matched input stage of the capacitive front end. Drawn, extracted and signed off at nine corners, with the gain held from 1.08 V to 1.32 V. |
 | miller_ota, sc_integrator | the switched-capacitor loop-filter integrator. The sizing tool sizes miller_ota from an OTA case and renders its netlist, which the GBW and settling proofs simulate; the block's design file, benches, layout and sc_integrator are not built yet. |
 
-The device and passive tables, the lookup, the design equations, the settling model, the capacitance matching and the bias, GBW, settling and noise-sweep proofs are described in doc/sizing.md, the input pair in doc/input_pair.md, the review of the architecture in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
+The device and passive tables, the lookup, the design equations, the settling model, the capacitance matching and the bias, GBW, settling and noise-sweep proofs are described in doc/sizing.md, the input pair in doc/input_pair.md, the findings of every review and proof in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
 
 ## Use
 

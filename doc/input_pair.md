@@ -11,6 +11,8 @@ input_pair is the input stage of the capacitive front end: an NMOS differential 
 
 The gain is positive from (inp - inn) to (outp - outn). The input common mode must stay within about 15 mV of 0.75 V at the low supply (design review, row E-6). When the block is switched off, ibias should fall with vdd, because with ibias gone first the outputs can sit up to 0.47 V above a falling vdd, close to forward-biasing the isolated p-wells (design review, row E-8).
 
+The bias chain has no loop, so its operating point is unique. In the review of the body-tied loads, supply and bias ramps in either order reached no second operating point. Without ibias the earlier design (loads with the body on vss, 16 um bleed) drew under 1.3 uA, with its outputs near 1.04 V (review of the input_pair changes, on the schematic).
+
 ## Sizes
 
 design/input_pair.toml holds the sizes and cells/input_pair.spice is rendered from it. The pair and the tail have their bulk on vss, the loads on their own sources, and the PMOS devices share one n-well on vdd.
@@ -76,6 +78,8 @@ Each load's source is its output, about 0.5 to 0.75 V above the substrate. With 
 
 The p-well of each load meets nBuLay and its ring at vdd. That junction is about 41 fF at 0.4 V of reverse bias by the kit's isolbox model (inner well 38.98 um2, 25.03 um), and Magic's extraction rules carry no device for it. The ac and noise testbenches therefore add 41 fF from each output to vdd, tests/test_layout.py holds that value within 5 % of the drawn well, and the pending list keeps the item as a tool row.
 
+In its own runs the review of the body-tied loads found the leakage of the wells at about 0.02 pA at 85 C, and Magic's extraction kept the body tie for taps 0.3 to 4 um from the load.
+
 ### Headroom
 
     python3 -m siegm.study design/input_pair.toml --deck benches/input_pair/op.sp \
@@ -91,9 +95,9 @@ The p-well of each load meets nBuLay and its ring at vdd. That junction is about
 | ss 85 C | 1.08 V | 0.523 V | 0.274 V | 0.249 / 0.155 V | 0.274 / 0.181 V | 0.557 / 0.362 V |
 | ff 85 C | 1.08 V | 0.591 V | 0.365 V | 0.225 / 0.163 V | 0.365 / 0.181 V | 0.489 / 0.366 V |
 
-The pair is closest to triode at ff 85 C and 1.08 V, where its threshold falls, the tail node rises and the output falls with the supply. The tail is tightest at ss -40 C, where the earlier design review put the lowest input common mode at about 0.63 V for the earlier sizes. The bleed is tightest at ff 85 C and 1.32 V (see below).
+The pair is closest to triode at ff 85 C and 1.08 V, where its threshold falls, the tail node rises and the output falls with the supply. The tail is tightest at ss -40 C, where the earlier design review put the lowest input common mode at about 0.63 V for the earlier sizes. The bleed is tightest at ff 85 C and 1.32 V (see below). Over all nine corners and three supplies at rest, the review of the body-tied loads found at least 62.7 mV of margin on the pair, 93.2 mV on the tail and 108.4 mV on XM7 in its own runs.
 
-The differential input of this stage must stay within +-20 mV (the sense signal and any carrier imbalance at the sense nodes). The loads carry only about half the pair current, so a larger input starves the load on the low side. With a 3 sigma input offset of up to 9 mV the stage then sees up to +-30 mV, which the carrier deck sweeps:
+The differential input of this stage must stay within +-20 mV (the sense signal and any carrier imbalance at the sense nodes). The loads carry only about half the pair current, so a larger input starves the load on the low side, and a wider range would need a new row and another load (design review, B-1). With a 3 sigma input offset of up to 9 mV the stage then sees up to +-30 mV, which the carrier deck sweeps:
 
     python3 -m siegm.study design/input_pair.toml --deck benches/input_pair/carrier.sp \
         --corners tt_27,tt_m40,tt_85,ss_m40,ss_27,ss_85,ff_m40,ff_27,ff_85 --vdd 1.08,1.2,1.32
@@ -142,7 +146,7 @@ We recorded three attempts with diode loads alone, each a sweep through the bloc
 
 These sweeps ran at commit 967b018, before the bleed existed, and the commands repeat them from a checkout of that commit. Some points (5 of attempt 1, 21 of attempt 2, 5 of attempt 3) gave no bandwidth figure at 85 C, because their loads are too narrow for the tail current and the outputs fall onto the tail node. They are listed in the error column of the sweep output and were not counted.
 
-A review of the long loads showed that a PMOS current source in parallel with each load meets the row (design review, section Review of the input_pair changes). We took it with a 16 um bleed, a 10 um load and a 38 um pair, 0.18 um long, which gave 3.22 V/V or more over the nine corners at 1.2 V.
+A review of the long loads showed that a PMOS current source in parallel with each load meets the row (design review, A-1). We took it with a 16 um bleed, a 10 um load and a 38 um pair, 0.18 um long, which gave 3.22 V/V or more over the nine corners at 1.2 V.
 
 ### Gain over the supply
 
@@ -178,7 +182,7 @@ At commit 0242ac2 that design gave 2.85 V/V at ff 85 C and 1.08 V, and 2.96 V/V 
 
    The body tie lowers the load's Vgs by 55 to 75 mV and meets the gain with every other row and the carrier. We took the 34 um by 0.2 um pair for the margin of the offset and of the capacitance after extraction.
 
-The body-tied loads changed the architecture of the block, and a fresh review of the changed plan (design review, section Review of the body-tied loads) confirmed these figures before the layout was drawn.
+The body-tied loads changed the architecture of the block, and a review of the changed plan (design review, E-1 to E-8) confirmed these figures before the layout was drawn.
 
 ## Sign-off
 
@@ -197,7 +201,7 @@ The body-tied loads changed the architecture of the block, and a fresh review of
 | ff 85 C | 3.524 | 3.275 / 3.700 | 250.0 | 0.846 / 0.844 | 0.0013 | 8.44 | 331.6 | 1.9 |
 | limit | 3.0 to 5.0 | 3.0 to 5.0 | >= 10 | 0.333 to 1.0 | +-0.02 | <= 10 | <= 400 | +-500 |
 
-The offset over 40 samples at tt 27 C is -5.84 / +6.49 mV (mean -+ 3 sigma), against +-9 mV. The worst corners are ff 85 C and 1.08 V for gain (3.275 V/V, 9 % margin), ff 85 C for supply (332 uA), ss 85 C for bandwidth (230 MHz) and noise (8.95 nV/rtHz), and ff -40 C for cin_ratio (0.875).
+The offset over 40 samples at tt 27 C is -5.84 / +6.49 mV (mean -+ 3 sigma), against +-9 mV. Over 200 mismatch seeds the review of the body-tied loads found the gain at most 4.248 V/V. The worst corners are ff 85 C and 1.08 V for gain (3.275 V/V, 9 % margin), ff 85 C for supply (332 uA), ss 85 C for bandwidth (230 MHz) and noise (8.95 nV/rtHz), and ff -40 C for cin_ratio (0.875).
 
 | figure | value |
 |---|---|

@@ -10,12 +10,12 @@ The sizing tool works from tables of sg13_lv_nmos and sg13_lv_pmos that ngspice 
 |---|---|
 | corner | tt, ss and ff, each at -40, 27 and 85 C (tt_27, ss_m40, ff_85 and so on) |
 | finger width | 0.15, 0.3, 0.5, 1, 2 and 5 um, one finger each |
-| L | 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5 and 2.0 um |
+| L | 0.13, 0.15, 0.18, 0.2, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5 and 2.0 um |
 | VGS | 0 to 1.2 V in 10 mV steps |
 | VDS | 0, 0.02, 0.05, 0.075, 0.1, then 0.15 to 0.4 V in 0.05 V steps and 0.5 to 1.2 V in 0.1 V steps |
 | VSB | 0, 0.3 and 0.6 V |
 
-Every voltage is a magnitude. The PMOS decks run with the source at 0 V and the gate, drain and body mirrored, so VGS means VSG for the PMOS. One deck per device, corner, L and VSB (540 in all) places the six single fingers side by side, plus one device of two 5 um fingers, and runs the nested DC sweep. With `--jobs N` that many ngspice runs go at once, one thread and one run folder each.
+Every voltage is a magnitude. The PMOS decks run with the source at 0 V and the gate, drain and body mirrored, so VGS means VSG for the PMOS. One deck per device, corner, L and VSB (594 in all) places the six single fingers side by side, plus one device of two 5 um fingers, and runs the nested DC sweep. Each sweep is written as a binary raw file, which costs ngspice and the reader less than text. With `--jobs N` that many ngspice runs go at once, one thread and one run folder each. Every length that a design file or an OTA case draws must be one of the grid's (0.2 um joined it for the pair of input_pair), and the design and case readers refuse any other.
 
 Each point holds the drain current and these PSP instance quantities: gm, gds, gmb, the intrinsic cgg, cgs, cgd, cgb, cdd and cdg, the overlaps cgsol and cgdol, the drain junction cjd with its bottom, STI-edge and gate-edge parts, vth, vdss, and the noise densities sid (thermal, A^2/Hz) and sfl (flicker at 1 Hz, A^2/Hz). Each file also records the axes, the ngspice version, a SHA-256 digest of the kit's MOS model files and the command that made it. A table whose digest differs from the installed kit is refused.
 
@@ -45,7 +45,7 @@ pmos.drain_capacitance(0.5, vgs, 0.3, 0.0, w_um=20.0, count=4)
 | gamma | sid / (4 kT gm) |
 | flicker | gate-referred flicker density at 1 Hz times W L (V^2 um^2/Hz) |
 
-Between grid points each saved quantity is interpolated geometrically (its logarithm over log L, log finger width and VGS) where both neighbours are positive, and linearly where one is zero or negative. Over VDS it follows a monotone cubic (Fritsch and Carlson) through two grid points on either side, in its logarithm where all four are positive and in the values near VDS = 0, where the drain current starts at zero. A straight step across the knee from triode to saturation read gm/gds 26 to 29 % low at VDS = 0.15 to 0.16 V on the first grid of 0.1 V steps (design review, H-3), so the grid is also denser up to 0.4 V. This follows the exponential of weak inversion and the near power laws in L and W. Between the VSB points each quantity follows the parabola through the three grid values, in its logarithm where all three are positive, because the threshold moves with the square root of the surface potential plus VSB. The temperature is looked up only at the three of the corners. A point off the grid, an unknown device, corner or figure, or a table file that is missing, truncated or garbled raises `lookup.TableLookupError`. Nothing is extrapolated or clamped.
+Between grid points each saved quantity is interpolated geometrically (its logarithm over log finger width and VGS) where both neighbours are positive, and linearly where one is zero or negative. Over L it follows the cubic through the four nearest grid lengths in log L, in its logarithm where all four are positive, because the kit's current per width rises with L from 0.18 to 0.25 um, where a straight step read ID/W up to 10 % low (design review, T3). Over VDS it follows a monotone cubic (Fritsch and Carlson) through two grid points on either side, in its logarithm where all four are positive and in the values near VDS = 0, where the drain current starts at zero. A straight step across the knee from triode to saturation read gm/gds 26 to 29 % low at VDS = 0.15 to 0.16 V on the first grid of 0.1 V steps (design review, H-3), so the grid is also denser up to 0.4 V. This follows the exponential of weak inversion and the near power laws in L and W. Between the VSB points each quantity follows the parabola through the three grid values, in its logarithm where all three are positive, because the threshold moves with the square root of the surface potential plus VSB. The temperature is looked up only at the three of the corners. A point off the grid, an unknown device, corner or figure, or a table file that is missing, truncated or garbled raises `lookup.TableLookupError`. Nothing is extrapolated or clamped.
 
 `size()` draws every device with fingers of at most 5 um. It solves the width at one finger, then two and so on, and keeps the first count whose fingers fit, because the current per width changes with the finger width and a count picked from a first guess can have no fixed point (design review, F-1). A width that needs fingers narrower than 0.15 um is refused. The capacitances depend on the number of fingers as well as their width:
 
@@ -54,7 +54,7 @@ Between grid points each saved quantity is interpolated geometrically (its logar
 
 Two fT figures are kept on purpose. The current gain of a device with its drain held is |gm - j w cdg| / (w cgg), so it crosses one 5 to 20 % above gm/(2 pi cgg). `ft_gain` predicts that crossing and the bias proof compares it with ngspice. `ft` is the usual gm/ID-chart figure.
 
-Plots of gm/ID against VGS, and gm/gds and fT against gm/ID, for both devices at L = 0.13, 0.5 and 2 um (tt 27 C, one 5 um finger, VDS 0.6 V) are written by `make plots` to build/plots/nmos_tt_27.png and build/plots/pmos_tt_27.png. The target installs matplotlib, and the plots are not committed and not run in CI.
+Plots of gm/ID against VGS, and gm/gds and fT against gm/ID, for both devices at L = 0.13, 0.5 and 2 um (tt 27 C, one 5 um finger, VDS 0.6 V) are written by `make plots` to build/plots/nmos_tt_27.png and build/plots/pmos_tt_27.png. They are not committed. matplotlib is in the test extras, and tests/test_plots.py draws the NMOS plot in CI and checks its three panels and their curves.
 
 ## Accuracy
 
@@ -87,6 +87,15 @@ The lookup was compared with direct ngspice sweeps (1 mV steps in VGS) of device
 | VDS = 0.03 V, L = 0.5 um | nmos | +0.6 mV | -0.5 % | -0.7 % | +0.1 % |
 | | pmos | +0.7 mV | -0.5 % | -0.8 % | +0.2 % |
 
+Lengths between the grid points were compared the same way at L = 0.2 (now on the grid), 0.3, 0.42, 0.6, 0.85, 1.2 and 1.75 um, one 5 um finger at VDS 0.6 V, both devices, at tt -40 C, ss 27 C and ff 85 C and gm/ID 4, 8, 12 and 18, and 24 at the two cooler corners (22 at ff 85 C, where the PMOS at 0.2 um peaks at 23.4). The worst errors over these 42 sweeps, read by the lookup with the straight step over log L on the former grid (commit 5f1be42) and by the cubic on the new grid (commit fe2e7e3):
+
+| figure | straight step, former grid | cubic, 0.2 um on the grid |
+|---|---|---|
+| VGS | +3.33 mV (nmos, ff 85 C, 0.2 um, gm/ID 4) | -0.59 mV (nmos, ff 85 C, 0.3 um, gm/ID 4) |
+| ID/W | -9.6 % (nmos, ff 85 C, 0.2 um, gm/ID 22) | +0.75 % (nmos, tt -40 C, 0.3 um, gm/ID 24) |
+| gm/gds | -2.1 % (pmos, ss 27 C, 0.2 um, gm/ID 24) | -1.3 % (nmos, tt -40 C, 0.3 um, gm/ID 4) |
+| cgg/W | -1.0 % (nmos, tt -40 C, 0.3 um, gm/ID 24) | +0.16 % (nmos, ff 85 C, 0.3 um, gm/ID 4) |
+
 One case is a listed miss in the same tests. At L = 2 um, ss -40 C and VBS = 0.15 V the PMOS gm/gds in weak inversion reads +6.0 % (2535 against 2392), because the VSB parabola bends less than the device there (design review, H-4).
 
 Every kind of figure is also compared once with a hand calculation or a second simulation at tt 27 C (tests/test_hand_checks.py, run at commit a32c583):
@@ -107,6 +116,26 @@ Known gaps:
 - The PMOS gate-to-bulk overlap (cgbovl) is not saved, so its cgb_w reads 0.5 % low.
 - A device wider than 5 um per finger is outside the tables. The input_pair bleed devices (24 um in 2 fingers) are drawn that way. They will be re-fingered when the tool resizes input_pair.
 - Current mirrors should keep the finger width of their reference and differ only in finger count. The design review (F-5) measured up to 20 % of corner spread in the output current when the output device takes other finger widths. The OTA design procedure must follow this rule.
+
+## Checks by review
+
+The reviews of the finger-width axis, of the interpolation over VSB and of the noise-optimal width ran their own ngspice sweeps against the tool. The faults they found are rows F-1 to F-6, H-1 to H-7 and K-1 to K-7 of the design review, and what they found sound is below.
+
+| change | check | result |
+|---|---|---|
+| finger-width axis | log-width interpolation between the table widths, fingers of 1.5 to 4.5 um, three lengths, five corners | worst 1.27 mV in VGS and 0.86 % in current per width |
+| finger-width axis | current, gm, gds and intrinsic cgg against the finger count at a fixed finger width, 2 to 16 fingers | scale to four digits |
+| finger-width axis | one width axis for every corner | sound |
+| finger-width axis | bias proof rerun with the tool's finger counts | VGS within 0.9 mV, gm within 0.2 %, gds within 0.4 % |
+| VSB interpolation | 162 sweeps (both devices, nine corners, L of 0.13, 0.5 and 2 um, fingers of 0.15 and 5 um, VDS 0.02 to 1.2 V) at gm/ID up to 0.8 of its peak | worst 2.2 % in ID/W, 1.6 % in gm/ID, 0.8 % in gmb/gm, 3.5 % in cgg/W, 1.4 % in gamma, 0.8 mV in vth and 1.45 mV in VGS |
+| VSB interpolation | 61 VSB values | continuous through 0.3 V, ID falling with VSB and rising with VGS |
+| noise-optimal width | the half circuit in closed form against an ideal ngspice half circuit | the same to five digits |
+| noise-optimal width | the signed-off input_pair swept at five corners with the thesis sensor | least noise at 97.5 um at tt 27 C (85 to 110 um over the corners), against 98.4 um by the gate's own capacitance and 42.0 um by the pin form in the review's closed form |
+| noise-optimal width | a literal half-bridge and a single-ended drive | the same optimum as the differential drive |
+| noise-optimal width | the pair's flicker noise at tt 27 C | 46 % of the noise power at 104 um and 66 % at 34 um |
+| noise-optimal width | bandwidth at every width and corner run | 186 MHz or more |
+
+The review of the VSB interpolation did not check multi-finger devices at an off-grid VSB, an off-grid VGS together with an off-grid VSB, ft, cgs, cgd and cdg, the noise against .noise runs, or temperatures between corners. The review of the noise-optimal width did not check the extracted netlist, the corners tt -40 C, tt 85 C, ss 27 C and ff 27 C, the supply, mismatch, other lengths or currents, the tool's code or the area.
 
 ## Bias proof
 
@@ -284,6 +313,8 @@ The GBW is the loaded form. gm1 / (2 pi Cc) reads 12 % high for the study's OTA,
 
 The first-stage common-mode loop is a second-order loop. For a common-mode current into the first-stage outputs, the outputs see C1 without the damping capacitor, plus Cc times (1 + gm2 / (k gm,load)) because the second stage drives Cc against the CMFB. Its characteristic polynomial is (g + s C1) (1/R + s (Cd + Cm)) + s Cm (1/R + s Cd) + gm,load (1/R + s Cd), with Cm the load gate and the rhigh body at the middle node.
 
+A loop that is overdamped by this polynomial can still settle slowly. After a common-mode current step the damping capacitor passes only Cd / (Cd + Cm) of the correction at once, and the rest follows through R (Cd + Cm), over 200 ns. For the study's OTA the predictions in the table below give a damping of 2.0 to 3.4, yet the outputs overshoot by about 30 % and reach 1 % only after 450 to 1140 ns (design review, EQ-1).
+
 ### Settling
 
 The settling time comes from siegm.settling, which follows the integration phase in time. The network holds both halves of the testbench that the settling proof simulates:
@@ -361,6 +392,8 @@ The tool sizes the study's case back to the study's devices within 2 %: the pair
 | least VDS - vdsat (mV) | 39 | 55 | -37 | 50 | 70 | 9 | 30 | 13 | -78 |
 
 Against the study's simulation (which had no damping capacitors, typical passives and an ideal common-mode loop), the equations give 54.94 dB at ff 85 C against the study's 53.0 dB (both with the PMOS gm/gds held at 50), 58.42 against 58.1 dB at ss -40 C, and 0.865 to 0.981 mA against 0.87 to 0.99 mA. The 1.9 dB at ff 85 C is a listed miss, because the study's cascode bias is not known. With its damping capacitors, kit capacitors at their corners and the currents its mirrors give, the study's OTA reaches only 47.7 to 54.2 degrees of phase margin and settles in up to 12.0 ns at ss 85 C. The GBW proof below agrees with the phase margin within 1.7 degrees at its three corners, and the settling proof with the settling within 2.5 % at five corners. The design review lists what the predictions show (EQ-1 to EQ-5): the study's sizes miss the phase margin and settling rows, the cascode leaves saturation at 85 C, the damped common-mode loop has a slow tail, and beta at 10 kHz is 0.20 to 0.27 where the study measured 0.38 to 0.42.
+
+The review of the body connections (design review, G-1 to G-6) also simulated the study's OTA in its own runs, with the architecture's Cc of 0.225 pF, an 870 ohm Rz and the 0.1 pF damping capacitors. It found 49 to 56 degrees of phase margin, which agrees in direction with EQ-2. At 18.55 um the second stage has 1/gm2 of about 290 to 390 ohm, not the 150 to 230 ohm that the architecture quotes for Rz, and the equations give 270 to 410 ohm. No fixed cascode bias was best at both ff 85 C (0.72 to 0.76 V) and ss 85 C (0.86 V or more), which supports the tracking bias of EQ-3.
 
 ## GBW proof
 
@@ -457,6 +490,8 @@ The tool biases the whole block from the tables at each width: the tail and blee
 |---|---|---|---|
 | tests/cases/sensors/thesis.toml | reference thesis, section 3.1.3 | 2 x 20 + 100 fF = 140 fF | 1 MHz |
 | tests/cases/sensors/array_2018.toml | 2018 dissertation, sections 2.3.2 (Table 2.2) and 2.5, one input of the half array | 28 x (2 x 3.43 + 13.22) fF = 562.2 fF | 625 kHz |
+| tests/cases/sensors/small.toml | our own small sensor, W_opt above 3-23 | 2 x 2 + 30 fF = 34 fF | 1.5 MHz |
+| tests/cases/sensors/small_step.toml | our own small sensor, W_opt just past a finger step | 2 x 5 + 30 fF = 40 fF | 2 MHz |
 
 Each value carries its unit (aF to nF, Hz to GHz). A case that lacks a key, holds a value that is not a number and a unit, a value that is not above zero or an unknown unit fails with one line that names the file and the key.
 
@@ -466,22 +501,75 @@ The sensor's signal reaches each gate through the divider 2Cs / (2Cs + Cp + Cgs 
 
 The architecture and design review finding 4 had put the pin capacitance into the noise. The noise-sweep proof below showed that form 5 to 6 steps of 15 % below the simulated optimum, and the earlier sweep of the input_pair note, which multiplied the noise of the gates-held testbench by the pin capacitance, counted the Miller part twice and put the optimum at 39 um. A fresh review reproduced the cancellation in closed form and in its own runs (design review, rows K-1 to K-7). The tool now minimises with the gate's own capacitance and prints the pin form beside it.
 
-For each case the tool prints W_opt, eta at the gate ((Cgs + Cgb + Cgd + wiring) / (2Cs + Cp)), W by equation 3-26 written with that capacitance, the thesis form of 3-26 with Cgs + Cgd alone at the same eta, the bounds of equations 3-23, 3-33 and 3-36, where W_opt lies against them, the loaded gain, eta at the pin, the optimum the pin form would give, and the widest pair whose pin capacitance stays within the capacitance_match row. The bounds take (Cgs + Cgd) / W of the tables at the bias in place of 2/3 Cox L + 2 Cox Lov, and 3-36 then equals 3-23.
+For each case the tool prints W_opt with its finger count, the least noise of the neighbouring counts, eta at the gate ((Cgs + Cgb + Cgd + wiring) / (2Cs + Cp)), W by equation 3-26 written with that capacitance, the thesis form of 3-26 with Cgs + Cgd alone at the same eta, the bounds of equations 3-23, 3-33 and 3-36, where W_opt lies against them and why, W_opt over the bound split into factors, the loaded gain, eta at the pin, the optimum the pin form would give, and the widest pair whose pin capacitance stays within the capacitance_match row. The bounds take (Cgs + Cgd) / W of the tables at the bias in place of 2/3 Cox L + 2 Cox Lov, and 3-36 then equals 3-23.
 
-At tt 27 C, at commit 25f09cc:
+At tt 27 C, from `python3 -m siegm.capmatch` on each case after commit 5f1be42, with `--wiring-ff 14.4` for the second column:
 
 | figure | thesis sensor | thesis sensor, 14.4 fF wiring | 2018 array half |
 |---|---|---|---|
-| W_opt | 96.50 um | 102.33 um | 239.99 um |
+| W_opt | 96.50 um | 102.33 um | 240.00 um |
 | sensor-referred noise, predicted | 15.68 nV/rtHz | 16.54 nV/rtHz | 8.55 nV/rtHz |
 | eta at the gate | 0.861 | 1.008 | 0.478 |
-| W by 3-26 at the gate, thesis form | 96.50, 107.02 um | 102.33, 126.63 um | 239.99, 273.12 um |
-| thermal bound 3-33, flicker bound 3-23 | 41.42, 124.25 um | 41.86, 125.58 um | 190.59, 571.77 um |
+| W by 3-26 at the gate, thesis form | 96.50, 107.02 um | 102.33, 126.63 um | 240.00, 273.12 um |
+| thermal bound 3-33, flicker bound 3-23 | 41.42, 124.25 um | 41.86, 125.58 um | 190.59, 571.78 um |
 | loaded gain, eta at the pin | 4.332, 2.113 | 4.365, 2.342 | 4.759, 1.317 |
-| optimum of the pin form | 40.00 um | 43.83 um | 122.03 um |
+| optimum of the pin form | 40.00 um | 43.84 um | 122.03 um |
 | widest pair in the capacitance row | 45.68 um | 41.10 um (38.80 um at ff -40 C) | 182.66 um |
 
 Every W_opt lies between its thermal and flicker bounds, and the thesis sensor at 1 MHz sits near the flicker bound, where equation 3-24 puts eta at 1. Every W_opt also breaks the capacitance_match row at the pin, so for input_pair the row bounds the width (input_pair note, section Width by capacitance matching).
+
+### Finger counts
+
+The pair is drawn in the fewest even count of fingers of at most 5 um, so n fingers cover the widths above 5(n - 2) um and up to 5n um. At one width, two more fingers lower the predicted noise by a few tenths of a percent, so the noise steps down at each step of the count and W_opt can sit on one. The tool prints the count of W_opt and the least noise within the count below, and within the count above when that step is the nearer by ratio. From the same runs, with the small sensors run as `python3 -m siegm.capmatch tests/cases/sensors/small.toml` and `small_step.toml`:
+
+| case | W_opt | count below | count above |
+|---|---|---|---|
+| thesis sensor | 96.50 um, 20 fingers, 15.681 nV/rtHz | 18: 90.00 um, +0.07 % | 22: 100.00 um, +0.04 % |
+| thesis sensor, 14.4 fF wiring | 102.33 um, 22 fingers, 16.540 nV/rtHz | 20: 100.00 um, within 0.01 % | |
+| 2018 array half | 240.00 um, 48 fingers, 8.550 nV/rtHz | 46: 230.00 um, +0.06 % | 50: 248.21 um, within 0.01 % |
+| small sensor | 25.55 um, 6 fingers, 70.334 nV/rtHz | 4: 20.00 um, +1.31 % | 8: 30.00 um, -0.14 % |
+| small sensor at a step | 30.00 um, 8 fingers, 27.686 nV/rtHz | 6: 28.13 um, +0.23 % | |
+
+The small sensor at a step has W_opt just past the step from 6 to 8 fingers, and the least of 6 fingers lies 6 % narrower for 0.23 % more noise. Differences this small lie well inside the tool's 3 to 5 % against ngspice. The noise-sweep proof's deck (proof.sweep_noise at these widths, tt 27 C) puts the least of 6 fingers 0.07 % above W_opt (28.546 against 28.525 nV/rtHz), and the small sensor's 8-finger pair at 30 um 0.11 % above its W_opt (74.082 against 73.997 nV/rtHz), where the tool has it 0.14 % below. Either count will do.
+
+Two faults of the search were mended with this. The bias cache keyed a width by its value rounded to 1e-9 um, so a width just below a step could take the bias of one just past it. A sensor of 3 fF, 20 fF and 2 MHz then got W_opt 20.00 um in 4 fingers with the noise of 6 fingers (siegm.capmatch.optimum at commit 5f1be42). The count is now part of the key. The golden sections could also close on a step from its noisier side, so the search now keeps the least value it has evaluated. That moved the array's W_opt from 239.99 to 240.00 um and the pin form with wiring from 43.83 to 43.84 um.
+
+### Why W_opt crosses a bound
+
+With the input noise falling as W^-n and the gate's own capacitance C = Cgs + Cgb + Cgd growing by C' = dC/dW, the noise is least where
+
+```
+W = n (2Cs + Cp + wiring) / (2 C' - n C/W)
+```
+
+With n = 1, no wiring and C' = C/W = (Cgs + Cgd)/W this is 3-23, and with n = 1/2 it is 3-33. The tool takes n, C/W and C' at W_opt in its finger count, from widths 1 % either side, and splits W_opt over the bound into five factors, one change at a time: the wiring, Cgb, C' against C/W, n against the bound's law, and what is left, which is the finger step. It names every factor that moves W_opt past the bound by more than 1 %, the strongest first. The wiring's factor is (2Cs + Cp + wiring) / (2Cs + Cp), so it is named only when there is wiring.
+
+The tool used to put a W_opt above 3-23 down to the wiring or to the loads' and bleed's noise falling faster than the flicker law. Neither holds for the small sensor, which crosses 3-23 by 9 % with no wiring. From `python3 -m siegm.capmatch tests/cases/sensors/small.toml` (with `--wiring-ff 10` for the second column) and the runs above:
+
+| factor | small sensor | small sensor, 10 fF wiring | small sensor at a step | thesis sensor |
+|---|---|---|---|---|
+| W_opt, 3-23 | 25.55, 23.41 um | 34.94, 24.87 um | 30.00, 28.55 um | 96.50, 124.25 um |
+| wiring | 1.000 | 1.294 | 1.000 | 1.000 |
+| Cgb | 0.937 | 0.930 | 0.933 | 0.902 |
+| C' against C/W (fF/um) | 1.357 (1.346, 1.550) | 1.414 (1.255, 1.470) | 1.406 (1.285, 1.502) | 1.351 (1.087, 1.250) |
+| n against 1 | 0.858 (0.935) | 0.826 (0.920) | 0.770 (0.890) | 0.638 (0.805) |
+| finger step | 1.000 | 1.000 | 1.041 | 1.000 |
+| W_opt over 3-23 | 1.092 | 1.405 | 1.051 | 0.777 |
+
+What moves W_opt past 3-23 is the gate capacitance growing more slowly than W. At a fixed current a wider pair runs nearer weak inversion (gm/ID 14.8 and VGS - Vth about 67 mV at the small sensor's W_opt), and its Cgs per width falls, 1.009 fF/um on average but 0.792 fF/um at the margin. Cgd, mostly overlap, stays at 0.44 fF/um. The input noise falls more slowly than W^-1 and pulls W_opt back. Only the pair's flicker noise falls faster (W^-1.16, as its coefficient falls with VGS), while the pair's thermal noise falls as W^-0.42 and the loads and bleed devices through 1/gm1 as W^-0.61 to W^-0.72. A sensor therefore crosses 3-23 when flicker noise holds n near 1. The thesis sensor has the same capacitance factor but n = 0.805, and stays at 0.78 of 3-23.
+
+We checked the figures behind this in ngspice at tt 27 C, through the study's bench runner with the pair in 6 fingers. op.sp at the small sensor's W_opt and 5 % either side gives C' = 1.366 against C/W = 1.566 fF/um, where the tool has 1.346 and 1.550. noise.sp at 1 MHz at the same widths gives n = 0.983, where the tool has 0.986. The noise-sweep proof's deck from 20.5 to 29.5 um in 1 um steps puts the simulated least at 25.5 um (73.997 nV/rtHz), above the 23.41 um of 3-23.
+
+### Bias point against the operating-point bench
+
+A test pins the tool's bias of input_pair, with the design file's pair, to op.sp at tt 27 C within 3 %, run through the study's bench runner with one ngspice thread. A second test checks that op.sp still drives the design file's reference current and input common mode, as it sets both itself. The figures come from capmatch.bias_point and from op.sp through study.run_bench, as the test calls them, and the last column from bias_point with its reference current halved in memory by a scratch pytest plugin:
+
+| figure | tool | op.sp | tool with half the reference current |
+|---|---|---|---|
+| ID1 | 145.90 uA | 145.97 uA | 76.55 uA |
+| gm1 | 2.346 mS | 2.360 mS | 1.483 mS |
+
+Half the reference current moves the gates-held noise at 34 um only from 7.69 to 7.79 nV/rtHz, inside the 3 % of the noise-row test, and it leaves the gain and pin capacitance tests passing. The bias test fails on it at ID1, 48 % low.
 
 ### Noise-sweep proof
 
