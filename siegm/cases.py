@@ -104,6 +104,9 @@ def check_ota(data, path="case"):
             raise CaseError(f"{path}: [{group}] has unknown key {', '.join(extra)}{reason}")
         case[group] = {"device": DEVICES[device],
                        **{key: _number(path, group, key, table[key], True) for key in keys}}
+        if case[group]["l_um"] not in tables.L_UM:
+            raise CaseError(f"{path}: [{group}] l_um = {case[group]['l_um']:g} is not a length of the tables "
+                            f"({', '.join(f'{length:g}' for length in tables.L_UM)} um)")
 
     supply, network = case["supply"], case["network"]
     if not supply["vcmi"] < supply["vcmo"] < supply["vdd"]:

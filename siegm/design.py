@@ -2,6 +2,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from siegm import tables
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # SCHEMA
@@ -28,7 +30,15 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
         raise DesignError(f"{path}: not valid TOML ({err})") from None
-    return check(data, path)
+    data = check(data, path)
+
+    # A drawn length lies on the tables' grid, where the lookup is exact.
+    # Size sweeps of siegm.study may go between grid points.
+    for group in BLOCKS[data["block"]]["groups"]:
+        if data[group]["l_um"] not in tables.L_UM:
+            raise DesignError(f"{path}: [{group}] l_um = {data[group]['l_um']:g} is not a length of the tables "
+                              f"({', '.join(f'{length:g}' for length in tables.L_UM)} um)")
+    return data
 
 
 def check(data, path):

@@ -66,6 +66,22 @@ def _blend(low, high, fraction):
     return np.where((low > 0) & (high > 0), geometric, (1 - fraction) * low + fraction * high)
 
 
+def _lagrange(axis, value):
+    """Indices and weights of the cubic through the four grid points around a value, fewer on a shorter axis."""
+    count = min(4, axis.size)
+    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, axis.size - 2))
+    first = int(np.clip(index - 1, 0, axis.size - count))
+    nodes = range(first, first + count)
+    weights = []
+    for node in nodes:
+        weight = 1.0
+        for other in nodes:
+            if other != node:
+                weight *= (value - axis[other]) / (axis[node] - axis[other])
+        weights.append(weight)
+    return list(nodes), weights
+
+
 def _slope(axis, rows, index):
     """Fritsch-Carlson slope at a grid point, one-sided at the ends of the rows held."""
     left = (rows[index] - rows[index - 1]) / (axis[index] - axis[index - 1]) if index - 1 in rows else None
@@ -212,7 +228,7 @@ class Device:
         else:
             table = self.data[name][:, :, vsb_index]
             index_w, fraction_w = _bracket(np.log(self.axes["finger_um"]), math.log(finger_um))
-        index_l, fraction_l = _bracket(np.log(self.axes["l_um"]), math.log(l_um))
+        nodes_l, weights_l = _lagrange(np.log(self.axes["l_um"]), math.log(l_um))
         index_d, fraction_d = _bracket(self.axes["vds"], float(vds))
         index_g, fraction_g = _bracket(self.axes["vgs"], np.asarray(vgs, dtype=float))
 
@@ -232,8 +248,18 @@ class Device:
                 geometric = np.exp(_monotone(axis_d, logs, index_d, float(vds)))
             return np.where(positive, geometric, _monotone(axis_d, rows, index_d, float(vds)))
 
+        # Over L a cubic through four lengths in log L follows the rise of
+        # the current per width from 0.18 to 0.25 um, where a straight step
+        # read ID/W up to 7 % low. It runs in the logarithm where all four
+        # values are positive.
         def over_length(width):
-            return _blend(plane(width, index_l), plane(width, index_l + 1), fraction_l)
+            if len(nodes_l) == 1 or weights_l.count(1.0) == 1 and weights_l.count(0.0) == len(weights_l) - 1:
+                return plane(width, nodes_l[weights_l.index(1.0)])
+            rows = np.stack([plane(width, node) for node in nodes_l])
+            factors = np.array(weights_l).reshape((-1,) + (1,) * (rows.ndim - 1))
+            with np.errstate(divide="ignore", invalid="ignore"):
+                geometric = np.exp(np.sum(factors * np.log(rows), axis=0))
+            return np.where(np.all(rows > 0, axis=0), geometric, np.sum(factors * rows, axis=0))
 
         if table.shape[0] == 1:
             return over_length(0)

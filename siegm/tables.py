@@ -18,7 +18,7 @@ import numpy as np
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
-L_UM = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0)
+L_UM = (0.13, 0.15, 0.18, 0.2, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0)
 VGS = tuple(round(0.01 * step, 2) for step in range(121))
 # dense through the knee from triode to saturation, where cascodes and
 # switches sit
@@ -129,14 +129,12 @@ vg g 0 0
 vb b 0 {-sign * vsb:g}
 .control
 save {vectors}
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+set filetype=binary
 let index = 0
 foreach vds {steps}
   alter vd dc = $vds
   dc vg 0 {sign * VGS[-1]:g} {sign * 0.01:g}
-  wrdata sweep{{$&index}}.txt {vectors}
+  write sweep{{$&index}}.raw {vectors}
   let index = index + 1
 end
 quit 0
@@ -145,40 +143,64 @@ quit 0
 """
 
 
-def read_sweep(path, device):
-    """One VGS sweep: the single fingers as (width, quantity, VGS) and the two-finger device as (quantity, VGS)."""
+def read_raw(path):
+    """Variable names and values (variable, point) of a real binary raw file that ngspice wrote."""
     if not path.is_file():
         raise TableError(f"{path.name} missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise TableError(f"{path.name} is empty")
-    header = lines[0].split()
-    names = columns(device)
-    expected = 1 + len(names)
-    if len(header) != expected:
-        raise TableError(f"{path.name}: header has {len(header)} columns, expected {expected} ({' '.join(header[:3])} ...)")
-    for name, column in zip(names, header[1:]):
-        if column != name:
-            raise TableError(f"{path.name}: column {column} where {name} was expected")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != expected:
-            raise TableError(f"{path.name} line {number}: {len(fields)} values, expected {expected}")
-        rows.append(fields)
+    data = path.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise TableError(f"{path.name}: no binary section")
+    header = data[:mark].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        key, colon, value = line.partition(":")
+        if colon and key in ("Flags", "No. Variables", "No. Points"):
+            fields[key] = value.strip()
     try:
-        values = np.array(rows, dtype=float).T
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise TableError(f"{path.name}: a header without a number of variables and points") from None
+    if fields.get("Flags") != "real":
+        raise TableError(f"{path.name}: flags {fields.get('Flags')!r}, expected real")
+    try:
+        start = header.index("Variables:") + 1
     except ValueError:
-        raise TableError(f"{path.name}: a value that is not a number") from None
-    if len(rows) != len(VGS):
-        raise TableError(f"{path.name}: {len(rows)} points, expected {len(VGS)}")
+        raise TableError(f"{path.name}: no list of variables") from None
+    names = []
+    for line in header[start:start + count]:
+        words = line.split()
+        if len(words) != 3 or words[0] != str(len(names)):
+            raise TableError(f"{path.name}: variable line {line.strip()!r}")
+        name = words[1]
+        # ngspice writes some instance quantities as v(@...)
+        if name.startswith("v(@") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    if len(names) != count:
+        raise TableError(f"{path.name}: {len(names)} variables listed, {count} in the header")
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise TableError(f"{path.name}: {len(body)} bytes for {count} variables of {points} points")
+    return names, np.frombuffer(body, dtype="<f8").reshape(points, count).T
+
+
+def read_sweep(path, device):
+    """One VGS sweep: the single fingers as (width, quantity, VGS) and the two-finger device as (quantity, VGS)."""
+    names, values = read_raw(path)
+    expected = ["v(v-sweep)"] + columns(device)
+    if names != expected:
+        wrong = next((found, wanted) for found, wanted in zip(names + [None] * len(expected), expected) if found != wanted)
+        raise TableError(f"{path.name}: variable {wrong[0]} where {wrong[1]} was expected")
+    if values.shape[1] != len(VGS):
+        raise TableError(f"{path.name}: {values.shape[1]} points, expected {len(VGS)}")
     if not np.all(np.isfinite(values)):
         raise TableError(f"{path.name}: a value that is not finite")
     sign = 1 if device == "nmos" else -1
     if np.max(np.abs(sign * values[0] - np.array(VGS))) > 1e-6:
         raise TableError(f"{path.name}: the swept VGS is not the grid")
-    single = values[1:-len(PAIR_SAVED)].reshape(len(FINGER_UM), len(SAVED), len(VGS))
-    pair = values[-len(PAIR_SAVED):]
+    single = values[1:-len(PAIR_SAVED)].reshape(len(FINGER_UM), len(SAVED), len(VGS)).copy()
+    pair = values[-len(PAIR_SAVED):].copy()
     # drain current into the drain for NMOS, out of it for PMOS
     single[:, 0] *= sign
     pair[0] *= sign
@@ -206,7 +228,7 @@ def run_deck(device, process, temp, l_um, vsb, folder):
     label = f"{device} {corner_name(process, temp)} L={l_um} um VSB={vsb} V"
     run_ngspice(deck(device, process, temp, l_um, vsb), folder, label)
     try:
-        sweeps = [read_sweep(folder / f"sweep{index}.txt", device) for index in range(len(VDS))]
+        sweeps = [read_sweep(folder / f"sweep{index}.raw", device) for index in range(len(VDS))]
         return np.stack([single for single, _ in sweeps], axis=2), np.stack([pair for _, pair in sweeps], axis=1)
     except TableError as err:
         raise TableError(f"deck {label}: {err}") from None

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from siegm import design
+from siegm import design, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "design"
@@ -35,6 +35,18 @@ def test_garbled_value_is_refused():
 def test_broken_toml_is_refused():
     with pytest.raises(design.DesignError, match="not valid TOML"):
         design.load(CASES / "broken_toml.toml")
+
+
+def test_length_off_the_tables_is_refused():
+    with pytest.raises(design.DesignError, match=r"\[pair\] l_um = 0.22 is not a length of the tables"):
+        design.load(CASES / "off_grid_length.toml")
+
+
+def test_every_drawn_length_is_a_length_of_the_tables():
+    for path in sorted((ROOT / "design").glob("*.toml")) + sorted((ROOT / "tests" / "cases" / "ota").glob("*.toml")):
+        lengths = re.findall(r"^l_um = (\S+)", path.read_text(), flags=re.M)
+        off = [length for length in lengths if float(length) not in tables.L_UM]
+        assert lengths and (not off or path.name == "off_grid_length.toml"), f"{path.name}: {off}"
 
 
 def test_unknown_device_is_refused():

@@ -287,6 +287,7 @@ def test_relations_refuse_inputs_without_an_answer(call):
     ("nmos_pair.toml", r"the miller_ota pair is a sg13_lv_pmos"),
     ("broken.toml", r"not valid TOML"),
     ("none.toml", r"no such case file"),
+    ("off_grid_length.toml", r"\[second\] l_um = 0.42 is not a length of the tables"),
 ])
 def test_bad_case_files_fail_clearly(name, message):
     with pytest.raises(cases.CaseError, match=message):

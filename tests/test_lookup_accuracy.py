@@ -28,6 +28,14 @@ CASES = {
 }
 QUANTITIES = ("gm", "gds", "cgg", "cgsol", "cgdol")
 
+# LENGTHS BETWEEN THE GRID POINTS
+# The kit's current per width rises with L from 0.18 to 0.25 um, which a
+# straight step over log L read up to 17 % low. These points hold the cubic
+# over L from strong to weak inversion at a cold, a room and a hot corner.
+LENGTHS = (0.2, 0.3, 0.42, 0.6, 0.85, 1.2, 1.75)
+LENGTH_GM_ID = (4, 8, 12, 18)
+LENGTH_CORNERS = {"tt_m40": 24, "ss_27": 24, "ff_85": 22}  # corner and the top gm/ID, which the PMOS at 0.2 um can't reach at 85 C
+
 
 def compare(looked, simulated):
     """Error of each figure, relative except VGS in volts, and the figures past their limit."""
@@ -178,6 +186,30 @@ def test_lookup_matches_ngspice_off_the_grid(tmp_path, case, device, corner):
               f"VDS = {point['vds']} V, VSB = {point.get('vsb', 0.0)} V "
               "(lookup/simulated, error):")
     assert not failed, "\n".join([header] + lines + [f"missed: {', '.join(failed)}"])
+
+
+@pytest.mark.parametrize("corner", LENGTH_CORNERS)
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("l_um", LENGTHS)
+def test_lookup_matches_ngspice_between_grid_lengths(tmp_path, l_um, device, corner):
+    table = lookup.device(device, corner)
+    simulated_sweep = sweep(device, corner, l_um, 5.0, 0.6, tmp_path)
+
+    lines, failed = [], []
+    for gm_id in LENGTH_GM_ID + (LENGTH_CORNERS[corner],):
+        simulated = crossing(simulated_sweep, gm_id, 5.0)
+        looked = looked_up(table, gm_id, l_um, 5.0, 0.6)
+        errors, missed = compare(looked, simulated)
+        lines.append(line(gm_id, looked, simulated, errors, missed))
+        failed += [f"gm/ID {gm_id} {figure}" for figure in missed]
+    header = f"{device} {corner} L = {l_um} um, one 5 um finger, VDS = 0.6 V (lookup/simulated, error):"
+    assert not failed, "\n".join([header] + lines + [f"missed: {', '.join(failed)}"])
+
+
+def test_grid_holds_every_drawn_length_and_the_checked_ones_lie_between():
+    assert 0.2 in tables.L_UM
+    between = [length for length in LENGTHS if length not in tables.L_UM]
+    assert between == [0.3, 0.42, 0.6, 0.85, 1.2, 1.75]
 
 
 # LISTED MISS

@@ -47,8 +47,8 @@ def test_fake_build_writes_one_table_per_device_and_corner(fake_ngspice, tmp_pat
 
 
 @pytest.mark.parametrize("mode, message", [("exit", "ngspice exit 1"), ("short", "120 points, expected 121"),
-                                           ("nan", "not finite"), ("missing", "sweep7.txt missing"),
-                                           ("text", "not a number")])
+                                           ("nan", "not finite"), ("missing", "sweep7.raw missing"),
+                                           ("text", "without a number of variables and points")])
 def test_one_bad_deck_fails_the_build_by_name_and_writes_nothing(fake_ngspice, tmp_path, mode, message):
     fake_ngspice.setenv("FAKE_DECK", "l=0.15u vsb=0.3")
     fake_ngspice.setenv("FAKE_MODE", mode)
@@ -60,6 +60,48 @@ def test_one_bad_deck_fails_the_build_by_name_and_writes_nothing(fake_ngspice, t
     assert message in str(failure.value)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["pmos_tt_27.npz"]
     assert earlier.read_bytes() == b"an earlier table"
+
+
+def raw_file(path, names, rows, flags="real", points=None, count=None, body=None):
+    header = ["Title: test", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+              f"No. Variables: {len(names) if count is None else count}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{number}\t{name}\tvoltage" for number, name in enumerate(names)]
+    values = np.array(rows, dtype="<f8").tobytes() if body is None else body
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values)
+    return path
+
+
+def test_raw_file_reads_back_its_values(tmp_path):
+    path = raw_file(tmp_path / "a.raw", ["v(v-sweep)", "i(va0)", "v(@n.xm0.nsg13_lv_nmos[vth])"],
+                    [[0.0, 1e-9, 0.4], [0.01, 2e-9, 0.41]])
+    names, values = tables.read_raw(path)
+    assert names == ["v(v-sweep)", "i(va0)", "@n.xm0.nsg13_lv_nmos[vth]"]
+    assert values.tolist() == [[0.0, 0.01], [1e-9, 2e-9], [0.4, 0.41]]
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(flags="complex"), "expected real"), (dict(points="x"), "without a number"),
+    (dict(count=3), "2 variables listed, 3 in the header"), (dict(body=b"\0" * 15), "15 bytes for 2 variables of 2 points"),
+])
+def test_garbled_raw_file_is_an_error(tmp_path, changes, message):
+    path = raw_file(tmp_path / "a.raw", ["v(v-sweep)", "i(va0)"], [[0.0, 1.0], [0.01, 2.0]], **changes)
+    with pytest.raises(tables.TableError, match=message):
+        tables.read_raw(path)
+
+
+def test_raw_file_without_its_binary_section_is_an_error(tmp_path):
+    (tmp_path / "a.raw").write_text("Title: test\nFlags: real\n")
+    with pytest.raises(tables.TableError, match="no binary section"):
+        tables.read_raw(tmp_path / "a.raw")
+
+
+def test_sweep_with_a_wrong_variable_is_an_error(tmp_path):
+    names = ["v(v-sweep)"] + tables.columns("nmos")
+    names[5] = "i(va9)"
+    rows = [[0.01 * index] + [1e-6] * (len(names) - 1) for index in range(len(tables.VGS))]
+    with pytest.raises(tables.TableError, match="variable i\\(va9\\) where"):
+        tables.read_sweep(raw_file(tmp_path / "a.raw", names, rows), "nmos")
 
 
 def test_command_line_reports_a_failed_build(fake_ngspice, tmp_path, capsys):
@@ -99,7 +141,7 @@ def test_every_table_of_the_build_is_there_and_whole():
     for device in tables.DEVICES:
         for corner in tables.CORNERS:
             table = lookup.Device(device, corner)
-            assert table.data["gm"].shape == (6, 10, 3, len(tables.VDS), 121)
+            assert table.data["gm"].shape == (6, len(tables.L_UM), 3, len(tables.VDS), 121)
             assert table.axes["l_um"].tolist() == list(tables.L_UM)
 
 
