@@ -210,7 +210,7 @@ def test_grid_edges_are_inside(nmos, name, value):
 
 
 def test_grid_points_give_the_table_values(nmos):
-    index = (4, 5, 1, tables.VDS.index(0.6), 45)
+    index = (tables.FINGER_UM.index(2.0), tables.L_UM.index(0.5), 1, tables.VDS.index(0.6), 45)
     assert nmos.look("id_w", 0.5, 0.45, 0.6, 0.3, 2.0) == pytest.approx(nmos.data["id"][index] / 2.0, rel=1e-9, abs=0)
 
 
