@@ -907,7 +907,10 @@ Findings
        in all as the AC measurement reads (simulated).
      - low
      - None needed. The tables keep cgsol and cgdol and add them.
-     - tests/test_capmatch.py (the pin at 34 um within 2 % of 104.3 fF).
+     - tests/test_capmatch.py (the pin at 34 um within 2 % of 104.3 fF;
+       until commit 406e8fd pytest's default absolute tolerance of 1e-12
+       let this and the other capacitance checks pass whatever their value,
+       and they now compare relatively only).
      - not a fault of the tool
    * - K-7
      - A noisy bias network for the sense nodes flattens the optimum. With

@@ -53,9 +53,10 @@ def small_step(data):
 # SENSOR CASES
 def test_sensor_cases_read():
     thesis = capmatch.read_sensor(SENSORS / "thesis.toml")
-    assert thesis["node"] == pytest.approx(140e-15) and thesis["modulation"] == pytest.approx(1e6)
+    assert thesis["node"] == pytest.approx(140e-15, rel=1e-6, abs=0) and thesis["modulation"] == pytest.approx(1e6)
     array = capmatch.read_sensor(SENSORS / "array_2018.toml")
-    assert array["sense"] == pytest.approx(28 * 3.43e-15) and array["node"] == pytest.approx(28 * 20.08e-15)
+    assert array["sense"] == pytest.approx(28 * 3.43e-15, rel=1e-6, abs=0)
+    assert array["node"] == pytest.approx(28 * 20.08e-15, rel=1e-6, abs=0)
     assert array["modulation"] == pytest.approx(625e3)
 
 
@@ -75,7 +76,7 @@ def test_bad_sensor_cases_fail_clearly(name, message):
 @pytest.mark.parametrize("text, kind, value", [("20 fF", "capacitance", 20e-15), ("0.1pF", "capacitance", 1e-13),
                                                ("625 kHz", "frequency", 625e3), ("1e6 Hz", "frequency", 1e6)])
 def test_quantities(text, kind, value):
-    assert capmatch.quantity(text, kind, "x") == pytest.approx(value)
+    assert capmatch.quantity(text, kind, "x") == pytest.approx(value, rel=1e-6, abs=0)
 
 
 def test_a_frequency_unit_is_not_a_capacitance():
@@ -94,15 +95,16 @@ def test_equation_3_26_by_hand():
 
 
 def test_the_pair_at_34_um_against_the_design_note(point):
-    """The input_pair note gives Av = 3.615 and 104.3 fF at the pin at tt 27 C from its testbenches."""
+    """The input_pair note gives Av = 3.615 and 104.3 fF at the pin at tt 27 C from its testbenches. abs=0 holds
+    each check to its relative bound, as pytest.approx would otherwise pass anything within 1e-12 F."""
     assert capmatch.loaded_gain(point) == pytest.approx(3.615, rel=0.03)
-    assert capmatch.pin_capacitance(point) == pytest.approx(104.3e-15, rel=0.02)
-    assert capmatch.gate_capacitance(point) == pytest.approx((31.9 + 3.5 + 14.8) * 1e-15, rel=0.03)
+    assert capmatch.pin_capacitance(point) == pytest.approx(104.3e-15, rel=0.02, abs=0)
+    assert capmatch.gate_capacitance(point) == pytest.approx((31.9 + 3.5 + 14.8) * 1e-15, rel=0.03, abs=0)
 
 
 def test_input_noise_against_the_noise_row_bench(point):
     """The gates-held noise bench reads 7.73 nV/rtHz at 34 um, tt 27 C and 1 MHz (input_pair note)."""
-    assert math.sqrt(capmatch.input_noise(point, 1e6)) == pytest.approx(7.73e-9, rel=0.03)
+    assert math.sqrt(capmatch.input_noise(point, 1e6)) == pytest.approx(7.73e-9, rel=0.03, abs=0)
 
 
 def test_miller_part_cancels_in_the_sensor_referred_noise(point, thesis):
@@ -433,7 +435,7 @@ def test_the_op_bench_drives_the_design_files_bias(data):
 
 def test_bias_point_against_the_op_bench(data, tmp_path):
     """At tt 27 C op.sp gives ID1 = 145.97 uA and gm1 = 2.360 mS for the design file's pair; the tool gives
-    145.90 uA and 2.346 mS. Half the reference current would put gm1 near 1.48 mS."""
+    146.08 uA and 2.361 mS at commit 406e8fd. Half the reference current would put gm1 near 1.49 mS."""
     bench = study.run_bench(data, str(OP_BENCH), "tt_27", tmp_path, ["id1", "gm1"])
     pair = capmatch.bias_point(data)["pair"]
     assert pair["current"] == pytest.approx(bench["id1"][0], rel=0.03)

@@ -28,7 +28,7 @@ CI must end within 60 minutes on a two-core machine. We time each stage of `.ci/
 
 A whole `bash .ci/run` under `taskset -c 0,1` in a fresh clone with an empty HOME took 17 min 36 s of wall-clock time and at most 0.80 GB of memory (`/usr/bin/time -v`), at commit 4875197. The table build and the pytest time are the figures that `siegm.tables` and pytest printed in that run, the noise-sweep proof was timed in the same clone after it, and the sign-off lines are the check times that signoff printed. The bias and GBW proofs were timed the same way at commit 36fc4ba, when that run took 15 min 25 s. The install and the netlists and layouts were not timed again. The same run at commit 52e923a took 12 min 28 s with the tables at 483.6 s; the tables did not change between the two, and we have not found why they took 95 s longer the second time. At commit 94fb119, before the VDS grid grew from 15 to 19 points, the whole run took 9 min 50 s and 0.43 GB.
 
-The tables take twice their share of the second line or more. Each of the 540 decks sweeps seven devices (six finger widths and one pair of fingers) over 19 drain voltages and costs about 1.8 to 2.1 s of one core. The four drain voltages added through the knee from triode to saturation (design review, H-3) cost about 100 s. The reserve holds the excess. If the integrator's sign-off needs it back, the decks can write binary raw files, which would save about a fifth.
+The tables take more than their share of the second line. Each deck sweeps seven devices (six finger widths and one pair of fingers) over 19 drain voltages. Since commit fe2e7e3 each sweep is written as a binary raw file in place of text, and 0.2 um joined the lengths, so there are 594 decks. On the same two cores (`taskset -c 6,7`, with other runs on the remaining cores of the design machine) the 540 text decks of commit 5f1be42 took 592.7 s and the 594 binary decks of commit fe2e7e3 took 397.2 s. The tables are equal to single precision at the lengths both builds hold. The four drain voltages added through the knee from triode to saturation (design review, H-3) cost about 100 s of that.
 
 Two ngspice runs pinned to two cores first took 30 s each in place of 1 s, because the kit's OSDI models start an OpenMP worker that OMP_NUM_THREADS=1 does not stop, and the two workers spin against the two runs. Every ngspice run of siegm now also sets OMP_THREAD_LIMIT=1.
 

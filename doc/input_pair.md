@@ -55,16 +55,16 @@ The pair is 34 um wide. The capacitance-matching tool puts the noise optimum for
     python3 -m siegm.capmatch tests/cases/sensors/thesis.toml --wiring-ff 14.4
     python3 -m siegm.capmatch tests/cases/sensors/thesis.toml --wiring-ff 14.4 --corner ff_m40
 
-The wiring estimate of 14.4 fF is what extraction adds to each pin: the signed-off cin_ratio at tt 27 C is 0.848 extracted against 0.745 on the schematic, 0.103 of 140 fF. At commit 25f09cc the tool gives:
+The wiring estimate of 14.4 fF is what extraction adds to each pin: the signed-off cin_ratio at tt 27 C is 0.848 extracted against 0.745 on the schematic, 0.103 of 140 fF. At commit 406e8fd the tool gives:
 
 | figure | tt 27 C | ff -40 C |
 |---|---|---|
-| W_opt, least sensor-referred noise | 102.3 um | 105.4 um |
-| eta at the gate, (Cgs + Cgb + Cgd + wiring) / (2Cs + Cp) | 1.008 | 1.102 |
-| eta at the pin at W_opt, with (1 + Av) Cgd | 2.342 | 2.577 |
-| widest pair with the pin at 1.0 of 2Cs + Cp | 41.1 um | 38.8 um |
+| W_opt, least sensor-referred noise | 105.0 um | 108.2 um |
+| eta at the gate, (Cgs + Cgb + Cgd + wiring) / (2Cs + Cp) | 1.038 | 1.135 |
+| eta at the pin at W_opt, with (1 + Av) Cgd | 2.415 | 2.662 |
+| widest pair with the pin at 1.0 of 2Cs + Cp | 40.9 um | 38.5 um |
 
-At W_opt the pin would carry more than twice 2Cs + Cp, against the row's 1.0. The widest pair the row allows at its worst corner is 38.8 um, and the signed-off 34 um reads 0.875 there after extraction, so we keep 34 um. On the schematic the noise-sweep proof reads 18.6 nV/rtHz per vsig at 34.8 um against 16.1 at the optimum, so holding the row costs about 1.2 dB of sensor-referred noise. The noise row, which holds the gates, does not move with this choice.
+At W_opt the pin would carry more than twice 2Cs + Cp, against the row's 1.0. The widest pair the row allows at its worst corner is 38.5 um, and the signed-off 34 um reads 0.875 there after extraction, so we keep 34 um. On the schematic the noise-sweep proof reads 18.6 nV/rtHz per vsig at 34.8 um against 16.1 at the optimum, so holding the row costs about 1.2 dB of sensor-referred noise. The noise row, which holds the gates, does not move with this choice.
 
 The earlier sweep in this note multiplied the noise of the gates-held testbench by the pin capacitance and put the optimum at 39.1 um (eta 0.86 at the pin). That counts the Miller part twice: with the gates fed through the sensor's capacitances, the output feeds back through Cgd and divides the signal and the pair's noise alike, so the pin's (1 + Av) Cgd drops out of the signal-to-noise ratio (sizing tool note, section Capacitance matching, and design review, rows K-1 to K-7).
 

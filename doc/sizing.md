@@ -491,7 +491,7 @@ The tool biases the whole block from the tables at each width: the tail and blee
 | tests/cases/sensors/thesis.toml | reference thesis, section 3.1.3 | 2 x 20 + 100 fF = 140 fF | 1 MHz |
 | tests/cases/sensors/array_2018.toml | 2018 dissertation, sections 2.3.2 (Table 2.2) and 2.5, one input of the half array | 28 x (2 x 3.43 + 13.22) fF = 562.2 fF | 625 kHz |
 | tests/cases/sensors/small.toml | our own small sensor, W_opt above 3-23 | 2 x 2 + 30 fF = 34 fF | 1.5 MHz |
-| tests/cases/sensors/small_step.toml | our own small sensor, W_opt just past a finger step | 2 x 5 + 30 fF = 40 fF | 2 MHz |
+| tests/cases/sensors/small_step.toml | our own small sensor, W_opt just past a finger step | 2 x 5 + 31 fF = 41 fF | 2 MHz |
 
 Each value carries its unit (aF to nF, Hz to GHz). A case that lacks a key, holds a value that is not a number and a unit, a value that is not above zero or an unknown unit fails with one line that names the file and the key.
 
@@ -503,36 +503,36 @@ The architecture and design review finding 4 had put the pin capacitance into th
 
 For each case the tool prints W_opt with its finger count, the least noise of the neighbouring counts, eta at the gate ((Cgs + Cgb + Cgd + wiring) / (2Cs + Cp)), W by equation 3-26 written with that capacitance, the thesis form of 3-26 with Cgs + Cgd alone at the same eta, the bounds of equations 3-23, 3-33 and 3-36, where W_opt lies against them and why, W_opt over the bound split into factors, the loaded gain, eta at the pin, the optimum the pin form would give, and the widest pair whose pin capacitance stays within the capacitance_match row. The bounds take (Cgs + Cgd) / W of the tables at the bias in place of 2/3 Cox L + 2 Cox Lov, and 3-36 then equals 3-23.
 
-At tt 27 C, from `python3 -m siegm.capmatch` on each case after commit 5f1be42, with `--wiring-ff 14.4` for the second column:
+At tt 27 C, from `python3 -m siegm.capmatch` on each case at commit 406e8fd, with `--wiring-ff 14.4` for the second column and `--wiring-ff 14.4 --corner ff_m40` for the figure in brackets:
 
 | figure | thesis sensor | thesis sensor, 14.4 fF wiring | 2018 array half |
 |---|---|---|---|
-| W_opt | 96.50 um | 102.33 um | 240.00 um |
-| sensor-referred noise, predicted | 15.68 nV/rtHz | 16.54 nV/rtHz | 8.55 nV/rtHz |
-| eta at the gate | 0.861 | 1.008 | 0.478 |
-| W by 3-26 at the gate, thesis form | 96.50, 107.02 um | 102.33, 126.63 um | 240.00, 273.12 um |
-| thermal bound 3-33, flicker bound 3-23 | 41.42, 124.25 um | 41.86, 125.58 um | 190.59, 571.78 um |
-| loaded gain, eta at the pin | 4.332, 2.113 | 4.365, 2.342 | 4.759, 1.317 |
-| optimum of the pin form | 40.00 um | 43.84 um | 122.03 um |
-| widest pair in the capacitance row | 45.68 um | 41.10 um (38.80 um at ff -40 C) | 182.66 um |
+| W_opt | 98.52 um | 105.02 um | 255.50 um |
+| sensor-referred noise, predicted | 15.78 nV/rtHz | 16.63 nV/rtHz | 8.53 nV/rtHz |
+| eta at the gate | 0.886 | 1.038 | 0.509 |
+| W by 3-26 at the gate, thesis form | 98.52, 109.43 um | 105.02, 129.79 um | 255.50, 291.89 um |
+| thermal bound 3-33, flicker bound 3-23 | 41.18, 123.55 um | 41.68, 125.05 um | 191.19, 573.57 um |
+| loaded gain, eta at the pin | 4.352, 2.170 | 4.389, 2.415 | 4.807, 1.411 |
+| optimum of the pin form | 40.85 um | 43.51 um | 124.80 um |
+| widest pair in the capacitance row | 45.42 um | 40.86 um (38.51 um at ff -40 C) | 181.59 um |
 
 Every W_opt lies between its thermal and flicker bounds, and the thesis sensor at 1 MHz sits near the flicker bound, where equation 3-24 puts eta at 1. Every W_opt also breaks the capacitance_match row at the pin, so for input_pair the row bounds the width (input_pair note, section Width by capacitance matching).
 
 ### Finger counts
 
-The pair is drawn in the fewest even count of fingers of at most 5 um, so n fingers cover the widths above 5(n - 2) um and up to 5n um. At one width, two more fingers lower the predicted noise by a few tenths of a percent, so the noise steps down at each step of the count and W_opt can sit on one. The tool prints the count of W_opt and the least noise within the count below, and within the count above when that step is the nearer by ratio. From the same runs, with the small sensors run as `python3 -m siegm.capmatch tests/cases/sensors/small.toml` and `small_step.toml`:
+The pair is drawn in the fewest even count of fingers of at most 5 um, so n fingers cover the widths above 5(n - 2) um and up to 5n um. At one width, two more fingers lower the predicted noise by a few tenths of a percent, so the noise steps down at each step of the count and W_opt can sit on one. The tool prints the count of W_opt and the least noise within the count below, and within the count above when that step is the nearer by ratio. From the same runs at commit 406e8fd, with the small sensors run as `python3 -m siegm.capmatch tests/cases/sensors/small.toml` and `small_step.toml`:
 
 | case | W_opt | count below | count above |
 |---|---|---|---|
-| thesis sensor | 96.50 um, 20 fingers, 15.681 nV/rtHz | 18: 90.00 um, +0.07 % | 22: 100.00 um, +0.04 % |
-| thesis sensor, 14.4 fF wiring | 102.33 um, 22 fingers, 16.540 nV/rtHz | 20: 100.00 um, within 0.01 % | |
-| 2018 array half | 240.00 um, 48 fingers, 8.550 nV/rtHz | 46: 230.00 um, +0.06 % | 50: 248.21 um, within 0.01 % |
-| small sensor | 25.55 um, 6 fingers, 70.334 nV/rtHz | 4: 20.00 um, +1.31 % | 8: 30.00 um, -0.14 % |
-| small sensor at a step | 30.00 um, 8 fingers, 27.686 nV/rtHz | 6: 28.13 um, +0.23 % | |
+| thesis sensor | 98.52 um, 20 fingers, 15.776 nV/rtHz | 18: 90.00 um, +0.13 % | 22: 100.00 um, +0.01 % |
+| thesis sensor, 14.4 fF wiring | 105.02 um, 22 fingers, 16.628 nV/rtHz | 20: 100.00 um, +0.03 % | 24: 110.00 um, +0.05 % |
+| 2018 array half | 255.50 um, 52 fingers, 8.525 nV/rtHz | 50: 250.00 um, -0.02 % | 54: 260.00 um, +0.03 % |
+| small sensor | 24.76 um, 6 fingers, 70.936 nV/rtHz | 4: 20.00 um, +1.15 % | 8: 30.00 um, -0.04 % |
+| small sensor at a step | 30.00 um, 8 fingers, 28.245 nV/rtHz | 6: 27.77 um, +0.22 % | |
 
-The small sensor at a step has W_opt just past the step from 6 to 8 fingers, and the least of 6 fingers lies 6 % narrower for 0.23 % more noise. Differences this small lie well inside the tool's 3 to 5 % against ngspice. The noise-sweep proof's deck (proof.sweep_noise at these widths, tt 27 C) puts the least of 6 fingers 0.07 % above W_opt (28.546 against 28.525 nV/rtHz), and the small sensor's 8-finger pair at 30 um 0.11 % above its W_opt (74.082 against 73.997 nV/rtHz), where the tool has it 0.14 % below. Either count will do.
+The small sensor at a step has W_opt just past the step from 6 to 8 fingers, and the least of 6 fingers lies 7 % narrower for 0.22 % more noise. For the array and the small sensor the least of a neighbouring count lies 0.02 % and 0.04 % below W_opt's own figure, so the search does not always end in the quietest count. Differences this small lie well inside the tool's 1 to 4 % against ngspice. The noise-sweep proof's deck (proof.sweep_noise at these widths, tt 27 C, commit 406e8fd) puts the least of 6 fingers 0.11 % above W_opt (28.872 against 28.841 nV/rtHz), and the small sensor's 8-finger pair at 30 um 0.11 % above its W_opt (74.082 against 73.999 nV/rtHz), where the tool has it 0.04 % below. Either count will do.
 
-Two faults of the search were mended with this. The bias cache keyed a width by its value rounded to 1e-9 um, so a width just below a step could take the bias of one just past it. A sensor of 3 fF, 20 fF and 2 MHz then got W_opt 20.00 um in 4 fingers with the noise of 6 fingers (siegm.capmatch.optimum at commit 5f1be42). The count is now part of the key. The golden sections could also close on a step from its noisier side, so the search now keeps the least value it has evaluated. That moved the array's W_opt from 239.99 to 240.00 um and the pin form with wiring from 43.83 to 43.84 um.
+Two faults of the search were mended with this. The bias cache keyed a width by its value rounded to 1e-9 um, so a width just below a step could take the bias of one just past it. A sensor of 3 fF, 20 fF and 2 MHz then got W_opt 20.00 um in 4 fingers with the noise of 6 fingers (siegm.capmatch.optimum at commit 5f1be42). The count is now part of the key. The golden sections could also close on a step from its noisier side, so the search now keeps the least value it has evaluated. With the lookup of that time, before commit d6ffd53, that moved the array's W_opt from 239.99 to 240.00 um and the pin form with wiring from 43.83 to 43.84 um.
 
 ### Why W_opt crosses a bound
 
@@ -544,49 +544,49 @@ W = n (2Cs + Cp + wiring) / (2 C' - n C/W)
 
 With n = 1, no wiring and C' = C/W = (Cgs + Cgd)/W this is 3-23, and with n = 1/2 it is 3-33. The tool takes n, C/W and C' at W_opt in its finger count, from widths 1 % either side, and splits W_opt over the bound into five factors, one change at a time: the wiring, Cgb, C' against C/W, n against the bound's law, and what is left, which is the finger step. It names every factor that moves W_opt past the bound by more than 1 %, the strongest first. The wiring's factor is (2Cs + Cp + wiring) / (2Cs + Cp), so it is named only when there is wiring.
 
-The tool used to put a W_opt above 3-23 down to the wiring or to the loads' and bleed's noise falling faster than the flicker law. Neither holds for the small sensor, which crosses 3-23 by 9 % with no wiring. From `python3 -m siegm.capmatch tests/cases/sensors/small.toml` (with `--wiring-ff 10` for the second column) and the runs above:
+The tool used to put a W_opt above 3-23 down to the wiring or to the loads' and bleed's noise falling faster than the flicker law. Neither holds for the small sensor, which crosses 3-23 by 7 % with no wiring. From `python3 -m siegm.capmatch tests/cases/sensors/small.toml` (with `--wiring-ff 10` for the second column) and the runs above, all at commit 406e8fd:
 
 | factor | small sensor | small sensor, 10 fF wiring | small sensor at a step | thesis sensor |
 |---|---|---|---|---|
-| W_opt, 3-23 | 25.55, 23.41 um | 34.94, 24.87 um | 30.00, 28.55 um | 96.50, 124.25 um |
+| W_opt, 3-23 | 24.76, 23.08 um | 34.09, 24.52 um | 30.00, 28.97 um | 98.52, 123.55 um |
 | wiring | 1.000 | 1.294 | 1.000 | 1.000 |
-| Cgb | 0.937 | 0.930 | 0.933 | 0.902 |
-| C' against C/W (fF/um) | 1.357 (1.346, 1.550) | 1.414 (1.255, 1.470) | 1.406 (1.285, 1.502) | 1.351 (1.087, 1.250) |
-| n against 1 | 0.858 (0.935) | 0.826 (0.920) | 0.770 (0.890) | 0.638 (0.805) |
-| finger step | 1.000 | 1.000 | 1.041 | 1.000 |
-| W_opt over 3-23 | 1.092 | 1.405 | 1.051 | 0.777 |
+| Cgb | 0.938 | 0.930 | 0.933 | 0.900 |
+| C' against C/W (fF/um) | 1.345 (1.369, 1.571) | 1.402 (1.277, 1.491) | 1.383 (1.307, 1.517) | 1.394 (1.081, 1.259) |
+| n against 1 | 0.850 (0.930) | 0.824 (0.918) | 0.757 (0.882) | 0.635 (0.807) |
+| finger step | 1.000 | 1.000 | 1.060 | 1.000 |
+| W_opt over 3-23 | 1.073 | 1.390 | 1.035 | 0.797 |
 
-What moves W_opt past 3-23 is the gate capacitance growing more slowly than W. At a fixed current a wider pair runs nearer weak inversion (gm/ID 14.8 and VGS - Vth about 67 mV at the small sensor's W_opt), and its Cgs per width falls, 1.009 fF/um on average but 0.792 fF/um at the margin. Cgd, mostly overlap, stays at 0.44 fF/um. The input noise falls more slowly than W^-1 and pulls W_opt back. Only the pair's flicker noise falls faster (W^-1.16, as its coefficient falls with VGS), while the pair's thermal noise falls as W^-0.42 and the loads and bleed devices through 1/gm1 as W^-0.61 to W^-0.72. A sensor therefore crosses 3-23 when flicker noise holds n near 1. The thesis sensor has the same capacitance factor but n = 0.805, and stays at 0.78 of 3-23.
+What moves W_opt past 3-23 is the gate capacitance growing more slowly than W. At a fixed current a wider pair runs nearer weak inversion (gm/ID 14.7 and VGS - Vth about 68 mV at the small sensor's W_opt), and its Cgs per width falls, 1.029 fF/um on average but 0.815 fF/um at the margin. Cgd, mostly overlap, stays at 0.44 fF/um. The input noise falls more slowly than W^-1 and pulls W_opt back. Only the pair's flicker noise falls faster (W^-1.15, as its coefficient falls with VGS), while the pair's thermal noise falls as W^-0.42 and the loads and bleed devices through 1/gm1 as W^-0.61 to W^-0.72. These figures come from capmatch.bias_point at W_opt and 1 % either side in 6 fingers, at commit 406e8fd. A sensor therefore crosses 3-23 when flicker noise holds n near 1. The thesis sensor has a capacitance factor as large (1.394) but n = 0.807, and stays at 0.80 of 3-23.
 
-We checked the figures behind this in ngspice at tt 27 C, through the study's bench runner with the pair in 6 fingers. op.sp at the small sensor's W_opt and 5 % either side gives C' = 1.366 against C/W = 1.566 fF/um, where the tool has 1.346 and 1.550. noise.sp at 1 MHz at the same widths gives n = 0.983, where the tool has 0.986. The noise-sweep proof's deck from 20.5 to 29.5 um in 1 um steps puts the simulated least at 25.5 um (73.997 nV/rtHz), above the 23.41 um of 3-23.
+We checked the figures behind this in ngspice at tt 27 C, through the study's bench runner with the pair in 6 fingers, at commit 406e8fd. op.sp at the small sensor's W_opt and 5 % either side gives C' = 1.372 against C/W = 1.573 fF/um, where the tool has 1.369 and 1.571. noise.sp at 1 MHz at the same widths gives n = 0.984, where the tool has 0.980. The noise-sweep proof's deck from 20.5 to 29.5 um in 1 um steps puts the simulated least at 25.5 um (73.997 nV/rtHz), above the 23.08 um of 3-23.
 
 ### Bias point against the operating-point bench
 
-A test pins the tool's bias of input_pair, with the design file's pair, to op.sp at tt 27 C within 3 %, run through the study's bench runner with one ngspice thread. A second test checks that op.sp still drives the design file's reference current and input common mode, as it sets both itself. The figures come from capmatch.bias_point and from op.sp through study.run_bench, as the test calls them, and the last column from bias_point with its reference current halved in memory by a scratch pytest plugin:
+A test pins the tool's bias of input_pair, with the design file's pair, to op.sp at tt 27 C within 3 %, run through the study's bench runner with one ngspice thread. A second test checks that op.sp still drives the design file's reference current and input common mode, as it sets both itself. The figures come from capmatch.bias_point and from op.sp through study.run_bench, as the test calls them, and the last column from bias_point with its reference current halved in memory by a scratch pytest plugin, all at commit 406e8fd:
 
 | figure | tool | op.sp | tool with half the reference current |
 |---|---|---|---|
-| ID1 | 145.90 uA | 145.97 uA | 76.55 uA |
-| gm1 | 2.346 mS | 2.360 mS | 1.483 mS |
+| ID1 | 146.08 uA | 145.97 uA | 76.66 uA |
+| gm1 | 2.361 mS | 2.360 mS | 1.494 mS |
 
-Half the reference current moves the gates-held noise at 34 um only from 7.69 to 7.79 nV/rtHz, inside the 3 % of the noise-row test, and it leaves the gain and pin capacitance tests passing. The bias test fails on it at ID1, 48 % low.
+Half the reference current moves the gates-held noise at 34 um only from 7.72 to 7.82 nV/rtHz, inside the 3 % of the noise-row test, and it leaves the gain test passing. The bias test fails on it at ID1, 47.5 % low, and the test of the pair at 34 um fails at the pin capacitance, 97.3 fF against 104.3 fF. The tests of the small sensor's crossing of 3-23 and of the finger step fail on it as well. This section used to count that pin test as passing. It did pass, but only because pytest.approx adds an absolute tolerance of 1e-12, which covers any capacitance in farads and any noise in V/rtHz, so the pin, gate capacitance and noise checks could not fail. They now hold their relative bounds alone.
 
 ### Noise-sweep proof
 
 `make proof-noise` runs `python3 -m siegm.proof noise --jobs 2`, and CI runs it with every build. For each sensor case the tool's W_opt is found, and ngspice runs input_pair at widths in geometric 15 % steps around it, four on each side, with every other size of the design file fixed. Each input sits behind 2Cs from a differential drive of +-vsig and Cp to ground, biased at the input common mode through a 1 GH inductor, and .noise refers the output noise to vsig at the case's modulation frequency (siegm/templates/input_pair_sensor_noise.sp.j2). The tool's figure is referred the same way, (2Cs + Cp + Cgate) / 4Cs. When the least noise lies at an end, the sweep grows by four steps on that side, three times at most, and then the proof fails. The proof fails when the least simulated noise lies more than one step from W_opt. One thread runs each ngspice run, and `--jobs` runs that many at once.
 
-From the run at commit 25f09cc (tt 27 C):
+From `python3 -m siegm.proof noise --jobs 2` at commit 406e8fd (tt 27 C), which ended in PASS for both cases:
 
 | step from W_opt | thesis sensor W | simulated | 2018 array W | simulated |
 |---|---|---|---|---|
-| -4 | 55.18 um | 16.915 nV/rtHz | 137.22 um | 9.141 nV/rtHz |
-| -3 | 63.45 um | 16.585 | 157.80 um | 8.922 |
-| -2 | 72.97 um | 16.341 | 181.47 um | 8.759 |
-| -1 | 83.92 um | 16.189 | 208.69 um | 8.657 |
-| 0 | 96.50 um | 16.131 (least) | 239.99 um | 8.613 (least) |
-| +1 | 110.98 um | 16.171 | 275.99 um | 8.628 |
-| +2 | 127.62 um | 16.318 | 317.39 um | 8.704 |
-| +3 | 146.77 um | 16.578 | 365.00 um | 8.843 |
-| +4 | 168.78 um | 16.960 | 419.75 um | 9.050 |
+| -4 | 56.33 um | 16.861 nV/rtHz | 146.08 um | 9.035 nV/rtHz |
+| -3 | 64.78 um | 16.543 | 168.00 um | 8.842 |
+| -2 | 74.49 um | 16.313 | 193.20 um | 8.706 |
+| -1 | 85.67 um | 16.174 | 222.18 um | 8.630 |
+| 0 | 98.52 um | 16.131 (least) | 255.50 um | 8.612 (least) |
+| +1 | 113.29 um | 16.186 | 293.83 um | 8.654 |
+| +2 | 130.29 um | 16.349 | 337.90 um | 8.758 |
+| +3 | 149.83 um | 16.626 | 388.59 um | 8.927 |
+| +4 | 172.31 um | 17.027 | 446.88 um | 9.166 |
 
-Both least noises lie at W_opt, and the predicted noise there is 2.9 % (thesis) and 0.7 % (array) below the simulated. The minimum is flat: the thesis sensor stays within 0.4 % of its least noise from 84 to 111 um. The proof does not cover the gate-current noise of the pair, which the review found at 22 % of the noise power at ff -40 C (K-4), nor a noisy bias network for the sense nodes (K-7).
+Both least noises lie at W_opt, and the predicted noise there is 2.2 % (thesis) and 1.0 % (array) below the simulated. The minimum is flat, and the thesis sensor stays within 0.4 % of its least noise from 86 to 113 um. The proof does not cover the gate-current noise of the pair, which the review found at 22 % of the noise power at ff -40 C (K-4), nor a noisy bias network for the sense nodes (K-7).
