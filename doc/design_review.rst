@@ -908,7 +908,7 @@ Findings
      - low
      - None needed. The tables keep cgsol and cgdol and add them.
      - tests/test_capmatch.py (the pin at 34 um within 2 % of 104.3 fF;
-       until commit 406e8fd pytest's default absolute tolerance of 1e-12
+       until commit b895ee7 pytest's default absolute tolerance of 1e-12
        let this and the other capacitance checks pass whatever their value,
        and they now compare relatively only).
      - not a fault of the tool

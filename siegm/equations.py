@@ -469,8 +469,12 @@ def resistor(kind, resistance, width_um, corner, reference="tt_27"):
 # OTA SIZING
 def _width_at(device, current, vgs, l_um, vds, vsb=0.0):
     """Width and fingers that carry a current at a given VGS, with fingers of at most 5 um."""
+    # Every count starts from the widest finger, so the counts that this
+    # first step already rules out are skipped.
     narrowest = device.axes["finger_um"][0]
-    for count in range(1, 10001):
+    first = current / device.look("id_w", l_um, vgs, vds, vsb, lookup.MAX_FINGER_UM)
+    start = max(1, math.ceil(first / (lookup.MAX_FINGER_UM * (1 + 1e-6))) - 1)
+    for count in range(start, 10001):
         finger = lookup.MAX_FINGER_UM
         for _ in range(50):
             width = current / device.look("id_w", l_um, vgs, vds, vsb, finger)
@@ -491,8 +495,31 @@ def _drawn(point):
     return {"w_um": point["w_um"], "fingers": int(point["fingers"]), "l_um": point["l_um"]}
 
 
+# Sizes and operating points are kept for the last few hundred cases, because
+# a search moves one value at a time and most moves leave them as they were.
+# The tables are loaded once per process, so a key need not name them.
+_SIZES, _POINTS, _KEPT = {}, {}, 512
+
+
+def _kept(store, key, make):
+    if key not in store:
+        if len(store) >= _KEPT:
+            store.clear()
+        store[key] = make()
+    return store[key]
+
+
+def _sizing_key(case):
+    return repr([(name, case[name]) for name in sorted(case) if name not in ("network", "compensation", "path")])
+
+
 def size(case):
     """Widths of every device of the case at its design corner, from its gm/ID, L and currents."""
+    devices = _kept(_SIZES, _sizing_key(case), lambda: _size(case)["devices"])
+    return {"case": case, "devices": devices}
+
+
+def _size(case):
     corner = case["corner"]
     nmos, pmos = lookup.device("nmos", corner), lookup.device("pmos", corner)
     supply, currents = case["supply"], case["currents"]
@@ -606,6 +633,11 @@ def size(case):
 # OTA AT A CORNER
 def operating_point(design, corner):
     """Bias of every device of a sized design at a corner, with the currents that its mirrors give there."""
+    key = (repr(design["devices"]), _sizing_key(design["case"]), corner)
+    return _kept(_POINTS, key, lambda: _operating_point(design, corner))
+
+
+def _operating_point(design, corner):
     case, drawn = design["case"], design["devices"]
     nmos, pmos = lookup.device("nmos", corner), lookup.device("pmos", corner)
     supply = case["supply"]

@@ -1,3 +1,4 @@
+import bisect
 import functools
 import math
 import zipfile
@@ -41,6 +42,16 @@ FIGURES = {
 }
 
 
+# saved quantities behind each figure
+NEEDS = {
+    "id_w": ("id",), "gm_id": ("gm", "id"), "gm_gds": ("gm", "gds"), "ft": ("gm", "cgg", "cgsol", "cgdol"),
+    "ft_gain": ("gm", "cgg", "cdg", "cgsol", "cgdol"), "cgg_w": ("cgg", "cgsol", "cgdol"), "cgs_w": ("cgs", "cgsol"),
+    "cgd_w": ("cgd", "cgdol"), "cgb_w": ("cgb",), "cdd_w": ("cdd", "cgdol", "cjdbot", "cjdsti", "cjdgat"),
+    "cdg_w": ("cdg", "cgdol"), "gmb_gm": ("gmb", "gm"), "vth": ("vth",), "vdsat": ("vdss",), "gamma": ("sid", "gm"),
+    "flicker": ("sfl", "gm"),
+}
+
+
 class TableLookupError(ValueError):
     """A lookup the tables can't answer: off the grid, an unknown name, or a bad table file."""
 
@@ -54,6 +65,11 @@ def _scalar_text(archive, key):
 
 def _bracket(axis, value):
     """Index of the grid step that holds each value, and the fraction along it."""
+    if np.ndim(value) == 0:
+        # one value, without numpy's overhead and with the same arithmetic
+        index = min(max(bisect.bisect_right(axis.tolist(), value) - 1, 0), axis.size - 2)
+        low, high = float(axis[index]), float(axis[index + 1])
+        return index, min(max((float(value) - low) / (high - low), 0.0), 1.0)
     index = np.clip(np.searchsorted(axis, value, side="right") - 1, 0, axis.size - 2)
     fraction = (np.asarray(value) - axis[index]) / (axis[index + 1] - axis[index])
     return index, np.clip(fraction, 0.0, 1.0)
@@ -69,8 +85,8 @@ def _blend(low, high, fraction):
 def _lagrange(axis, value):
     """Indices and weights of the cubic through the four grid points around a value, fewer on a shorter axis."""
     count = min(4, axis.size)
-    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, axis.size - 2))
-    first = int(np.clip(index - 1, 0, axis.size - count))
+    index = min(max(bisect.bisect_right(axis.tolist(), value) - 1, 0), axis.size - 2)
+    first = min(max(index - 1, 0), axis.size - count)
     nodes = range(first, first + count)
     weights = []
     for node in nodes:
@@ -102,6 +118,12 @@ def _monotone(axis, rows, index, value):
     start, end = _slope(axis, rows, index), _slope(axis, rows, index + 1)
     return ((2 * t ** 3 - 3 * t ** 2 + 1) * rows[index] + (t ** 3 - 2 * t ** 2 + t) * step * start
             + (-2 * t ** 3 + 3 * t ** 2) * rows[index + 1] + (t ** 3 - t ** 2) * step * end)
+
+
+def _monotone_rows(axis, near, rows, index, value, at=3):
+    """_monotone over one axis of an array whose entries along it are the grid points near."""
+    held = {step: np.take(rows, position, axis=at) for position, step in enumerate(near)}
+    return _monotone(axis, held, index, value)
 
 
 def fingers(w_um):
@@ -159,17 +181,23 @@ class Device:
         if self.axes["finger_um"][0] <= 0 or self.axes["l_um"][0] <= 0:
             raise TableLookupError("a finger width or length that is not positive")
         shape = tuple(self.axes[name].size for name in ("finger_um", "l_um", "vsb", "vds", "vgs"))
+        pairs = tuple(f"pair_{name}" for name in tables.PAIR_SAVED)
+        # kept in single precision as stored, one array for all quantities so
+        # that a lookup gathers them together; each lookup works in double
+        self.stack = np.empty((len(tables.SAVED),) + shape, dtype=np.float32)
+        self.pair_stack = np.empty((len(pairs),) + shape[1:], dtype=np.float32)
         self.data = {}
-        pairs = [f"pair_{name}" for name in tables.PAIR_SAVED]
-        for name in tables.SAVED + tuple(pairs):
-            # kept in single precision as stored; each lookup works in double
-            values = np.array(archive[name], dtype=np.float32)
-            expected = shape[1:] if name in pairs else shape
-            if values.shape != expected:
-                raise TableLookupError(f"{name} has shape {values.shape}, the axes give {expected}")
-            if not np.all(np.isfinite(values)):
-                raise TableLookupError(f"{name} holds a value that is not finite")
-            self.data[name] = values
+        for names_of, stack, expected in ((tables.SAVED, self.stack, shape), (pairs, self.pair_stack, shape[1:])):
+            for index, name in enumerate(names_of):
+                values = np.asarray(archive[name], dtype=np.float32)
+                if values.shape != expected:
+                    raise TableLookupError(f"{name} has shape {values.shape}, the axes give {expected}")
+                if not np.all(np.isfinite(values)):
+                    raise TableLookupError(f"{name} holds a value that is not finite")
+                stack[index] = values
+                self.data[name] = stack[index]
+        self.rows = {name: index for index, name in enumerate(tables.SAVED)}
+        self.pair_rows = {name: index for index, name in enumerate(pairs)}
 
     @property
     def vgs_axis(self):
@@ -205,65 +233,73 @@ class Device:
                                        f"{low:g} to {high:g} {unit}")
 
     def _raw(self, name, weights, finger_um, l_um, vgs, vds):
+        return self._raws((name,), weights, finger_um, l_um, vgs, vds)[0]
+
+    def _raws(self, names, weights, finger_um, l_um, vgs, vds):
+        """Saved quantities at a point, one row each, all of the single-finger or all of the pair tables."""
         # Between the VSB points each quantity follows a parabola through
         # three of them, in its logarithm where all three are positive,
         # because the threshold moves as a square root of VSB.
-        values = [self._raw_at(name, index, finger_um, l_um, vgs, vds) for index, _ in weights]
+        values = [self._raws_at(names, index, finger_um, l_um, vgs, vds) for index, _ in weights]
         if len(values) == 1:
             return values[0]
-        stacked = np.stack([np.asarray(value, dtype=float) for value in values])
+        stacked = np.stack(values)
         factors = np.array([weight for _, weight in weights]).reshape((-1,) + (1,) * (stacked.ndim - 1))
         with np.errstate(divide="ignore", invalid="ignore"):
             geometric = np.exp(np.sum(factors * np.log(stacked), axis=0))
         return np.where(np.all(stacked > 0, axis=0), geometric, np.sum(factors * stacked, axis=0))
 
-    def _raw_at(self, name, vsb_index, finger_um, l_um, vgs, vds):
-        # Each step over L, finger width and VGS is geometric where both ends
+    def _raws_at(self, names, vsb_index, finger_um, l_um, vgs, vds):
+        # Each step over finger width and VGS is geometric where both ends
         # are positive, which follows the exponential of weak inversion and
-        # the power laws in W and L, and linear where a value is zero or
-        # negative.
-        if name.startswith("pair_"):
-            table = self.data[name][np.newaxis, :, vsb_index]
-            index_w, fraction_w = 0, 0.0
+        # the power law in W, and linear where a value is zero or negative.
+        if names[0].startswith("pair_"):
+            rows = [self.pair_rows[name] for name in names]
+            stack = self.pair_stack[:, np.newaxis]
+            widths, fraction_w = [0], 0.0
         else:
-            table = self.data[name][:, :, vsb_index]
+            rows = [self.rows[name] for name in names]
+            stack = self.stack
             index_w, fraction_w = _bracket(np.log(self.axes["finger_um"]), math.log(finger_um))
+            widths = [int(index_w), int(index_w) + 1]
         nodes_l, weights_l = _lagrange(np.log(self.axes["l_um"]), math.log(l_um))
+        exact = [node for node, weight in zip(nodes_l, weights_l) if weight == 1.0]
+        if len(nodes_l) == 1 or len(exact) == 1 and weights_l.count(0.0) == len(weights_l) - 1:
+            nodes_l, weights_l = exact or nodes_l, [1.0]
         index_d, fraction_d = _bracket(self.axes["vds"], float(vds))
         index_g, fraction_g = _bracket(self.axes["vgs"], np.asarray(vgs, dtype=float))
+        axis_d = self.axes["vds"]
+        near = list(range(max(0, int(index_d) - 1), min(axis_d.size - 1, int(index_d) + 2) + 1))
+
+        # block of (quantity, width, length, VDS, VGS) around the point
+        block = stack[np.ix_(rows, widths, nodes_l, [vsb_index], near)][:, :, :, 0]
+        low, high = block[..., index_g], block[..., index_g + 1]
+        planes = np.asarray(_blend(low, high, fraction_g), dtype=float)
 
         # Over VDS a monotone cubic through two grid points either side
         # follows the knee from triode to saturation, where a straight step
         # read gm/gds 25 % low. It runs in the logarithm where every point
         # is positive, and in the values near VDS = 0, where ID starts at zero.
-        axis_d = self.axes["vds"]
-        near = range(max(0, index_d - 1), min(axis_d.size - 1, index_d + 2) + 1)
-
-        def plane(width, length):
-            rows = {step: np.asarray(_blend(table[width, length, step, index_g], table[width, length, step, index_g + 1],
-                                            fraction_g), dtype=float) for step in near}
-            positive = np.all([row > 0 for row in rows.values()], axis=0)
-            with np.errstate(divide="ignore", invalid="ignore"):
-                logs = {step: np.log(row) for step, row in rows.items()}
-                geometric = np.exp(_monotone(axis_d, logs, index_d, float(vds)))
-            return np.where(positive, geometric, _monotone(axis_d, rows, index_d, float(vds)))
+        positive = np.all(planes > 0, axis=3)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            both = _monotone_rows(axis_d, near, np.stack([np.log(planes), planes]), int(index_d), float(vds), at=4)
+            planes = np.where(positive, np.exp(both[0]), both[1])
 
         # Over L a cubic through four lengths in log L follows the rise of
         # the current per width from 0.18 to 0.25 um, where a straight step
-        # read ID/W up to 7 % low. It runs in the logarithm where all four
+        # read ID/W up to 10 % low. It runs in the logarithm where all four
         # values are positive.
-        def over_length(width):
-            if len(nodes_l) == 1 or weights_l.count(1.0) == 1 and weights_l.count(0.0) == len(weights_l) - 1:
-                return plane(width, nodes_l[weights_l.index(1.0)])
-            rows = np.stack([plane(width, node) for node in nodes_l])
-            factors = np.array(weights_l).reshape((-1,) + (1,) * (rows.ndim - 1))
+        if len(weights_l) == 1:
+            planes = planes[:, :, 0]
+        else:
+            factors = np.array(weights_l).reshape((1, 1, -1) + (1,) * (planes.ndim - 3))
             with np.errstate(divide="ignore", invalid="ignore"):
-                geometric = np.exp(np.sum(factors * np.log(rows), axis=0))
-            return np.where(np.all(rows > 0, axis=0), geometric, np.sum(factors * rows, axis=0))
+                geometric = np.exp(np.sum(factors * np.log(planes), axis=2))
+            planes = np.where(np.all(planes > 0, axis=2), geometric, np.sum(factors * planes, axis=2))
 
-        if table.shape[0] == 1:
-            return over_length(0)
-        return _blend(over_length(index_w), over_length(index_w + 1), fraction_w)
+        if len(widths) == 1:
+            return planes[:, 0]
+        return _blend(planes[:, 0], planes[:, 1], fraction_w)
 
     # FIGURES
     def figures(self, l_um, vgs, vds, vsb=0.0, finger_um=MAX_FINGER_UM, names=tuple(FIGURES), count=1):
@@ -276,7 +312,8 @@ class Device:
         self._check(finger_um, l_um, vgs, vds)
         index = self._vsb_weights(vsb)
         # each saved quantity is read once, and only for the figures asked for
-        cache = {}
+        needed = sorted({quantity for name in names for quantity in NEEDS[name]}, key=tables.SAVED.index)
+        cache = dict(zip(needed, self._raws(tuple(needed), index, finger_um, l_um, vgs, vds)))
 
         def raw(name):
             if name not in cache:
@@ -322,9 +359,9 @@ class Device:
         if count == 1:
             return {"cgsol": 1.0, "cgdol": 1.0}
         share = {}
-        for name in ("cgsol", "cgdol"):
-            one = self._raw(name, index, MAX_FINGER_UM, l_um, vgs, vds)
-            two = self._raw(f"pair_{name}", index, MAX_FINGER_UM, l_um, vgs, vds)
+        ones = self._raws(("cgsol", "cgdol"), index, MAX_FINGER_UM, l_um, vgs, vds)
+        twos = self._raws(("pair_cgsol", "pair_cgdol"), index, MAX_FINGER_UM, l_um, vgs, vds)
+        for name, one, two in zip(("cgsol", "cgdol"), ones, twos):
             part = 2 - two / one
             share[name] = 1 - part + part / count
         return share
@@ -418,8 +455,13 @@ class Device:
         # The current density depends on the finger width, so the width is
         # found for one finger count at a time, from one finger upwards, and
         # the first count whose fingers fit the widest table finger is kept.
+        # Every count starts from the widest finger, so the counts that this
+        # first step already rules out are skipped.
         narrowest = self.axes["finger_um"][0]
-        for count in range(1, 10001):
+        first = current / self.look("id_w", l_um, self.vgs(gm_id, l_um, vds, vsb, MAX_FINGER_UM), vds, vsb,
+                                    MAX_FINGER_UM)
+        start = max(1, math.ceil(first / (MAX_FINGER_UM * (1 + 1e-6))) - 1)
+        for count in range(start, 10001):
             finger = MAX_FINGER_UM
             for _ in range(50):
                 vgs = self.vgs(gm_id, l_um, vds, vsb, finger)

@@ -1,3 +1,4 @@
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -25,13 +26,25 @@ class SettlingError(ValueError):
 
 @dataclass
 class Curve:
-    """Large-signal current of a device against its gate drive, both about the bias."""
+    """Large-signal current of a device against its gate drive, both about the bias; flat past its ends."""
 
     volts: np.ndarray
     amps: np.ndarray
 
+    def __post_init__(self):
+        # plain lists, because the step calls this a few thousand times with
+        # one value, where numpy's overhead would dominate
+        self._volts, self._amps = [float(value) for value in self.volts], [float(value) for value in self.amps]
+
     def __call__(self, value):
-        return float(np.interp(value, self.volts, self.amps))
+        volts, amps = self._volts, self._amps
+        if value <= volts[0]:
+            return amps[0]
+        if value >= volts[-1]:
+            return amps[-1]
+        index = bisect.bisect_right(volts, value) - 1
+        slope = (amps[index + 1] - amps[index]) / (volts[index + 1] - volts[index])
+        return slope * (value - volts[index]) + amps[index]
 
 
 @dataclass
@@ -202,23 +215,24 @@ class Network:
         return common - state[INP], common - state[INN]
 
     def _nonlinear(self, state):
-        """Currents beyond the linear parts: into d1 and d2 from the pair, out of outp and outn."""
-        currents = np.zeros(4)
-        if self.pair_curve is not None:
-            for index, drive in enumerate(self._drives(state)):
-                currents[index] = self.pair_curve(drive) - self.gm1 * drive
-        if self.second_curve is not None:
-            for index, gate in enumerate((state[D1], state[D2])):
-                currents[2 + index] = self.second_curve(gate) - self.gm2 * gate
-        return currents
+        """Currents beyond the linear parts (into d1 and d2 from the pair, out of outp and outn), and the pair's
+        steering (I1 - I2) / (I1 + I2)."""
+        first, second = self._drives(state)
+        if self.pair_curve is None:
+            one, other = self.gm1 * first, self.gm1 * second
+        else:
+            one, other = self.pair_curve(first), self.pair_curve(second)
+        if self.second_curve is None:
+            outp = outn = 0.0
+        else:
+            outp = self.second_curve(state[D1]) - self.gm2 * state[D1]
+            outn = self.second_curve(state[D2]) - self.gm2 * state[D2]
+        currents = np.array([one - self.gm1 * first, other - self.gm1 * second, outp, outn])
+        return currents, (one - other) / (one + other + self.tail)
 
     def steering(self, state):
         """(I1 - I2) / (I1 + I2) of the pair in a state."""
-        if self.pair_curve is None:
-            one, other = (self.gm1 * drive for drive in self._drives(state))
-        else:
-            one, other = (self.pair_curve(drive) for drive in self._drives(state))
-        return (one - other) / (one + other + self.tail)
+        return self._nonlinear(state)[1]
 
     def _steps(self, dt):
         key = ("steps", dt)
@@ -251,17 +265,17 @@ class Network:
         times, outputs = [0.0], [0.0]
         steered, quiet_since, time, dt = 0.0, None, 0.0, fine
         transition, forced, nonlinear = self._steps(dt)
-        now = self._nonlinear(state)
+        now = self._nonlinear(state)[0]
         while time < horizon:
             drive = sample / 2 * max(0.0, 1 - (time + dt / 2) / edge)
             free = transition @ state + forced * drive
-            after = self._nonlinear(free + nonlinear @ now)
+            after = self._nonlinear(free + nonlinear @ now)[0]
             state = free + nonlinear @ ((now + after) / 2)
-            now = self._nonlinear(state)
+            now, share = self._nonlinear(state)
+            share = abs(share)
             time += dt
             times.append(time)
             outputs.append(state[OUTP] - state[OUTN])
-            share = abs(self.steering(state))
             if share > STEERED:
                 steered += dt
             if dt == coarse:
