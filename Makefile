@@ -11,9 +11,9 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 BLOCKS := input_pair
 DESIGNS := $(BLOCKS:%=design/%.toml)
 
-.PHONY: all install tables proof-bias proof-gbw proof-noise proof-settling plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
+.PHONY: all install tables proof-bias proof-gbw proof-noise proof-settling proof-design optimise check-design plots netlists update-netlists layout signoff signoff-input_pair signoff-sc_integrator test clean
 
-all: install tables netlists layout proof-bias proof-gbw proof-noise proof-settling signoff
+all: install tables netlists layout proof-bias proof-gbw proof-noise proof-settling check-design proof-design signoff
 
 # INSTALL
 install: build/.installed
@@ -48,6 +48,18 @@ proof-noise: tables
 
 proof-settling: tables
 	$(PYTHON) -m siegm.proof settling --jobs $(JOBS)
+
+proof-design: tables
+	$(PYTHON) -m siegm.proof design --jobs $(JOBS)
+
+# OPTIMISER
+# design/miller_ota.toml is generated and committed; `make optimise` renews
+# it, and CI checks that the same command still gives it.
+optimise: tables
+	$(PYTHON) -m siegm.optimise
+
+check-design: tables
+	$(PYTHON) -m siegm.optimise --compare
 
 plots: tables
 	$(PYTHON) -m pip install -q -e ".[plots]"

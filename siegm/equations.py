@@ -716,8 +716,9 @@ def _pmos_gds(point):
     return max(point["gds"], point["gm"] / PMOS_GAIN_CAP)
 
 
-def predict(design, corner, pmos_gain_cap=True):
-    """Every figure the equations give for a sized design at one corner, passives at their paired corner."""
+def predict(design, corner, pmos_gain_cap=True, step=True):
+    """Every figure the equations give for a sized design at one corner, passives at their paired corner.
+    Without step the time-domain figures of the step are NaN, which saves most of the time."""
     case = design["case"]
     network, compensation, supply = case["network"], case["compensation"], case["supply"]
     op = operating_point(design, corner)
@@ -794,7 +795,8 @@ def predict(design, corner, pmos_gain_cap=True):
             pair_curve=settling.pair_curve(lookup.device("pmos", corner), pair, supply["vdd"] - op["nodes"]["source"]),
             second_curve=settling.stage_curve(lookup.device("nmos", corner), second))
         sample = network["step_v"] * network["ci_pf"] / network["cs_pf"]
-        response = integrator.step(sample, network["tolerance"])
+        unknown = {"settle": math.nan, "envelope": math.nan, "steered": math.nan, "wrong_way": math.nan}
+        response = integrator.step(sample, network["tolerance"]) if step else unknown
         nodal = dominant(integrator.poles())
     except settling.SettlingError as err:
         raise EquationError(f"{corner}: {err}") from None
@@ -844,6 +846,7 @@ def predict(design, corner, pmos_gain_cap=True):
         "first_gain_db": 20 * math.log10(first_gain),
         "second_gain_db": 20 * math.log10(second_gain),
         "slew_v_per_ns": slew * 1e-9, "steered_ns": response["steered"] / unit, "settle_ns": response["settle"] / unit,
+        "settle_envelope_ns": response["envelope"] / unit,
         "wrong_way_mv": 1e3 * response["wrong_way"],
         "pole_real_mhz": nodal.real / 2e6 / math.pi, "pole_imag_mhz": nodal.imag / 2e6 / math.pi,
         "pole_beta_real_mhz": closed.real / 2e6 / math.pi, "pole_beta_imag_mhz": closed.imag / 2e6 / math.pi,
@@ -953,7 +956,7 @@ def misses(figures, bounds, phase_ns=None):
 SHOWN = ("beta_10k", "beta_crossover", "a1_10k", "a1_crossover", "c1_pf", "cl_pf", "gbw_mhz", "crossover_mhz",
          "phase_margin_deg", "p2_mhz", "p2_phase_mhz", "zero_mhz", "p3_mhz", "dc_gain_db", "dc_gain_table_db",
          "pole_real_mhz", "pole_imag_mhz", "slew_v_per_ns", "steered_ns", "wrong_way_mv",
-         "settle_ns", "swing_vpp",
+         "settle_ns", "settle_envelope_ns", "swing_vpp",
          "supply_ma", "noise_uv", "offset_3sigma_mv", "cm_damping", "cm_settle_ns", "cmfb_gain_db",
          "cmfb_unity_mhz", "tail_ua", "second_ua", "headroom_least_mv", "v_first_output", "v_x")
 

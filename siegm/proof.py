@@ -266,8 +266,10 @@ def _bench(design, corner, netlist_path, shift):
     side = lambda capacitance: equations.cmim_side(capacitance * 1e-12, reference)
     second_load = design["devices"]["second_load"]
     finger = second_load["w_um"] / second_load["fingers"]
-    # the replica carries one finger's share of the second stage at the case's corner
-    design_point = equations.operating_point(design, case["corner"])
+    # The replica carries one finger's share of the second stage at the
+    # simulated corner, so that the CMFB law holds the outputs at vcmo there
+    # and the level shifts hold the inputs at vcmi.
+    design_point = equations.operating_point(design, corner)
     return dict(
         corner=corner, process=process, passive=passives.PASSIVE[process], temp=temp, netlist=Path(netlist_path).resolve(),
         vdd=supply["vdd"], vcmo=supply["vcmo"], vcmi=supply["vcmi"], reference=f"{supply['reference_ua']:g}u",
@@ -428,7 +430,7 @@ def gbw_report(rows, case_path=GBW_CASE):
 
 
 # SETTLING PROOF
-SETTLING_CASES = (GBW_CASE, ROOT / "tests" / "cases" / "ota" / "search.toml")
+SETTLING_CASES = (GBW_CASE, ROOT / "tests" / "cases" / "ota" / "search.toml", ROOT / "design" / "miller_ota.toml")
 SETTLING_CORNERS = ("tt_27", "ss_85", "ss_m40", "ff_m40", "ff_85")
 SETTLING_LIMIT = 0.10
 STEPS = {"large": 0.5, "small": 0.005}   # differential output step (V)
@@ -444,6 +446,9 @@ SETTLING_MISSES = {
     ("search.toml", "ff_85", "large"): "the ring's trough near 8 ns lies within a fifth of the band's edge, inside "
                                        "it in the transient and outside it in the model, so the last exits differ "
                                        "by a half period",
+    ("miller_ota.toml", "ss_m40", "large"): "the ring's trough near 7.7 ns lies at 0.38 mV in the transient and "
+                                            "0.49 mV in the model against a 0.50 mV band, so the last exits differ "
+                                            "by half a period; the model's ring is about 30 % high there",
 }
 
 
@@ -616,6 +621,92 @@ def settling_report(rows):
     return "\n".join(lines), not failed
 
 
+# DESIGN PROOF
+DESIGN_CASE = ROOT / "design" / "miller_ota.toml"
+# The optimiser's own targets, which the simulated design must meet at every
+# corner, and how far a prediction may miss its simulation.
+DESIGN_TARGETS = {"dc_gain": ("min", 53.0), "phase_margin": ("min", 65.0), "settle": ("max", 8.0)}
+DESIGN_LIMITS = {"dc_gain": 1.0, "phase_margin": 3.0, "gbw": 0.15, "settle": 0.10}
+DESIGN_PRINTED = {"dc_gain": ("DC gain", "dB"), "phase_margin": ("phase margin", "deg"), "gbw": ("GBW", "MHz"),
+                  "settle": ("settling", "ns")}
+# Predictions that still miss once the tool has been mended as far as it can
+# be explained, by corner and figure; printed, and never a failure.
+DESIGN_MISSES = {
+    ("ss_m40", "settle"): "the ring's trough near 7.7 ns lies at 0.38 mV in the transient and 0.49 mV in the model "
+                          "against a 0.50 mV band, so the last exits differ by half a period",
+}
+
+
+def design_errors(predicted, simulated):
+    """Differences in dB and degrees, relative errors of the GBW and the settling."""
+    return compare(predicted, simulated, DESIGN_LIMITS, ("dc_gain", "phase_margin"))
+
+
+def design_run(design, corner, netlist_path, folder):
+    figures = equations.predict(design, corner)
+    predicted = {"dc_gain": figures["dc_gain_table_db"], "phase_margin": figures["phase_margin_deg"],
+                 "gbw": figures["gbw_mhz"] * 1e6, "settle": figures["settle_ns"]}
+    loop = gbw_simulate(design, corner, netlist_path, folder / "ac")
+    step = settling_run(design, corner, netlist_path, design["case"]["network"]["step_v"], folder / "step")
+    simulated = {"dc_gain": loop["dc_gain"], "phase_margin": loop["phase_margin"], "gbw": loop["gbw"],
+                 "settle": step["settle"]}
+    error = design_errors(predicted, simulated)
+    missed = [name for name, (sense, bound) in DESIGN_TARGETS.items()
+              if not (simulated[name] >= bound if sense == "min" else simulated[name] <= bound)]
+    off = [name for name, limit in DESIGN_LIMITS.items() if not abs(error[name]) <= limit]
+    return {"corner": corner, "predicted": predicted, "simulated": simulated, "error": error, "missed": missed,
+            "off": off, "listed": {name: DESIGN_MISSES.get((corner, name)) for name in off}}
+
+
+def design_proof(case_path=DESIGN_CASE, corners=tuple(tables.CORNERS), jobs=2, scratch=None):
+    design = equations.size(cases.read_ota(case_path))
+    with tempfile.TemporaryDirectory(prefix="siegm-design-") as temporary:
+        work = Path(scratch or temporary)
+        work.mkdir(parents=True, exist_ok=True)
+        netlist_path = work / "miller_ota.spice"
+        netlist_path.write_text(equations.render(design, Path(case_path).as_posix()))
+        done = []
+
+        def one(corner):
+            row = design_run(design, corner, netlist_path, work / corner)
+            done.append(corner)
+            print(f"design proof: {len(done)} of {len(corners)} corners", file=sys.stderr, flush=True)
+            return row
+
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            return list(pool.map(one, corners))
+
+
+def design_report(rows, case_path=DESIGN_CASE):
+    path = Path(case_path).resolve()
+    shown = path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
+    targets = ", ".join(f"{name} {'at least' if sense == 'min' else 'at most'} {bound:g}"
+                        for name, (sense, bound) in DESIGN_TARGETS.items())
+    lines = [f"design proof: {shown} simulated at every corner against its targets ({targets}) and its predictions "
+             f"(DC gain {DESIGN_LIMITS['dc_gain']:g} dB, phase margin {DESIGN_LIMITS['phase_margin']:g} deg, GBW "
+             f"{DESIGN_LIMITS['gbw']:.0%}, settling {DESIGN_LIMITS['settle']:.0%})",
+             f"{'corner':<7} {'figure':<20} {'predicted':>10} {'simulated':>10} {'error':>9}"]
+    for row in rows:
+        for name, (label, unit) in DESIGN_PRINTED.items():
+            scale = 1e-6 if name == "gbw" else 1.0
+            error = row["error"][name]
+            shown_error = f"{error:+.2f} {unit}" if name in ("dc_gain", "phase_margin") else f"{error:+.1%}"
+            flags = []
+            if name in row["missed"]:
+                flags.append("MISSES TARGET")
+            if name in row["off"]:
+                flags.append(f"listed miss: {row['listed'][name]}" if row["listed"][name] else "OFF")
+            lines.append(f"{row['corner']:<7} {label + ' (' + unit + ')':<20} {row['predicted'][name] * scale:>10.4g} "
+                         f"{row['simulated'][name] * scale:>10.4g} {shown_error:>9}  {'; '.join(flags)}".rstrip())
+    failed = [f"{row['corner']} {name}" for row in rows for name in row["missed"]]
+    failed += [f"{row['corner']} {name} off" for row in rows for name in row["off"] if not row["listed"][name]]
+    if not rows:
+        lines.append("design proof: FAIL (no corner ran)")
+        return "\n".join(lines), False
+    lines.append(f"design proof: FAIL ({', '.join(failed)})" if failed else f"design proof: PASS ({len(rows)} corners)")
+    return "\n".join(lines), not failed
+
+
 # NOISE-SWEEP PROOF
 NOISE_CASES = (ROOT / "tests" / "cases" / "sensors" / "thesis.toml", ROOT / "tests" / "cases" / "sensors" / "array_2018.toml")
 NOISE_CORNER = "tt_27"
@@ -698,11 +789,11 @@ def noise_report(rows, corner=NOISE_CORNER):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m siegm.proof", description="Proofs of the sizing tool against ngspice.")
-    parser.add_argument("proof", choices=("bias", "gbw", "noise", "settling"))
+    parser.add_argument("proof", choices=("bias", "gbw", "noise", "settling", "design"))
     parser.add_argument("--tables", help="folder of the table files for the bias proof (default: build/tables)")
     parser.add_argument("--case", default=str(GBW_CASE), help="OTA case file of the GBW proof (default: the study's)")
     parser.add_argument("--cases", nargs="+", default=[str(path) for path in SETTLING_CASES],
-                        help="OTA cases of the settling proof (default: the study's and the search's)")
+                        help="OTA cases of the settling proof (default: the study's, the search's and the design's)")
     parser.add_argument("--sensors", nargs="+", default=[str(path) for path in NOISE_CASES],
                         help="sensor cases of the noise proof (default: the thesis sensor and the 2018 array)")
     parser.add_argument("--jobs", type=int, default=2,
@@ -715,6 +806,8 @@ def main(argv=None):
             text, passed = gbw_report(gbw(args.case), args.case)
         elif args.proof == "settling":
             text, passed = settling_report(settling(args.cases, jobs=args.jobs))
+        elif args.proof == "design":
+            text, passed = design_report(design_proof(jobs=args.jobs))
         else:
             data = design.load(capmatch.DESIGN)
             text, passed = noise_report([noise_proof(path, data, jobs=args.jobs) for path in args.sensors])

@@ -18,6 +18,7 @@ SIDES = ((PLATE_P, INN, INP, D1, Z1, OUTP), (PLATE_N, INP, INN, D2, Z2, OUTN))  
 STEERED = 0.9            # share of the tail current that marks the pair as steered
 QUIET_SHARE = 0.01       # share of the tail current below which the pair counts as near its bias
 QUIET = 1e-9             # time the pair must stay near its bias before the coarse step takes over
+RELEASED = 0.1           # steering below which the pair has let go of the tail, where the envelope starts
 
 
 class SettlingError(ValueError):
@@ -264,6 +265,7 @@ class Network:
         state[PLATE_P], state[PLATE_N] = sample / 2, -sample / 2
         times, outputs = [0.0], [0.0]
         steered, quiet_since, time, dt = 0.0, None, 0.0, fine
+        quiet_state, quiet_time, last_share, last_state = None, None, 1.0, state
         transition, forced, nonlinear = self._steps(dt)
         now = self._nonlinear(state)[0]
         while time < horizon:
@@ -278,6 +280,12 @@ class Network:
             outputs.append(state[OUTP] - state[OUTN])
             if share > STEERED:
                 steered += dt
+            if quiet_state is None and time > edge and share < RELEASED:
+                # the state where the pair first lets go, between the two
+                # samples, so that it moves smoothly with the design
+                fraction = (last_share - RELEASED) / (last_share - share) if last_share > share else 1.0
+                quiet_state, quiet_time = last_state + fraction * (state - last_state), time - dt + fraction * dt
+            last_share, last_state = share, state
             if dt == coarse:
                 continue
             if time < edge or share > QUIET_SHARE:
@@ -301,8 +309,54 @@ class Network:
             one, two = abs(outputs[last] - final) - band, abs(outputs[last + 1] - final) - band
             settle = times[last] + (times[last + 1] - times[last]) * one / (one - two)
         wrong_way = max(0.0, -float(np.min(outputs * math.copysign(1.0, final))))
-        return {"settle": settle, "final": final, "steered": steered, "wrong_way": wrong_way,
-                "times": times, "outputs": outputs}
+        # a pair that never came near its bias leaves only the last exit
+        envelope = settle if quiet_state is None else self._envelope(quiet_state - state, quiet_time, band, settle)
+        return {"settle": settle, "envelope": envelope, "final": final,
+                "steered": steered, "wrong_way": wrong_way, "times": times, "outputs": outputs}
+
+    def _envelope(self, state, start, band, exit_time, horizon=61e-9):
+        """Last time the envelope of the output's error from a state, taken from the settled state, lies outside
+        the band, or the last exit where the error is inside the band from that state on.
+
+        The envelope holds each ringing pair of modes at its magnitude and keeps the real modes as they are,
+        signs and all, because a doublet's two modes nearly cancel. The last exit of the band jumps by half a
+        period when a peak of the ring crosses the band's edge, but the envelope moves smoothly with the
+        design, so a search can follow it. It lies no earlier than the last exit of the linear network, whose
+        peaks touch it."""
+        values, vectors = np.linalg.eig(self.system()[0])
+        try:
+            weights = np.linalg.solve(vectors, state.astype(complex))
+        except np.linalg.LinAlgError:
+            raise SettlingError("the network's modes are not independent") from None
+        moving = np.abs(values) > 1e-9 * np.max(np.abs(values))
+        if np.any(values.real[moving] >= 0):
+            raise SettlingError("a mode of the network does not decay")
+        sizes = ((vectors[OUTP] - vectors[OUTN]) * weights)[moving]
+        values = values[moving]
+        ringing = np.abs(values.imag) > 1e-6 * np.abs(values)
+
+        def error(times):
+            delay = np.subtract.outer(np.atleast_1d(times), start)
+            real = np.exp(np.multiply.outer(delay, values[~ringing])) @ sizes[~ringing]
+            ring = np.exp(np.multiply.outer(delay, values[ringing].real)) @ np.abs(sizes[ringing])
+            return np.abs(real.real) + ring
+
+        grid = np.linspace(start, horizon, 2001)
+        outside = np.flatnonzero(error(grid) > band)
+        if outside.size == 0:
+            return exit_time
+        if outside[-1] == grid.size - 1:
+            raise SettlingError(f"the envelope of the step has not settled by {horizon * 1e9:.3g} ns")
+        if outside[-1] == 0 and error(start)[0] <= band:
+            return exit_time
+        low, high = grid[outside[-1]], grid[outside[-1] + 1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if error(middle)[0] > band:
+                low = middle
+            else:
+                high = middle
+        return max(exit_time, high)
 
 
 # LARGE-SIGNAL CURVES

@@ -52,7 +52,11 @@ xreplica vref vref vdd vdd {{ replica }}
 ireplica vref 0 {{ replica_current }}
 bcmfb cmfb 0 v = v(vref) + (v(outp) + v(outn)) / 2 - {{ vcmo }}
 
-.options reltol={{ reltol }} abstol=1e-14 vntol=1e-8 chgtol=1e-18
+* An abstol of 10 fA stalled Newton in the leakage of some designs, and
+* 1 pA and 0.1 uV still resolve the 5 mV step's band of 5 uV. The
+* trapezoidal rule broke into a numerical oscillation late in the run of
+* one design, which Gear's method does not.
+.options reltol={{ reltol }} abstol=1e-12 vntol=1e-7 chgtol=1e-16 method=gear
 .control
 set wr_singlescale
 set wr_vecnames

@@ -8,18 +8,18 @@ siegm designs the readout blocks of an electromechanical delta-sigma acceleromet
 | block | state |
 |---|---|
 | input_pair | NMOS differential pair with diode-connected NMOS loads in isolated p-wells, a PMOS current bleed beside each load and a mirrored tail, the capacitance-matched input stage of the capacitive front end. Drawn, extracted and signed off at nine corners, with the gain held from 1.08 V to 1.32 V. |
-| miller_ota, sc_integrator | the switched-capacitor loop-filter integrator. The sizing tool sizes miller_ota from an OTA case and renders its netlist, which the GBW and settling proofs simulate; the block's design file, benches, layout and sc_integrator are not built yet. |
+| miller_ota, sc_integrator | the switched-capacitor loop-filter integrator. The optimiser sizes miller_ota into design/miller_ota.toml, and the design proof simulates it at nine corners; the block's cell, benches, layout and sc_integrator are not built yet. |
 
-The device and passive tables, the lookup, the design equations, the settling model, the capacitance matching and the bias, GBW, settling and noise-sweep proofs are described in doc/sizing.md, the input pair in doc/input_pair.md, the findings of every review and proof in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
+The device and passive tables, the lookup, the design equations, the settling model, the optimiser, the capacitance matching and the bias, GBW, settling, design and noise-sweep proofs are described in doc/sizing.md, the input pair in doc/input_pair.md, the findings of every review and proof in doc/design_review.rst, the runs over the supply range in doc/crossings.md and the CI times in doc/ci_budget.md. Every unmet figure and every part that is not built yet is listed in signoff/pending.
 
 ## Use
 
-    make          # device tables, netlists, layouts, the four proofs and both sign-off runs
+    make          # device tables, netlists, layouts, the proofs, the optimiser's check and both sign-off runs
     make test     # pytest
 
 On a fresh machine each of the two installs the Python package with its test extras first. The kit (IHP SG13G2 under `$PDK_ROOT`, default /opt/pdk), ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen are taken from the machine; `.ci/run` installs any of the system tools that is missing.
 
-`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos into build/tables (about 4 minutes with `JOBS=7`, see doc/ci_budget.md for two cores) and measures the kit's cap_cmim, rhigh and rppd at the nine corners, `make proof-bias`, `make proof-gbw`, `make proof-settling` and `make proof-noise` compare the tool's predictions with ngspice, and `make plots` draws gm/ID charts into build/plots. `make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches, `python3 -m siegm.equations predict tests/cases/ota/study.toml` sizes an OTA case and prints its predicted figures at the nine corners, `python3 -m siegm.equations design tests/cases/ota/study.toml -o FILE` prints its devices, currents and bias voltages and renders its netlist, and `python3 -m siegm.capmatch tests/cases/sensors/thesis.toml` gives the noise-optimal input_pair width for a sensor case.
+`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos into build/tables (about 4 minutes with `JOBS=7`, see doc/ci_budget.md for two cores) and measures the kit's cap_cmim, rhigh and rppd at the nine corners, `make proof-bias`, `make proof-gbw`, `make proof-settling`, `make proof-design` and `make proof-noise` compare the tool's predictions with ngspice, `make optimise` renews design/miller_ota.toml with `python3 -m siegm.optimise` (about 20 minutes on one core) and `make check-design` checks that the same command still gives the committed file, and `make plots` draws gm/ID charts into build/plots. `make update-netlists` renews the committed netlists in cells/ after a design file has changed. `python3 -m siegm.study design/input_pair.toml --help` runs size sweeps through the block's own testbenches, `python3 -m siegm.equations predict tests/cases/ota/study.toml` sizes an OTA case and prints its predicted figures at the nine corners, `python3 -m siegm.equations design tests/cases/ota/study.toml -o FILE` prints its devices, currents and bias voltages and renders its netlist, and `python3 -m siegm.capmatch tests/cases/sensors/thesis.toml` gives the noise-optimal input_pair width for a sensor case.
 
 ## Sign-off
 
