@@ -50,6 +50,8 @@ Sources
 - K-1 to K-7 come from the review of the noise-optimal width with the gate's
   own capacitance, in closed form and in sweeps of the signed-off input_pair
   at five corners.
+- OPT-1 to OPT-5 were found while the optimiser was built and its design
+  simulated.
 - T1 to T5 come from the review of the sizing tool against second
   simulations: a transient of the study's OTA in the integration phase (T1,
   T2), twenty fresh ngspice operating points at seed 20261221 (T3) and a
@@ -140,10 +142,11 @@ Findings
      - Cascoded first-stage loads, common-mode resistors of 1 MOhm or more
        and tables at nine corners. The budget holds ff 85 C with 3 dB of
        margin and PMOS gm/gds capped at 50.
-     - The optimiser's worst-corner constraint (step 5) and the dc_gain row
-       at ff 85 C with its margin (step 6). Pending rows sizing:optimiser
-       and sc_integrator:spec:dc_gain.
-     - open (not built yet)
+     - The optimiser's target of 53 dB at every corner: design/miller_ota.toml
+       gives 54.62 dB at ff 85 C (gm/gds held at 50), 56.53 dB simulated in
+       the design proof. The dc_gain row at ff 85 C (step 6), pending row
+       sc_integrator:spec:dc_gain.
+     - covered in the tool, open for the row
    * - 7
      - A Boser-Wooley loop overloads the first integrator. It peaks at
        1.36 Vref, 2.7 Vpp at a 1 V full scale against the 1.0 Vpp row, and
@@ -708,18 +711,20 @@ Findings
        ff 85 C and 12.0 ns at ss 85 C.
      - high
      - Resize gm2, Cc and Rz against the loaded C1 at the paired corners.
-     - The GBW proof (51.9 to 52.8 degrees at three corners) and the
-       settling proof (12.2 ns at ss 85 C). The optimiser at step 5.
-     - open
+     - The optimiser's design: 65.1 degrees and 7.98 ns (envelope) at its
+       worst corners predicted, 67.6 degrees and 7.09 ns simulated in the
+       design proof at nine corners.
+     - fixed in design/miller_ota.toml
    * - EQ-3
      - The cascode leaves saturation at 85 C, 78 mV short of vdsat at
        ff 85 C and 37 mV at tt 85 C, while the gain still reads 54.94 dB.
      - high
      - A headroom constraint on every device at every corner in the
-       optimiser, with the cascode bias as a variable.
-     - The figure headroom_least_mv of the equations and
-       tests/test_equations.py. The optimiser at step 5.
-     - open
+       optimiser, with x_v as a variable.
+     - The optimiser's target: design/miller_ota.toml leaves 0.03 mV at
+       ff -40 C, the least over nine corners (predicted). A margin of 50 mV
+       was not reached in 12 polish steps (OPT-4).
+     - fixed at 0 mV, open for a margin
    * - EQ-4
      - beta at 10 kHz is predicted at 0.20 to 0.27 against the study's 0.38
        to 0.42, because the first-stage gain there is 44 to 65, not 12 to
@@ -968,6 +973,55 @@ Findings
        their curves.
      - tests/test_plots.py.
      - fixed
+   * - OPT-1
+     - SLSQP did not find a design. With the worst corner of each target as
+       one constraint and the last exit of the band as the settling, its
+       finite differences jumped, and ten steps from the start point
+       lowered the current to 0.39 mA while the settling grew to 17 ns (a
+       polish run outside the optimiser).
+     - high
+     - Each target at each corner a constraint of its own, kept inside by
+       0.05 of its scale, and the envelope settling time, which moves
+       smoothly with the design.
+     - The default run finds design/miller_ota.toml; tests/test_optimise.py
+       (a case just past each target, the worst corner in both orders).
+     - fixed
+   * - OPT-2
+     - The settling bench broke into a numerical oscillation 59 ns into the
+       design's run at tt 27 C with the trapezoidal rule, and an abstol of
+       10 fA stalled Newton (8184 time points for the first 3 ns).
+     - medium
+     - Gear's method, abstol 1 pA, vntol 0.1 uV. The study's step moved by
+       0.4 ps.
+     - The settling and design proofs, with their half-step check.
+     - fixed
+   * - OPT-3
+     - The CMFB law's replica carried its share at the case's corner, so at
+       ff 85 C the design's outputs sat 26 mV below vcmo and the bench
+       stopped on the input common mode (finding 1's guard).
+     - medium
+     - The replica carries the share of the simulated corner.
+     - The GBW, settling and design proofs print the common modes; the
+       guard stops a run outside 20 mV.
+     - fixed in the benches; the real CMFB's reference is pending row
+       sc_integrator:spec:output_cm
+   * - OPT-4
+     - The cost of 50 mV on every device is not known. The polish with that
+       target reached 0.4 mV in 12 steps.
+     - low
+     - None yet. A search with that target from the start would answer it.
+     - The optimiser's report.
+     - open
+   * - OPT-5
+     - The design's 0.5 V step at ss -40 C is predicted 19.4 % late
+       (7.77 against 6.51 ns). Its trough lies 0.11 mV deeper in the model,
+       across the band's edge, and its ring is about 30 % high from the
+       first peak on, which the other cases do not show.
+     - medium
+     - None found. The envelope settling the optimiser holds lies above
+       both.
+     - Listed misses of the settling and design proofs.
+     - open
    * - ST-1
      - The pair's common source carries charge when the pair steers.
        Without that node the model stayed steered 0.3 ns longer and settled

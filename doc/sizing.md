@@ -324,7 +324,7 @@ The settling time comes from siegm.settling, which follows the integration phase
 - the first-stage outputs with the cascoded loads, the averaging resistors and damping capacitors onto the load gates, and the Rz and Cc branch;
 - the second stage with its Cgd and cdg, the outputs with the next stage's Cs, the drains and the wiring, and the CMFB sense capacitors and PMOS loads under the testbench's unity-gain CMFB law.
 
-The pair devices and the second stage follow their large-signal curves: each device's current against its gate drive at its bias VDS and VSB, read from the tables and scaled along the drive so that its slope at the bias is the device's gm. The network is stepped with its exact matrix exponential, the nonlinear currents taken as the mean of their values at both ends of a step, in 5 ps steps until the pair has stayed within 1 % of balance for 1 ns and in 50 ps steps after that. The plates drop the sample over a 50 ps edge. The final value is the mean of the last 5 ns of a 61 ns run and the settling time the last exit of the 0.1 % band after the edge, as the transient bench takes them. Besides the settling time, predict prints the time the pair is steered past 90 %, the wrong-way move of the output through Ci, the slew rate of one side and the dominant closed-loop pole of the network.
+The pair devices and the second stage follow their large-signal curves: each device's current against its gate drive at its bias VDS and VSB, read from the tables and scaled along the drive so that its slope at the bias is the device's gm. The network is stepped with its exact matrix exponential, the nonlinear currents taken as the mean of their values at both ends of a step, in 5 ps steps until the pair has stayed within 1 % of balance for 1 ns and in 50 ps steps after that. The plates drop the sample over a 50 ps edge. The final value is the mean of the last 5 ns of a 61 ns run and the settling time the last exit of the 0.1 % band after the edge, as the transient bench takes them. Besides the settling time, predict prints the time the pair is steered past 90 %, the wrong-way move of the output through Ci, the slew rate of one side, the dominant closed-loop pole of the network and the envelope settling time (settle_envelope_ns). The last exit of the band jumps by half a period when a peak of the ring crosses the band's edge, which no search can follow. The envelope time starts from the state where the pair's steering first falls below 10 %, taken between two steps so that it moves smoothly, subtracts the settled state, splits the rest into the network's modes, and finds the last time that the real modes (with their signs) plus the magnitudes of the ringing pairs lie outside the band. It is never earlier than the last exit. For the study's case it reads 0 to 1.0 ns later (`python3 -m siegm.equations predict tests/cases/ota/study.toml`).
 
 Each part of the network is there because a transient of the study's OTA showed it:
 
@@ -397,7 +397,7 @@ The review of the body connections (design review, G-1 to G-6) also simulated th
 
 ## GBW proof
 
-`make proof-gbw` runs `python3 -m siegm.proof gbw`, and CI runs it with every build. The study's case is sized by the design procedure, its netlist rendered, and an ngspice AC run places it in the integration-phase network (kit cap_cmim for Cs, Ci, the next stage's Cs and the CMFB sense capacitor, a 200 ohm phase-2 switch). Each input is held at vcmi by a 1 GH inductor and a 0.25 V level shift from the opposite output, and cmfb follows the unity-gain CMFB law around a diode replica of one finger of the PMOS load. The deck stops with an error when the input common mode is more than 20 mV from vcmi (design review, finding 1). A differential Tian probe at both outputs gives the loop gain T from a voltage-injection and a current-injection run, and beta from the first run as V(inn) / V(fbp), so A = T / beta.
+`make proof-gbw` runs `python3 -m siegm.proof gbw`, and CI runs it with every build. The study's case is sized by the design procedure, its netlist rendered, and an ngspice AC run places it in the integration-phase network (kit cap_cmim for Cs, Ci, the next stage's Cs and the CMFB sense capacitor, a 200 ohm phase-2 switch). Each input is held at vcmi by a 1 GH inductor and a 0.25 V level shift from the opposite output, and cmfb follows the unity-gain CMFB law around a diode replica of one finger of the PMOS load, which carries that finger's share of the second stage at the simulated corner. The deck stops with an error when the input common mode is more than 20 mV from vcmi (design review, finding 1). A differential Tian probe at both outputs gives the loop gain T from a voltage-injection and a current-injection run, and beta from the first run as V(inn) / V(fbp), so A = T / beta.
 
 | figure | from the simulation | judged |
 |---|---|---|
@@ -408,7 +408,7 @@ The review of the body connections (design review, G-1 to G-6) also simulated th
 | phase margin | 180 + the phase of T at the crossover | printed |
 | second pole | the phase of A at -135 degrees | printed |
 
-The proof is judged at tt 27 C and printed at ss 85 C and ff -40 C. The probe's sign convention is held by tests/test_gbw.py against an amplifier of known loop gain in ngspice. From the run at commit 7fbdecc:
+The proof is judged at tt 27 C and printed at ss 85 C and ff -40 C. The probe's sign convention is held by tests/test_gbw.py against an amplifier of known loop gain in ngspice. From the run at commit 7940754:
 
 | corner | figure | predicted | simulated | error |
 |---|---|---|---|---|
@@ -420,61 +420,130 @@ The proof is judged at tt 27 C and printed at ss 85 C and ff -40 C. The probe's 
 | tt 27 | DC gain (dB) | 61.09 | 61.05 | +0.04 dB |
 | tt 27 | phase margin (deg) | 50.9 | 52.52 | -1.6 deg |
 | tt 27 | second pole (MHz) | 188.5 | 201 | -6.2 % |
-| ss 85 | input and output common mode | | 0.358 and 0.608 V | |
-| ss 85 | GBW (MHz) | 287.7 | 285.5 | +0.8 % |
-| ss 85 | crossover (MHz) | 134.1 | 137.2 | -2.3 % |
-| ss 85 | beta 10 kHz | 0.2693 | 0.2673 | +0.7 % |
-| ss 85 | beta crossover | 0.5462 | 0.5579 | -2.1 % |
-| ss 85 | DC gain (dB) | 59.02 | 59.27 | -0.25 dB |
+| ss 85 | input and output common mode | | 0.349 and 0.599 V | |
+| ss 85 | GBW (MHz) | 287.7 | 285.1 | +0.9 % |
+| ss 85 | crossover (MHz) | 134.1 | 137.0 | -2.2 % |
+| ss 85 | beta 10 kHz | 0.2693 | 0.2714 | -0.8 % |
+| ss 85 | beta crossover | 0.5462 | 0.5578 | -2.1 % |
+| ss 85 | DC gain (dB) | 59.02 | 58.98 | +0.04 dB |
 | ss 85 | phase margin (deg) | 51.26 | 52.78 | -1.5 deg |
-| ss 85 | second pole (MHz) | 152.1 | 161.7 | -5.9 % |
-| ff -40 | input and output common mode | | 0.341 and 0.591 V | |
-| ff -40 | GBW (MHz) | 499.4 | 494.6 | +1.0 % |
-| ff -40 | crossover (MHz) | 222.5 | 228.4 | -2.6 % |
-| ff -40 | beta 10 kHz | 0.2017 | 0.2059 | -2.0 % |
-| ff -40 | beta crossover | 0.5119 | 0.5244 | -2.4 % |
-| ff -40 | DC gain (dB) | 62.12 | 61.85 | +0.26 dB |
-| ff -40 | phase margin (deg) | 50.16 | 51.86 | -1.7 deg |
-| ff -40 | second pole (MHz) | 240.6 | 257 | -6.4 % |
+| ss 85 | second pole (MHz) | 152.1 | 161.5 | -5.8 % |
+| ff -40 | input and output common mode | | 0.350 and 0.600 V | |
+| ff -40 | GBW (MHz) | 499.4 | 495.2 | +0.9 % |
+| ff -40 | crossover (MHz) | 222.5 | 228.7 | -2.7 % |
+| ff -40 | beta 10 kHz | 0.2017 | 0.2031 | -0.7 % |
+| ff -40 | beta crossover | 0.5119 | 0.5245 | -2.4 % |
+| ff -40 | DC gain (dB) | 62.12 | 62.08 | +0.04 dB |
+| ff -40 | phase margin (deg) | 50.16 | 51.87 | -1.7 deg |
+| ff -40 | second pole (MHz) | 240.6 | 257.5 | -6.6 % |
 
-The GBW, crossover and both betas agree within 3 % at all three corners. The phase margin is predicted 1.5 to 1.7 degrees low and the second pole 6 % low, and the DC gain with the tables' conductances within 0.3 dB. The first run of the proof, before the three changes to the model above, read beta at 10 kHz 20 % high, the GBW 14 % high and the phase margin 6.6 degrees high at tt 27 C.
+The GBW, crossover and both betas agree within 3 % at all three corners. The phase margin is predicted 1.5 to 1.7 degrees low and the second pole 6 % low, and the DC gain with the tables' conductances within 0.04 dB. Until commit 7940754 the replica carried its share at the case's own corner, so at ss 85 C and ff -40 C the outputs sat 8 to 9 mV off vcmo, the inputs off vcmi with them, and the DC gain read 0.25 dB apart. The first run of the proof, before the three changes to the model above, read beta at 10 kHz 20 % high, the GBW 14 % high and the phase margin 6.6 degrees high at tt 27 C.
 
 ## Settling proof
 
-`make proof-settling` runs `python3 -m siegm.proof settling --jobs N`, and CI runs it with every build. Each OTA case is sized by the design procedure and its netlist rendered, and an ngspice transient places it in the integration phase: kit cap_cmim for Cs, Ci, the next stage's Cs and the CMFB sense capacitors at the paired passive corner, the wiring capacitors that the equations count (on each summing node, first-stage output and output), a 200 ohm switch on the input plate of each Cs, and cmfb under the unity-gain CMFB law around the replica. A switch through the 0.25 V level shifts holds the inputs at vcmi for the operating point and opens at 0.5 ns, because the inductors of the AC benches would stall a transient. The deck stops when the input common mode is more than 20 mV from vcmi. Cs holds a differential sample of the step times Ci/Cs, and at 1 ns its plates return to vcmo over 50 ps. The 0.5 V step and a 5 mV step run at tt 27 C, ss 85 C, ss -40 C, ff -40 C and ff 85 C, each at 10 ps steps and again at 5 ps, one thread per ngspice run.
+`make proof-settling` runs `python3 -m siegm.proof settling --jobs N`, and CI runs it with every build. Each OTA case is sized by the design procedure and its netlist rendered, and an ngspice transient places it in the integration phase: kit cap_cmim for Cs, Ci, the next stage's Cs and the CMFB sense capacitors at the paired passive corner, the wiring capacitors that the equations count (on each summing node, first-stage output and output), a 200 ohm switch on the input plate of each Cs, and cmfb under the unity-gain CMFB law around the replica. A switch through the 0.25 V level shifts holds the inputs at vcmi for the operating point and opens at 0.5 ns, because the inductors of the AC benches would stall a transient. The deck stops when the input common mode is more than 20 mV from vcmi. Cs holds a differential sample of the step times Ci/Cs, and at 1 ns its plates return to vcmo over 50 ps. The 0.5 V step and a 5 mV step run at tt 27 C, ss 85 C, ss -40 C, ff -40 C and ff 85 C, each at 10 ps steps and again at 5 ps, one thread per ngspice run. The deck integrates by Gear's method with reltol 1e-5, abstol 1 pA and vntol 0.1 uV. With the trapezoidal rule the optimiser's design broke into a numerical oscillation 59 ns into its run at tt 27 C, and an abstol of 10 fA stalled Newton in its leakage currents (8184 time points for its first 3 ns). The study's 0.5 V step at tt 27 C settles 0.4 ps later by Gear's method.
 
 Before a run is judged, the bench is checked. The output's final change must lie within 1 % of Cs/Ci (kit capacitors at the corner) times the sample, and the run at half the time step within 2 % of the settling time; either miss stops the proof. The settling time is the last exit of the 0.1 % band around the mean of the last 5 ns of the 61 ns run, after the edge. The proof fails when a prediction misses the transient by more than 10 % for either step at any corner. A run that still misses once the model has been mended as far as it can be explained is printed as a listed miss with its reason and figures, and does not fail the proof. The steered time and the wrong-way move are printed beside each run.
 
-The cases are the study's (tests/cases/ota/study.toml) and a point of the hand-guided search (tests/cases/ota/search.toml: tail 160 uA, 150 uA a side, Cc 0.58 pF, Rz 2.2 kohm, pair and second stage at L = 0.35 um and gm/ID 15 and 8.5). From the run at commit fc25acf:
+The cases are the study's (tests/cases/ota/study.toml), a point of the hand-guided search (tests/cases/ota/search.toml: tail 160 uA, 150 uA a side, Cc 0.58 pF, Rz 2.2 kohm, pair and second stage at L = 0.35 um and gm/ID 15 and 8.5) and the optimiser's design (design/miller_ota.toml). From the run at commit 7940754:
 
 | case | corner | step | predicted (ns) | simulated (ns) | error | steered, predicted and simulated (ns) | wrong way, predicted and simulated (mV) |
 |---|---|---|---|---|---|---|---|
-| study | tt 27 | 0.5 V | 9.541 | 9.739 | -2.0 % | 1.50, 1.66 | 189.8, 202.9 |
+| study | tt 27 | 0.5 V | 9.541 | 9.740 | -2.0 % | 1.50, 1.66 | 189.8, 203.0 |
 | study | tt 27 | 5 mV | 8.783 | 8.813 | -0.3 % | | |
-| study | ss 85 | 0.5 V | 12.045 | 12.221 | -1.4 % | 1.71, 1.86 | 199.3, 210.6 |
-| study | ss 85 | 5 mV | 11.153 | 11.166 | -0.1 % | | |
-| study | ss -40 | 0.5 V | 7.339 | 7.410 | -1.0 % | 1.77, 1.85 | 194.1, 209.6 |
-| study | ss -40 | 5 mV | 7.696 | 7.698 | 0.0 % | | |
-| study | ff -40 | 0.5 V | 7.336 | 7.525 | -2.5 % | 1.34, 1.46 | 178.9, 194.1 |
-| study | ff -40 | 5 mV | 6.671 | 6.682 | -0.2 % | | |
-| study | ff 85 | 0.5 V | 10.340 | 10.564 | -2.1 % | 1.37, 1.51 | 182.5, 194.4 |
-| study | ff 85 | 5 mV | 11.505 | 11.591 | -0.7 % | | |
+| study | ss 85 | 0.5 V | 12.045 | 12.247 | -1.7 % | 1.71, 1.86 | 199.3, 210.6 |
+| study | ss 85 | 5 mV | 11.153 | 11.176 | -0.2 % | | |
+| study | ss -40 | 0.5 V | 7.339 | 7.408 | -0.9 % | 1.77, 1.85 | 194.1, 209.7 |
+| study | ss -40 | 5 mV | 7.696 | 7.695 | 0.0 % | | |
+| study | ff -40 | 0.5 V | 7.336 | 7.513 | -2.4 % | 1.34, 1.46 | 178.9, 194.2 |
+| study | ff -40 | 5 mV | 6.671 | 6.674 | 0.0 % | | |
+| study | ff 85 | 0.5 V | 10.340 | 10.572 | -2.2 % | 1.37, 1.51 | 182.5, 194.4 |
+| study | ff 85 | 5 mV | 11.505 | 11.596 | -0.8 % | | |
 | search | tt 27 | 0.5 V | 5.522 | 5.538 | -0.3 % | 1.41, 1.28 | 216.2, 229.6 |
-| search | tt 27 | 5 mV | 5.062 | 5.202 | -2.7 % | | |
-| search | ss 85 | 0.5 V | 7.855 | 8.121 | -3.3 % | 1.56, 1.36 | 227.1, 238.1 |
-| search | ss 85 | 5 mV | 6.561 | 6.505 | +0.9 % | | |
-| search | ss -40 | 0.5 V | 8.810 | 8.752 | +0.7 % | 1.61, 1.45 | 219.3, 235.4 |
-| search | ss -40 | 5 mV | 7.882 | 7.914 | -0.4 % | | |
-| search | ff -40 | 0.5 V | 5.487 | 5.362 | +2.3 % | 1.23, 1.15 | 203.5, 219.5 |
-| search | ff -40 | 5 mV | 4.659 | 4.595 | +1.4 % | | |
-| search | ff 85 | 0.5 V | 8.282 | 6.834 | +21.2 %, listed miss | 1.25, 1.12 | 210.7, 222.0 |
-| search | ff 85 | 5 mV | 7.694 | 7.795 | -1.3 % | | |
+| search | tt 27 | 5 mV | 5.062 | 5.203 | -2.7 % | | |
+| search | ss 85 | 0.5 V | 7.855 | 8.140 | -3.5 % | 1.56, 1.35 | 227.1, 238.1 |
+| search | ss 85 | 5 mV | 6.561 | 6.517 | +0.7 % | | |
+| search | ss -40 | 0.5 V | 8.810 | 8.744 | +0.8 % | 1.61, 1.45 | 219.3, 235.4 |
+| search | ss -40 | 5 mV | 7.882 | 7.910 | -0.3 % | | |
+| search | ff -40 | 0.5 V | 5.487 | 5.365 | +2.3 % | 1.23, 1.15 | 203.5, 219.5 |
+| search | ff -40 | 5 mV | 4.659 | 4.594 | +1.4 % | | |
+| search | ff 85 | 0.5 V | 8.282 | 6.807 | +21.7 %, listed miss | 1.25, 1.13 | 210.7, 222.1 |
+| search | ff 85 | 5 mV | 7.694 | 7.769 | -1.0 % | | |
+| design | tt 27 | 0.5 V | 6.383 | 6.317 | +1.0 % | 1.58, 1.56 | 184.7, 198.9 |
+| design | tt 27 | 5 mV | 5.108 | 5.072 | +0.7 % | | |
+| design | ss 85 | 0.5 V | 6.777 | 6.970 | -2.8 % | 1.71, 1.62 | 195.3, 207.5 |
+| design | ss 85 | 5 mV | 5.964 | 5.962 | 0.0 % | | |
+| design | ss -40 | 0.5 V | 7.768 | 6.505 | +19.4 %, listed miss | 2.12, 2.01 | 190.1, 207.9 |
+| design | ss -40 | 5 mV | 6.809 | 6.794 | +0.2 % | | |
+| design | ff -40 | 0.5 V | 5.498 | 5.535 | -0.7 % | 1.53, 1.51 | 171.4, 188.7 |
+| design | ff -40 | 5 mV | 5.945 | 5.937 | +0.1 % | | |
+| design | ff 85 | 0.5 V | 6.549 | 6.726 | -2.6 % | 1.30, 1.25 | 176.5, 188.7 |
+| design | ff 85 | 5 mV | 5.491 | 5.502 | -0.2 % | | |
 
-Every run's final change lay 0.29 to 0.53 % below Cs/Ci times the sample, as the finite loop gain gives, and the runs at 5 ps steps settled within 1 ps of those at 10 ps. The 5 mV steps agree within 2.7 %, which holds the linear network. The 0.5 V steps of the study agree within 2.5 % and read slightly fast. The model steers the pair 0.08 to 0.16 ns less than the transient on the study and 0.08 to 0.20 ns more on the search case, and its wrong-way move is 5 to 8 % small.
+Every run's final change lay 0.29 to 0.62 % below Cs/Ci times the sample, as the finite loop gain gives, and the runs at 5 ps steps settled within 1 ps of those at 10 ps. The 5 mV steps agree within 2.7 %, which holds the linear network. The 0.5 V steps of the study agree within 2.4 % and read slightly fast. The model steers the pair 0.08 to 0.16 ns less than the transient on the study and up to 0.21 ns more on the other two cases, and its wrong-way move is 5 to 9 % small.
 
-The one miss is the 0.5 V step of the search case at ff 85 C. Its ring has a trough near 8 ns at 0.40 mV in the transient and 0.58 mV in the model, against a band of 0.50 mV, so the transient's last exit comes half a period earlier. The model's error there is 0.17 mV, 0.03 % of the step. A settling time read as the last exit of a band jumps by half a period when a trough or peak crosses the band's edge, and no model avoids that near the edge. The optimiser must therefore keep its margin to the 8.0 ns target larger than such a jump, or judge the peaks of the ring as well as the last exit.
+Two runs miss, each by the same mechanism. The first is the 0.5 V step of the search case at ff 85 C. Its ring has a trough near 8 ns at 0.40 mV in the transient and 0.58 mV in the model, against a band of 0.50 mV, so the transient's last exit comes half a period earlier. The model's error there is 0.17 mV, 0.03 % of the step. A settling time read as the last exit of a band jumps by half a period when a trough or peak crosses the band's edge, and no model avoids that near the edge. The second is the design's 0.5 V step at ss -40 C, whose trough near 7.7 ns lies at 0.38 mV in the transient and 0.49 mV in the model, so the model's last exit comes 1.26 ns later. There the model's ring is also about 30 % higher than the transient's from its first peak on (15.0 against 11.6 mV at 4.5 ns), which the other runs do not show and which we have not explained. The optimiser holds the ring's envelope rather than the last exit (see Optimiser).
 
 Before this model, the settling of the study's case was predicted 6 to 11 % long against the same transients (a slew rate twice too high and a linear part 16 to 20 % slow, which cancelled in the 0.5 V step), and the 5 mV steps 16 to 20 % long (design review, T1 and T2).
+
+## Optimiser
+
+`python3 -m siegm.optimise` (`make optimise`) sizes miller_ota for the least supply current that meets the optimiser's targets at every corner, and writes design/miller_ota.toml, a case file that says in its first line that it is generated and by which command. The network, supply and bias references are those of the study's case. The variables are the tail and second-stage currents, Cc, Rz, the damping capacitor, gm/ID and L of the pair, the tail, the cascode, the second stage and its PMOS load, L of the bottom loads, and x_v as a share of the first-stage output (the second stage's VGS), so that the cascode never starts without room. Every L is a grid length.
+
+| target | figure | bound | scale |
+|---|---|---|---|
+| DC gain, PMOS gm/gds held at 50 | dc_gain_db | at least 53 dB | 1 dB |
+| phase margin | phase_margin_deg | at least 65 degrees | 1 degree |
+| settling of the 0.5 V step, envelope | settle_envelope_ns | at most 8.0 ns | 0.25 ns |
+| swing | swing_vpp | at least 1.1 Vpp | 0.05 V |
+| offset, 3 sigma | offset_3sigma_mv | at most 4.5 mV | 0.25 mV |
+| every device in saturation | headroom_least_mv | at least 0 mV | 10 mV |
+| first-stage common-mode loop damped (design review, EQ-1) | cm_damping | at least 0.7 | 0.1 |
+
+`--with-noise` adds the noise row (20 uVrms), and `--dc-gain-db` another gain target. Each figure comes from predict with every passive at its paired corner. The search starts at four corners (ff 85 C, ss 85 C, ss -40 C and ff -40 C), and a corner where the result misses joins them before the polish runs again.
+
+- A TPE search (optuna, seed 20261221, 40 trials, multivariate) runs over every variable, with each target as a constraint. Its first trial is tests/cases/ota/start.toml, the search case with the bottom loads at 2 um, the second stage at gm/ID 8 and 0.35 um, the cascode at gm/ID 18 and x_v at 0.55 of the first-stage output, which a grid over those four found to miss settling alone. A trial that already misses a target of the operating point or the loop skips the step, which halves the search's time.
+- SLSQP then polishes the tail and second-stage currents, Cc, Rz, gm/ID of the pair, cascode and second stage and x_v from the best trial (and from the next one if the first finds nothing), with the lengths held, in 12 steps. Each target at each corner is a constraint of its own, kept 0.05 of its scale inside, because the worst of several corners has a kink wherever the worst one changes, and SLSQP's finite differences then pointed the wrong way. The best point that meets every target is kept.
+- Settling is held by the envelope time of the Settling section. With the last exit, or with the worst corner of each target as one constraint, the polish lowered the current while settling grew, and never met the targets.
+- A specification that no design meets ends with an error that names the binding target, the figure and corner of the least violating candidate, and writes nothing. `--compare` writes nothing and fails unless the result equals the committed file. CI runs it.
+
+From `python3 -m siegm.optimise` at commit 7940754 (about 20 minutes on one core, the 50 mV polish included):
+
+| figure | value |
+|---|---|
+| supply current | 0.6845 mA, greatest at ff 85 C |
+| DC gain | 54.62 dB at ff 85 C (margin 1.62 dB) |
+| phase margin | 65.10 degrees at ff -40 C (0.10) |
+| settling, envelope | 7.975 ns at ss -40 C (0.025 ns) |
+| swing | 1.418 Vpp at ff 85 C (0.32 V) |
+| offset, 3 sigma | 3.49 mV at ff 85 C (1.01 mV) |
+| least VDS - vdsat | 0.03 mV at ff -40 C |
+| first-stage common-mode damping | 1.54 at ff 85 C |
+| noise (printed) | 32.2 uVrms at ff 85 C |
+| tail, second stage | 149.9 uA and 196.4 uA a side (at tt 27 C) |
+| Cc, Rz, damping | 0.647 pF, 1544 ohm, 0.189 pF |
+| pair, cascode, second stage, PMOS load, tail | gm/ID 17.3 at 0.35 um, 19.3 at 0.25 um, 8.78 at 0.25 um, 10.5 at 1 um, 5.66 at 1 um |
+| bottom loads | 1 um |
+
+The design sits on four targets at once, as a least-current design does. A margin of 50 mV on every device was not met: the same polish with that target reached 0.4 mV in 12 steps, so its cost in current is not known from this run (the architecture's estimate is about 1.6 times the second stage's current). The noise row is missed by 12 uVrms, as expected below 2 mA (siegm architecture, section Noise and capacitor size).
+
+### Design proof
+
+`make proof-design` runs `python3 -m siegm.proof design --jobs N`: the committed design in the GBW proof's AC deck and in the settling proof's transient at all nine corners, with the optimiser's targets on the simulated figures (53 dB, 65 degrees, 8.0 ns) and its predictions held to 1 dB, 3 degrees, 15 % in GBW and 10 % in settling. A prediction that still misses is a listed miss. From the run at commit 7940754:
+
+| corner | DC gain, predicted and simulated (dB) | phase margin (deg) | GBW (MHz) | settling (ns) |
+|---|---|---|---|---|
+| tt -40 | 59.81, 59.80 | 65.43, 67.96 | 331.5, 324.3 | 6.128, 6.103 |
+| tt 27 | 58.61, 58.58 | 68.94, 71.21 | 281.9, 276.8 | 6.383, 6.317 |
+| tt 85 | 56.74, 56.71 | 70.15, 72.14 | 248.1, 244.1 | 7.101, 7.093 |
+| ss -40 | 59.92, 59.90 | 65.93, 68.50 | 294.9, 288.5 | 7.768, 6.505 (+19.4 %, listed miss) |
+| ss 27 | 58.69, 58.65 | 69.60, 71.88 | 249.4, 245.3 | 6.822, 6.394 |
+| ss 85 | 56.83, 56.80 | 71.06, 73.07 | 219.1, 215.9 | 6.777, 6.970 |
+| ff -40 | 59.79, 59.78 | 65.10, 67.61 | 378.2, 369.7 | 5.498, 5.535 |
+| ff 27 | 58.56, 58.53 | 68.06, 70.31 | 322.4, 316.2 | 5.920, 5.982 |
+| ff 85 | 56.56, 56.53 | 68.86, 70.82 | 283.7, 278.7 | 6.549, 6.726 |
+
+The simulated design meets every target at every corner: DC gain 56.5 to 59.9 dB (the tables' conductances; the target reads the PMOS gm/gds held at 50), phase margin 67.6 to 73.1 degrees, settling 5.5 to 7.1 ns with the ideal 200 ohm switch. That leaves 2.9 ns of the specification's 10 ns for the real switches, the switched-capacitor CMFB and extraction, against a budget of 2.0 ns. The DC gain is predicted within 0.04 dB and the GBW within 2.3 %. The phase margin reads 2.0 to 2.6 degrees low, inside the 3 degree limit, so the design has that much more margin than its target. The settling at ss -40 C is the listed miss of the settling proof.
 
 ## Capacitance matching
 
