@@ -187,7 +187,7 @@ Findings
      - medium
      - gm2 is sized with C1 and CL (4.9 mS at wu = 2 pi x 180 MHz). The CMFB
        refresh capacitors join the outputs in phase 1.
-     - tests/test_equations.py (poles and zero by hand and against the
+     - tests/test_equations.py (poles and zero in closed form and against the
        two-node model). The GBW proof (second pole 6 % low) and the settling
        proof. The settling row comes at step 7 (pending row
        sc_integrator:spec:settling).
@@ -683,7 +683,7 @@ Findings
        19 uVrms in band at the study's point.
      - medium (stretch)
      - The OTA term is in the budget and the optimiser's noise goal.
-     - tests/test_equations.py (17.34 uVrms by hand, 16.3 to 21.1 uVrms for
+     - tests/test_equations.py (17.34 uVrms in closed form, 16.3 to 21.1 uVrms for
        the study). The noise bench at step 6.
      - open (bench not built yet)
    * - R3-5
@@ -692,7 +692,7 @@ Findings
      - medium (stretch)
      - Loads of 15 um2 or more with W/L kept, and the optimiser holds the
        offset.
-     - tests/test_equations.py (the load term by hand). The optimiser at
+     - tests/test_equations.py (the load term in closed form). The optimiser at
        step 5 and the 40-sample offset row.
      - open (optimiser and row not built yet)
    * - EQ-1

@@ -287,20 +287,28 @@ def gbw_bench(design, corner, netlist_path, shift=None):
                                                                      **AC_SWEEP)
 
 
-def read_ac(path, names=("v(fbp)", "i(vprobep)", "v(inn)")):
-    """Frequency and the complex vectors of a wrdata file with one frequency column."""
+def _columns(path, expected):
+    """The numbers of a wrdata file whose header names the expected columns, every one finite."""
     if not path.is_file():
         raise ProofError(f"{path.name} missing")
     lines = path.read_text().splitlines()
     header = lines[0].split() if lines else []
-    expected = ["frequency"] + [name for name in names for _ in range(2)]
     if header != expected:
         raise ProofError(f"{path.name}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as err:
         raise ProofError(f"{path.name}: {err}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+    if data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        raise ProofError(f"{path.name}: expected rows of {len(expected)} finite numbers")
+    return data
+
+
+def read_ac(path, names=("v(fbp)", "i(vprobep)", "v(inn)")):
+    """Frequency and the complex vectors of a wrdata file with one frequency column."""
+    expected = ["frequency"] + [name for name in names for _ in range(2)]
+    data = _columns(path, expected)
+    if data.shape[0] < 2:
         raise ProofError(f"{path.name}: expected rows of {len(expected)} finite numbers")
     vectors = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
     return data[:, 0], vectors
@@ -468,18 +476,8 @@ def settling_bench(design, corner, netlist_path, step, timestep_ns=TIMESTEP_NS, 
 
 def read_step(path):
     """Time and the columns of the step bench's wrdata file: differential output and pair steering."""
-    if not path.is_file():
-        raise ProofError(f"{path.name} missing")
-    lines = path.read_text().splitlines()
-    header = lines[0].split() if lines else []
-    expected = ["time", "vod", "steer"]
-    if header != expected:
-        raise ProofError(f"{path.name}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as err:
-        raise ProofError(f"{path.name}: {err}") from None
-    if data.shape[0] < 100 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+    data = _columns(path, ["time", "vod", "steer"])
+    if data.shape[0] < 100:
         raise ProofError(f"{path.name}: expected at least 100 rows of 3 finite numbers")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ProofError(f"{path.name}: time does not rise")
