@@ -50,7 +50,7 @@ Sources
 - K-1 to K-7 come from the review of the noise-optimal width with the gate's
   own capacitance, in closed form and in sweeps of the signed-off input_pair
   at five corners.
-- OPT-1 to OPT-5 were found while the optimiser was built and its design
+- OPT-1 to OPT-6 were found while the optimiser was built and its design
   simulated.
 - T1 to T5 come from the review of the sizing tool against second
   simulations: a transient of the study's OTA in the integration phase (T1,
@@ -1022,6 +1022,16 @@ Findings
        both.
      - Listed misses of the settling and design proofs.
      - open
+   * - OPT-6
+     - The optimiser did not give the committed design in CI. With OpenBLAS
+       on two threads the polish ended at 0.6857 mA against the file's
+       0.6845 mA; the tables, the 40 trials and the figures of the design
+       at its corners were the same.
+     - high
+     - The command keeps OpenBLAS to one thread; on two cores it then gives
+       the file again.
+     - `python3 -m siegm.optimise --compare` in CI (make check-design).
+     - fixed
    * - ST-1
      - The pair's common source carries charge when the pair steers.
        Without that node the model stayed steered 0.3 ns longer and settled

@@ -1,9 +1,16 @@
 import argparse
 import copy
 import math
+import os
 import sys
 import tomllib
 from pathlib import Path
+
+# OpenBLAS sums in another order with another number of threads, and the
+# polish then ends on a different design, so the optimiser keeps it to one
+# thread. This must come before numpy is first imported.
+for _threads in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_threads] = "1"
 
 import numpy as np
 import optuna
@@ -102,7 +109,7 @@ def rounded(value):
 def apply(base, params):
     """The raw case of the base with the parameters set, every value at DIGITS significant digits."""
     raw = copy.deepcopy(base)
-    for name, (group, choices) in LENGTHS.items():
+    for name, (group, _) in LENGTHS.items():
         raw[group]["l_um"] = float(params[name])
     for name, (section, key, _, _, _) in CONTINUOUS.items():
         if name != "x_share":

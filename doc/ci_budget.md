@@ -10,6 +10,8 @@ CI must end within 60 minutes on a two-core machine. We time each stage of `.ci/
     taskset -c 0,1 make proof-gbw
     taskset -c 0,1 make proof-noise
     taskset -c 0,1 make proof-settling
+    taskset -c 0,1 make check-design
+    taskset -c 0,1 make proof-design
     taskset -c 0,1 make signoff-input_pair
     taskset -c 0,1 make signoff-sc_integrator
 
@@ -21,7 +23,9 @@ CI must end within 60 minutes on a two-core machine. We time each stage of `.ci/
 | bias proof (24 points, two ngspice runs each) | in the reserve | 24.8 s (at commit 36fc4ba) |
 | GBW proof (three corners, one ngspice run each) | in the reserve | 17.5 s (at commit 36fc4ba) |
 | noise-sweep proof (two sensor cases, nine widths each, two runs at once) | in the reserve | 98.0 s |
-| settling proof (two OTA cases, five corners, two steps, each at two time steps: 40 transients, two at once) | in the reserve | 234.6 s and 0.41 GB (at commit fc25acf, alone) |
+| settling proof (two OTA cases, five corners, two steps, each at two time steps: 40 transients, two at once) | in the reserve | 234.6 s and 0.41 GB (at commit fc25acf, alone); three cases and 60 transients since commit 7940754, not timed alone on two cores |
+| optimiser's check (`python3 -m siegm.optimise --compare`: 40 trials, SLSQP from up to two of them, nine corners; one core) | in the reserve | about 13 min (at commit 7940754, on one core beside a CI run on two others) |
+| design proof (nine corners, one AC run and one transient each) | in the reserve | 18.7 s on four cores (at commit 7940754) |
 | signoff input_pair (drc, lvs, pex, four testbenches at nine corners, the gain also at 1.08 V and 1.32 V, 40 mismatch samples, one fault) | 6 min | 121 s (sum of the check times) |
 | signoff sc_integrator (no bench built yet, every row pending, the table_swap fault) | 30 min | 53 s (the fault check) |
 | total | 48 min, 12 min reserve | 1056 s (the whole run) |

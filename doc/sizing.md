@@ -506,6 +506,7 @@ Before this model, the settling of the study's case was predicted 6 to 11 % long
 - SLSQP then polishes the tail and second-stage currents, Cc, Rz, gm/ID of the pair, cascode and second stage and x_v from the best trial (and from the next one if the first finds nothing), with the lengths held, in 12 steps. Each target at each corner is a constraint of its own, kept 0.05 of its scale inside, because the worst of several corners has a kink wherever the worst one changes, and SLSQP's finite differences then pointed the wrong way. The best point that meets every target is kept.
 - Settling is held by the envelope time of the Settling section. With the last exit, or with the worst corner of each target as one constraint, the polish lowered the current while settling grew, and never met the targets.
 - A specification that no design meets ends with an error that names the binding target, the figure and corner of the least violating candidate, and writes nothing. `--compare` writes nothing and fails unless the result equals the committed file. CI runs it.
+- The command keeps OpenBLAS to one thread. With two threads (CI's two cores) the polish ended on another design, 0.6857 against 0.6845 mA, because the sums come in another order; with one thread on two cores it gave the committed file again.
 
 From `python3 -m siegm.optimise` at commit 7940754 (about 20 minutes on one core, the 50 mV polish included):
 
