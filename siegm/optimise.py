@@ -166,20 +166,21 @@ class Problem:
         self.targets["headroom"] = (figure, sense, headroom_mv, scale)
         self.corners = list(FIRST_CORNERS)
         self.cache = {}
-        self.evaluations = 0
 
     def evaluate(self, params, corners=None, quick=False):
         """Supply current (mA, greatest over the corners) and each target's least margin in its scale, or the
         reason when the case can't be sized or biased. A quick evaluation leaves out the step where a target
         of the operating point or the small-signal loop already misses, and gives no settling then."""
         corners = tuple(corners or self.corners)
-        raw = apply(self.base, params)
+        try:
+            raw = apply(self.base, params)
+        except lookup.TableLookupError as err:
+            return {"failed": str(err)}
         key = (toml_text(raw, []), corners)
         if key in self.cache:
             return self.cache[key]
         if quick and (key, "quick") in self.cache:
             return self.cache[(key, "quick")]
-        self.evaluations += 1
         try:
             design = equations.size(cases.check_ota(raw, "candidate"))
             if quick:
